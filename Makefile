@@ -1,0 +1,57 @@
+# jesrange make targets
+
+SIGNOFF  ?= signoff
+CONFIG   ?= signoff/jesrange.toml
+BENCH    ?= scene_3m0
+CORNER   ?= tt
+TCLSH    ?= tclsh
+IVERILOG ?= iverilog
+SCENES   := 1m5 3m0 4m5
+STEP_US  := 210
+
+.PHONY: all channel check scenes rtl sim signoff tests clean
+
+all: scenes rtl
+
+# Build the sequencer for d_cosim
+rtl: build/rtl/jesrange_seq.vvp
+
+build/rtl/jesrange_seq.vvp: rtl/jesrange_seq.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o $@ $<
+
+# Rebuild the scenes next to the committed cases
+scenes: $(foreach s,$(SCENES),build/scenes/scene_$(s).spice)
+
+build/scenes/scene_%.spice: scripts/scene.tcl
+	mkdir -p build/scenes
+	$(TCLSH) scripts/scene.tcl $(subst m,.,$*) $(STEP_US) $@
+
+# Refresh the committed scenes
+cases: scenes
+	cp build/scenes/scene_*.spice tests/cases/
+
+# Run the whole channel on the 3 m scene at typical
+channel: all
+	$(SIGNOFF) sim $(CONFIG) scene_3m0 --corner tt
+
+# Run one bench at one corner
+sim: all
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the project's own tests
+tests: all
+	$(TCLSH) tests/run.tcl
+
+# Run the sign-off on every configuration
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "make: signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+check: tests signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,55 @@
+* Bus clamps of one row
+
+.subckt bus_clamp bus1 bus2 vref1 vref2 copy1 copy2 vtp vtn vfp vfn vdda vssa
+
+* Bus1 amplifier
+* 2/4: one unit of the vtp line, 0.1 uA
+Xtail1 tail1 vtp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1/4: pfet pair for the 0.5 V input, low gm against the bus device
+Xsense1 load1 bus1 tail1 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrefer1 gate1 vref1 tail1 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/4: long mirror load
+Xmirror1 load1 load1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xout1 gate1 load1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Bus1 device and its copy
+* 2/8: long for a matched copy, moderate inversion keeps gm above the amplifier's
+Xbus1 bus1 gate1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcopy1 copy1 gate1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Bus1 floor
+* 2/8: one unit of the vfp line, 0.25 uA, matched by the summer's copy
+Xfloor1 bus1 vfp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Bus1 compensation
+* 10/10 MIM: about 200 fF, crossover near gm1/Cc
+Xcc1 gate1 null1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.35/100: about 100 kohm, moves the zero of the floor gm into the left half-plane
+Xrz1 null1 bus1 vssa sky130_fd_pr__res_high_po w=0.35 l=100
+
+* Bus2 amplifier
+* 2/4: one unit of the vtn line, 0.1 uA
+Xtail2 tail2 vtn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1/4: nfet pair for the 1.2 V input, low gm against the bus device
+Xsense2 load2 bus2 tail2 vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrefer2 gate2 vref2 tail2 vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/4: long mirror load
+Xmirror2 load2 load2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xout2 gate2 load2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Bus2 device and its copy
+* 4/8: long for a matched copy, wide for the 0.4 V of headroom at the slow corner
+Xbus2 bus2 gate2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcopy2 copy2 gate2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Bus2 floor
+* 2/8: one unit of the vfn line, 0.25 uA, matched by the summer's copy
+Xfloor2 bus2 vfn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Bus2 compensation
+* 10/10 MIM: about 200 fF, crossover near gm1/Cc
+Xcc2 gate2 null2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.35/100: about 100 kohm, moves the zero of the floor gm into the left half-plane
+Xrz2 null2 bus2 vssa sky130_fd_pr__res_high_po w=0.35 l=100
+
+.ends bus_clamp

@@ -1,0 +1,48 @@
+* adaptive photoreceptor
+
+.subckt receptor pd vo sb sb_n sc vbp vcas vdda vssa
+
+* photodiode
+* 6 x 6 um: about 20 fF at its bias
+Xdiode vssa pd sky130_fd_pr__photodiode area=36 perim=24
+
+* feedback and amplifier
+* 1/16: long for matching, keeps vo high
+Xfeedback vdda vf pd vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/9: long for matching, keeps vo high
+Xamplifier x pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/2: long for output resistance
+Xcascode vo vcas x vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/16: long for matching of the 9 nA load
+Xload vo vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* feedback capacitor C2
+* 6.9 x 6.9 um: 100 fF unit
+Xc2 vo vf sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+
+* capacitor C1 from ten units of C2
+Xc1_0 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc1_1 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc1_2 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc1_3 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc1_4 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc1_5 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc1_6 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc1_7 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc1_8 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc1_9 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+
+* adaptive element
+* Keep the drain area: without it ngspice drops the drain-to-well junction that adapts one way.
+* 0.42/4: long for slow adaptation
+Xelement a a vo vo sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* T-switch
+* 0.84/0.35: twice the dummy, lvt to conduct at the slow corner
+Xswitch_b a sb vf vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 0.42/0.35: half of switch_b, cancels its channel charge
+Xdummy vf sb_n vf vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/0.35: minimum, lvt to conduct at the slow corner
+Xswitch_c vo sc a vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends receptor
