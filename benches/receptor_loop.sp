@@ -42,6 +42,10 @@ Ctail tail 0 10p
 Vinject inject 0 dc 0 ac 1
 Cinject inject pd 1
 
+* adapted DC point
+* Short vo to vf at DC alone: in ADAPT the element's drop is set by gmin leakage, not by adaptation.
+Ladapted vo xdut.vf 1e12
+
 * AC ground for vo in the reference run
 Cbreak vo 0 1e-21
 

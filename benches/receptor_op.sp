@@ -16,12 +16,13 @@ Xcascode_master vcas vcas stack 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.2
 * 1/9: same as the amplifier
 Xamplifier_master stack stack 0 0 sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ADAPT controls
+* RESET controls
+* Close both switches: the adapted state has vo = vf, which an ADAPT op point loses to gmin leakage.
 Vsb sb_drive 0 {vdd}
 Rsb sb_drive sb 1k
 Vsb_n sb_n_drive 0 0
 Rsb_n sb_n_drive sb_n 1k
-Vsc sc_drive 0 0
+Vsc sc_drive 0 {vdd}
 Rsc sc_drive sc 1k
 
 Xdut pd vo sb sb_n sc vbp vcas vdda 0 receptor
@@ -61,5 +62,6 @@ echo "vo_min_mv = $&vo_min_mv"
 echo "vo_max_mv = $&vo_max_mv"
 echo "cascode_headroom_mv = $&cascode_headroom_mv"
 echo "tail_min_mv = $&tail_min_mv"
+print op1.v(pd) op1.v(xdut.vf) op1.v(vcas) op1.v(xdut.x) v(pd)
 .endc
 .end

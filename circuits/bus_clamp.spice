@@ -38,9 +38,9 @@ Xmirror2 load2 load2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 p
 Xout2 gate2 load2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bus2 device and its copy
-* 4/8: long for a matched copy, wide for the 0.4 V of headroom at the slow corner
-Xbus2 bus2 gate2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcopy2 copy2 gate2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/2 lvt: strong enough for the 0.3 V of headroom at the slow corner, area for a matched copy
+Xbus2 bus2 gate2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcopy2 copy2 gate2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Bus2 floor
 * 2/8: one unit of the vfn line, 0.25 uA, matched by the summer's copy

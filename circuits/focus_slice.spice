@@ -17,10 +17,10 @@ Xcentre_b mirror vc tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.5
 Xtail tail vtail vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Mirror load
-* 4/4: long for matching, wide so the diode sits near the rest of x
-Xdiode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/4: same as the diode
-Xload x mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/2: wide so the diode sits near the rest of x, area for matching
+Xdiode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8/2: same as the diode
+Xload x mirror vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Class-AB rectifier
 * 1/1 lvt: low Vsg keeps vrp above ground at the slow corner

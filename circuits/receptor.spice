@@ -7,8 +7,8 @@
 Xdiode vssa pd sky130_fd_pr__photodiode area=36 perim=24
 
 * feedback and amplifier
-* 1/16: long for matching, keeps vo high
-Xfeedback vdda vf pd vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/16: long for matching; lvt keeps vo under 1.1 V at the slow corner
+Xfeedback vdda vf pd vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/9: long for matching, keeps vo high
 Xamplifier x pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/2: long for output resistance

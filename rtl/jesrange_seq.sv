@@ -128,8 +128,8 @@ module jesrange_seq #(
             sc    <= 1'b1;
         end else begin
             sleep <= state_next == SLEEP;
-            sb    <= state_next inside {RESET, ADAPT};
-            sc    <= state_next inside {RESET, HOLD, SLEEP, WAKE, LATCH};
+            sb    <= state_next == RESET || state_next == ADAPT;
+            sc    <= state_next != GAP_IN && state_next != ADAPT && state_next != GAP_OUT;
         end
 
     // Latch the code on entering LATCH

@@ -1,0 +1,125 @@
+* Bus clamp loop gain
+
+* Supply
+Vdda vdda 0 {vdd}
+
+* References
+* Give each reference its own kit poly resistor so that one can be driven alone.
+Iref1 vdda vref1 1u
+Iac1 vdda vref1 dc 0 ac 1
+Xr1 vref1 0 0 sky130_fd_pr__res_high_po w=0.35 l=502
+Iref2 vdda vref2 1u
+Iac2 vdda vref2 dc 0 ac 0
+Xr2 vref2 0 0 sky130_fd_pr__res_high_po w=0.35 l=1203
+Irest vdda xr 1u
+Xr3 xr 0 0 sky130_fd_pr__res_high_po w=0.35 l=902
+
+* Rectifier replica
+Irn vdda vrn 1n
+Xrn vrn vrn xr 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrp vrp vrp xr vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Irp vrp 0 1n
+
+* Bias masters
+Itail vdda vtail 0.4u
+Xmtail vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Itp vtp 0 0.1u
+Xmtp vtp vtp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Itn vdda vtn 0.1u
+Xmtn vtn vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ifp vfp 0 0.25u
+Xmfp vfp vfp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ifn vdda vfn 0.25u
+Xmfn vfn vfn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Receptor outputs
+* Drive the alternating pattern through 100 kohm, as the receptors' output resistance.
+Vhigh high 0 0.8
+Vlow low 0 0.8
+R0 high v0 100k
+R1 low v1 100k
+R2 high v2 100k
+R3 low v3 100k
+R4 high v4 100k
+R5 low v5 100k
+R6 high v6 100k
+R7 low v7 100k
+
+* Row of slices
+X0 v1 v0 v1 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
+X1 v0 v1 v2 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
+X2 v1 v2 v3 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
+X3 v2 v3 v4 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
+X4 v3 v4 v5 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
+X5 v4 v5 v6 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
+X6 v5 v6 v7 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
+X7 v6 v7 v6 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
+
+* Clamps and summer
+Xclamp bus1 bus2 vref1 vref2 copy1 copy2 vtp vtn vfp vfn vdda 0 bus_clamp
+Xsummer copy1 copy2 iout vref1 vref2 vfp vfn vdda 0 row_summer
+
+* Winner-take-all input
+* 2/1 lvt diode: stand-in for M1 of the wta_cell
+Xwta iout iout wta_source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vsense wta_source 0 0
+
+.control
+set num_threads=1
+let pm1 = 180
+let pm2 = 180
+
+* Run both loops flat and at the sharp row
+foreach h 0 36
+  let vh = 0.8 + $h/2000
+  let vl = 0.8 - $h/2000
+  alter vhigh dc = vh
+  alter vlow dc = vl
+
+  * Open bus1 from its closed-loop response
+  alter iac1 ac = 1
+  alter iac2 ac = 0
+  ac dec 20 10 1g
+  let closed = v(bus1)/v(vref1)
+  let loop = closed/(1 - closed)
+  let magnitude = db(loop)
+  let phase = 180 + cph(loop)*180/pi
+  meas ac crossover when magnitude=0 fall=1
+  meas ac margin find phase at=crossover
+  echo "pm1_{$h}mv_deg = $&margin"
+  let khz = crossover/1e3
+  echo "ugf1_{$h}mv_khz = $&khz"
+  if margin < pm1
+    let pm1 = margin
+  end
+  destroy
+
+  * Open bus2 from its closed-loop response
+  alter iac1 ac = 0
+  alter iac2 ac = 1
+  ac dec 20 10 1g
+  let closed = v(bus2)/v(vref2)
+  let loop = closed/(1 - closed)
+  let magnitude = db(loop)
+  let phase = 180 + cph(loop)*180/pi
+  meas ac crossover when magnitude=0 fall=1
+  meas ac margin find phase at=crossover
+  echo "pm2_{$h}mv_deg = $&margin"
+  let khz = crossover/1e3
+  echo "ugf2_{$h}mv_khz = $&khz"
+  if margin < pm2
+    let pm2 = margin
+  end
+  destroy
+end
+
+* Report the worse margin
+let pm = pm1
+if pm2 < pm1
+  let pm = pm2
+end
+echo "pm1_deg = $&pm1"
+echo "pm2_deg = $&pm2"
+echo "pm_deg = $&pm"
+.endc
+.end
