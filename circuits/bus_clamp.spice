@@ -33,9 +33,10 @@ Xtail2 tail2 vtn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * 1/4: nfet pair for the 1.2 V input, low gm against the bus device
 Xsense2 load2 bus2 tail2 vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrefer2 gate2 vref2 tail2 vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/4: long mirror load
-Xmirror2 load2 load2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xout2 gate2 load2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/2 lvt: mirror load
+* Keep this load lvt: a standard pfet takes 1.05 V at the slow corner, puts the sense input in triode and latches the loop.
+Xmirror2 load2 load2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xout2 gate2 load2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bus2 device and its copy
 * 8/2 lvt: strong enough for the 0.3 V of headroom at the slow corner, area for a matched copy
