@@ -63,10 +63,14 @@ meas tran vo_before_step find v(vo) at=279.9u
 meas tran vo_peak max v(vo) from=280u to=320u
 let dv_step_mv = 1000 * (vo_peak - vo_before_step)
 
-* charge that S_b leaves on vf, from the vo shift across GAP
+* charge that S_b leaves on vf, from C1 and C2 across the sb edge
+* Take the window before sc rises: its kick on vo would read as charge on vf.
 meas tran vo_before_gap find v(vo) at=329.9u
+meas tran vf_before_gap find v(xdut.vf) at=329.9u
+meas tran vo_after_gap find v(vo) at=330.9u
+meas tran vf_after_gap find v(xdut.vf) at=330.9u
+let q_inject_fc = 1000 * (1.1 * (vf_after_gap - vf_before_gap) - 0.1 * (vo_after_gap - vo_before_gap))
 meas tran vo_held find v(vo) at=339.9u
-let q_inject_fc = 100 * 1000 * (vo_held - vo_before_gap) / 1000
 
 * retention through sleep
 meas tran vo_woken find v(vo) at=639.9u
