@@ -14,11 +14,16 @@ STEP_US  := 210
 all: scenes rtl
 
 # Build the sequencer for d_cosim
-rtl: build/rtl/jesrange_seq.vvp
+# The short build has SLEEP of 20 cycles and ADAPT of 10 cycles for the channel benches.
+rtl: build/rtl/jesrange_seq.vvp build/rtl/jesrange_seq_short.vvp
 
 build/rtl/jesrange_seq.vvp: rtl/jesrange_seq.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $<
+
+build/rtl/jesrange_seq_short.vvp: rtl/jesrange_seq.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -P jesrange_seq.SLEEP_CYCLES=20 -P jesrange_seq.ADAPT_CYCLES=10 -o $@ $<
 
 # Rebuild the scenes next to the committed cases
 scenes: $(foreach s,$(SCENES),build/scenes/scene_$(s).spice)
@@ -51,7 +56,26 @@ signoff: all
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: tests signoff
+check: tests logic signoff
 
 clean:
 	rm -rf build
+
+# Sequencer logic test, reset test and layout
+VVP ?= vvp
+LOGIC := build/logic
+
+.PHONY: logic logic_reset flow
+
+logic: $(LOGIC)/jesrange_seq_tb.vvp
+	$(VVP) -n $<
+
+logic_reset: $(LOGIC)/jesrange_reset_tb.vvp
+	$(VVP) -n $<
+
+$(LOGIC)/%.vvp: rtl/jesrange_seq.sv tests/logic/%.sv
+	mkdir -p $(LOGIC)
+	$(IVERILOG) -g2012 -o $@ $^
+
+flow:
+	$(TCLSH) flow/run.tcl

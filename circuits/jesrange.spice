@@ -1,6 +1,6 @@
 * jesrange analog top
 
-.subckt jesrange vdda vssa vddd vssd ibias sleep sb sc win0 win1 win2 win3 win4 win5 win6 win7
+.subckt jesrange vdda vssa vddd vssd ibias sleep boost sb sc win0 win1 win2 win3 win4 win5 win6 win7
 + pd_r1_c1 pd_r1_c2 pd_r1_c3 pd_r1_c4 pd_r1_c5 pd_r1_c6 pd_r1_c7 pd_r1_c8
 + pd_r2_c1 pd_r2_c2 pd_r2_c3 pd_r2_c4 pd_r2_c5 pd_r2_c6 pd_r2_c7 pd_r2_c8
 + pd_r3_c1 pd_r3_c2 pd_r3_c3 pd_r3_c4 pd_r3_c5 pd_r3_c6 pd_r3_c7 pd_r3_c8
@@ -11,7 +11,7 @@
 + pd_r8_c1 pd_r8_c2 pd_r8_c3 pd_r8_c4 pd_r8_c5 pd_r8_c6 pd_r8_c7 pd_r8_c8
 
 * Bias generator
-Xbias ibias sleep sb sc sb_n vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda vssa bias_gen
+Xbias ibias sleep boost sb sb_n vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda vssa bias_gen
 
 * Rows
 Xrow1 pd_r1_c1 pd_r1_c2 pd_r1_c3 pd_r1_c4 pd_r1_c5 pd_r1_c6 pd_r1_c7 pd_r1_c8 win0 vc sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda vssa row_slice

@@ -1,6 +1,6 @@
 * adaptive photoreceptor
 
-.subckt receptor pd vo sb sb_n sc vbp vcas vdda vssa
+.subckt receptor pd vo sb sb_n sc vbp vcas vload vfoot vdda vssa
 
 * photodiode
 * 6 x 6 um: about 20 fF at its bias
@@ -10,11 +10,11 @@ Xdiode vssa pd sky130_fd_pr__photodiode area=36 perim=24
 * 1/16: long for matching; lvt keeps vo under 1.1 V at the slow corner
 Xfeedback vdda vf pd vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/9: long for matching, keeps vo high
-Xamplifier x pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xamplifier x pd vfoot vssa sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/2: long for output resistance
 Xcascode vo vcas x vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/16: long for matching of the 9 nA load
-Xload vo vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload vo vbp vload vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feedback capacitor C2
 * 6.9 x 6.9 um: 100 fF unit

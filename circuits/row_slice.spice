@@ -2,15 +2,23 @@
 
 .subckt row_slice pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 win vc sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda vssa
 
+* Receptor power-down
+* The load and cascode lines are held through sleep, so the receptor branches are cut here instead.
+* 1/0.15 switches: 72 nA for the row, a drop of microvolts
+Xsleep_p sleep_n sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xsleep_n sleep_n sleep vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xload_switch vload sleep vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfoot_switch vfoot sleep_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Receptors
-Xreceptor1 pd1 vo1 sb sb_n sc vbp vcas vdda vssa receptor
-Xreceptor2 pd2 vo2 sb sb_n sc vbp vcas vdda vssa receptor
-Xreceptor3 pd3 vo3 sb sb_n sc vbp vcas vdda vssa receptor
-Xreceptor4 pd4 vo4 sb sb_n sc vbp vcas vdda vssa receptor
-Xreceptor5 pd5 vo5 sb sb_n sc vbp vcas vdda vssa receptor
-Xreceptor6 pd6 vo6 sb sb_n sc vbp vcas vdda vssa receptor
-Xreceptor7 pd7 vo7 sb sb_n sc vbp vcas vdda vssa receptor
-Xreceptor8 pd8 vo8 sb sb_n sc vbp vcas vdda vssa receptor
+Xreceptor1 pd1 vo1 sb sb_n sc vbp vcas vload vfoot vdda vssa receptor
+Xreceptor2 pd2 vo2 sb sb_n sc vbp vcas vload vfoot vdda vssa receptor
+Xreceptor3 pd3 vo3 sb sb_n sc vbp vcas vload vfoot vdda vssa receptor
+Xreceptor4 pd4 vo4 sb sb_n sc vbp vcas vload vfoot vdda vssa receptor
+Xreceptor5 pd5 vo5 sb sb_n sc vbp vcas vload vfoot vdda vssa receptor
+Xreceptor6 pd6 vo6 sb sb_n sc vbp vcas vload vfoot vdda vssa receptor
+Xreceptor7 pd7 vo7 sb sb_n sc vbp vcas vload vfoot vdda vssa receptor
+Xreceptor8 pd8 vo8 sb sb_n sc vbp vcas vload vfoot vdda vssa receptor
 
 * Focus slices, edge pixels take their one neighbour on both gates
 Xslice1 vo2 vo1 vo2 bus1 bus2 vtail vrp vrn vdda vssa focus_slice

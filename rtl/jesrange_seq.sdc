@@ -14,8 +14,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Inputs
+# The NOR outputs of the winner cells and the clock buffer give edges of about 1 ns.
 # The winner word passes a two-flop synchroniser and rst_n releases through one, so neither has a timed path.
-set_input_transition 2 [get_ports {clk rst_n win[*]}]
+set_input_transition 1 [get_ports {clk rst_n win[*]}]
 set_false_path -from [get_ports {rst_n win[*]}]
 
 # Outputs

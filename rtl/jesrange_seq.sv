@@ -4,16 +4,18 @@
 
 module jesrange_seq #(
     parameter int RESET_CYCLES  = 200,
+    parameter int BOOST_CYCLES  = 150,
     parameter int SLEEP_CYCLES  = 200,
-    parameter int WAKE_MIN      = 8,
-    parameter int WAKE_MAX      = 32,
+    parameter int WAKE_CYCLES   = 32,
     parameter int STABLE_CYCLES = 4,
-    parameter int ADAPT_CYCLES  = 50
+    parameter int ADAPT_CYCLES  = 50,
+    parameter int ADAPT_EVERY   = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [7:0] win,
     output logic       sleep,
+    output logic       boost,
     output logic       sb,
     output logic       sc,
     output logic [7:0] code,
@@ -25,9 +27,10 @@ module jesrange_seq #(
         return a > b ? a : b;
     endfunction
 
-    localparam int LONGEST = larger(larger(RESET_CYCLES, SLEEP_CYCLES), larger(WAKE_MAX, ADAPT_CYCLES));
+    localparam int LONGEST = larger(larger(RESET_CYCLES, SLEEP_CYCLES), larger(WAKE_CYCLES, ADAPT_CYCLES));
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
     localparam int RUN_BITS = $clog2(STABLE_CYCLES + 1);
+    localparam int FRAME_BITS = ADAPT_EVERY > 1 ? $clog2(ADAPT_EVERY) : 1;
 
     typedef enum logic [2:0] {
         RESET,
@@ -42,11 +45,12 @@ module jesrange_seq #(
 
     state_t state, state_next;
     logic [COUNT_BITS-1:0] count;
-    logic [RUN_BITS-1:0] run;
+    logic [FRAME_BITS-1:0] frame;
+    logic [RUN_BITS-1:0] run, run_next;
     logic [7:0] win_meta, win_sync, win_last;
     logic reset_meta, reset_done_n;
-    logic last_one_hot, settled;
-    logic [7:0] last_code;
+    logic sync_one_hot, settled, adapt_frame;
+    logic [7:0] sync_code;
 
     // Release reset on a clock edge
     always_ff @(posedge clk or negedge rst_n)
@@ -68,41 +72,54 @@ module jesrange_seq #(
             win_sync <= win_meta;
         end
 
-    // Track how long one one-hot word has held
+    assign sync_one_hot = win_sync != '0 && (win_sync & (win_sync - 8'd1)) == '0;
+
+    // Count how long one one-hot word has held during WAKE
+    // The count includes the current cycle, so the latch at the end of WAKE judges the last
+    // STABLE_CYCLES cycles of the synchronised word and not the ones before the last.
+    always_comb
+        if (state != WAKE || !sync_one_hot)
+            run_next = '0;
+        else if (win_sync != win_last)
+            run_next = RUN_BITS'(1);
+        else if (run < RUN_BITS'(STABLE_CYCLES))
+            run_next = run + RUN_BITS'(1);
+        else
+            run_next = run;
+
     always_ff @(posedge clk or negedge reset_done_n)
         if (!reset_done_n) begin
             win_last <= '0;
             run      <= '0;
         end else begin
             win_last <= win_sync;
-            if (state != WAKE || win_sync == '0 || (win_sync & (win_sync - 8'd1)) != '0)
-                run <= '0;
-            else if (win_sync != win_last)
-                run <= RUN_BITS'(1);
-            else if (run < RUN_BITS'(STABLE_CYCLES))
-                run <= run + RUN_BITS'(1);
+            run      <= run_next;
         end
 
-    assign settled = run >= RUN_BITS'(STABLE_CYCLES);
-    assign last_one_hot = win_last != '0 && (win_last & (win_last - 8'd1)) == '0;
+    assign settled = run_next >= RUN_BITS'(STABLE_CYCLES);
 
-    // Map bit i of the word to the code i + 3
+    // Map bit i of the word (row i + 1) to the code i + 3
     always_comb begin
-        last_code = '0;
+        sync_code = '0;
         for (int i = 0; i < 8; i++)
-            if (win_last[i])
-                last_code = 8'(i + 3);
+            if (win_sync[i])
+                sync_code = 8'(i + 3);
     end
 
+    assign adapt_frame = frame == '0;
+
     // Choose the next state
+    // WAKE always runs its full length. An early exit on a stable word could latch the previous
+    // frame's row while the receptors still move to the new scene. ADAPT runs only every
+    // ADAPT_EVERY frames, because each ADAPT shares node a, charged to vo in HOLD, with vf.
     always_comb begin
         state_next = state;
         case (state)
             RESET:   if (count == COUNT_BITS'(RESET_CYCLES - 1)) state_next = HOLD;
             HOLD:    state_next = SLEEP;
             SLEEP:   if (count == COUNT_BITS'(SLEEP_CYCLES - 1)) state_next = WAKE;
-            WAKE:    if (count == COUNT_BITS'(WAKE_MAX - 1) || (count >= COUNT_BITS'(WAKE_MIN - 1) && settled)) state_next = LATCH;
-            LATCH:   state_next = GAP_IN;
+            WAKE:    if (count == COUNT_BITS'(WAKE_CYCLES - 1)) state_next = LATCH;
+            LATCH:   if (adapt_frame) state_next = GAP_IN; else state_next = HOLD;
             GAP_IN:  state_next = ADAPT;
             ADAPT:   if (count == COUNT_BITS'(ADAPT_CYCLES - 1)) state_next = GAP_OUT;
             GAP_OUT: state_next = HOLD;
@@ -120,29 +137,38 @@ module jesrange_seq #(
             count <= state_next == state ? count + COUNT_BITS'(1) : '0;
         end
 
+    // Count frames; the first frame after RESET adapts
+    always_ff @(posedge clk or negedge reset_done_n)
+        if (!reset_done_n)
+            frame <= '0;
+        else if (state == LATCH)
+            frame <= ADAPT_EVERY > 1 && frame != FRAME_BITS'(ADAPT_EVERY - 1) ? frame + FRAME_BITS'(1) : '0;
+
     // Register the switch and bias controls from the next state
     always_ff @(posedge clk or negedge reset_done_n)
         if (!reset_done_n) begin
             sleep <= 1'b0;
+            boost <= 1'b1;
             sb    <= 1'b1;
             sc    <= 1'b1;
         end else begin
             sleep <= state_next == SLEEP;
+            boost <= state_next == RESET && count < COUNT_BITS'(BOOST_CYCLES - 1);
             sb    <= state_next == RESET || state_next == ADAPT;
             sc    <= state_next != GAP_IN && state_next != ADAPT && state_next != GAP_OUT;
         end
 
-    // Latch the code on entering LATCH
+    // Latch the code at the end of WAKE: valid if the word held one one-hot value
     always_ff @(posedge clk or negedge reset_done_n)
         if (!reset_done_n) begin
             code  <= '0;
             valid <= 1'b0;
             miss  <= 1'b0;
         end else if (state == WAKE && state_next == LATCH) begin
-            valid <= last_one_hot;
-            miss  <= !last_one_hot;
-            if (last_one_hot)
-                code <= last_code;
+            valid <= settled;
+            miss  <= !settled;
+            if (settled)
+                code <= sync_code;
         end
 
 endmodule

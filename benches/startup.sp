@@ -1,0 +1,61 @@
+Row slice start-up from a cold supply
+
+.include $ROOT/circuits/row_slice.spice
+
+* Supply ramp, boost window and run length
+.param t_ramp=10u t_boost=150u t_end=400u
+.param edge=1n iph=1n
+.csparam t_end={t_end}
+.csparam t_boost={t_boost}
+
+* Supplies
+Vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
+Vbench vbench 0 pwl(0 0 {t_ramp} {vdd})
+Ibias vbench ibias pwl(0 0 {t_ramp} 1u)
+
+* Controls in RESET, rising with the supply
+Vsleep sleep_drive 0 0
+Rsleep sleep_drive sleep 1k
+Vboost boost_drive 0 pwl(0 0 {t_ramp} {vdd} {t_boost} {vdd} {t_boost+edge} 0)
+Rboost boost_drive boost 1k
+Vsb sb_drive 0 pwl(0 0 {t_ramp} {vdd})
+Rsb sb_drive sb 1k
+Vsc sc_drive 0 pwl(0 0 {t_ramp} {vdd})
+Rsc sc_drive sc 1k
+
+Xbias ibias sleep boost sb sb_n vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 bias_gen
+Xrow pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 win vc sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 row_slice
+
+* Common node current I_C
+Xic1 vc vbn_wta 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xic2 vc vbn_wta 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwin win 0 5f
+
+* Photocurrents
+I1 pd1 0 {iph}
+I2 pd2 0 {iph}
+I3 pd3 0 {iph}
+I4 pd4 0 {iph}
+I5 pd5 0 {iph}
+I6 pd6 0 {iph}
+I7 pd7 0 {iph}
+I8 pd8 0 {iph}
+
+.control
+set num_threads=1
+save xrow.vo1 xrow.vo2 xrow.vo3 xrow.vo4 xrow.vo5 xrow.vo6 xrow.vo7 xrow.vo8
+tran 20n $&t_end 0 200n
+
+* Find when the last output enters its final 10 mV band for good
+let t_ready_us = 0
+foreach pixel 1 2 3 4 5 6 7 8
+  let output = v(xrow.vo$pixel)
+  let deviation = abs(output - output[length(output) - 1])
+  meas tran t_in_$pixel when deviation=10m cross=last
+  if t_in_$pixel * 1e6 > t_ready_us
+    let t_ready_us = t_in_$pixel * 1e6
+  end
+end
+echo "t_ready_us = $&t_ready_us"
+.endc
+.end

@@ -1,0 +1,42 @@
+Whole channel wake-up on the 3 m scene at 1 nA
+
+.include $ROOT/circuits/row_slice.spice
+.include $ROOT/circuits/jesrange.spice
+.include $ROOT/benches/sequencer.spice
+.include $ROOT/benches/channel.spice
+.include $ROOT/tests/cases/scene_3m0.spice
+
+* KLU: faster than the default solver on the whole channel
+.option klu
+
+Xseq clk rst_n win0 win1 win2 win3 win4 win5 win6 win7
++ sleep boost sb sc code0 code1 code2 code3 code4 code5 code6 code7 valid miss vddd 0 sequencer_short
+
+.control
+set num_threads=1
+save v(vddd) v(sleep) v(valid) v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7)
+tran 50n 290u
+
+* Find the first wake
+meas tran vd find v(vddd) at=1u
+let half = vd / 2
+meas tran t_wake when v(sleep)=$&half fall=1
+
+* Time the last sample at which the word is not row 4 alone
+let wrong = (v(win0) gt half) + (v(win1) gt half) + (v(win2) gt half) + (v(win3) lt half)
+let wrong = wrong + (v(win4) gt half) + (v(win5) gt half) + (v(win6) gt half) + (v(win7) gt half)
+let after = time ge t_wake
+let t_last = vecmax(time * (wrong gt 0) * after)
+let t_valid_us = (t_last - t_wake) * 1e6
+let settled = t_last lt time[length(time) - 1]
+echo "t_valid_us = $&t_valid_us"
+echo "settled = $&settled"
+
+* Time the valid flag, or give the run length if it never rises
+let flagged = v(valid) gt half
+let t_end = time[length(time) - 1]
+let t_flag = vecmin(time * flagged + t_end * (flagged eq 0))
+let t_code_us = (t_flag - t_wake) * 1e6
+echo "t_code_us = $&t_code_us"
+.endc
+.end
