@@ -1,15 +1,25 @@
 * jesrange channel bench body
 
+.include $ROOT/circuits/row_slice.spice
+.include $ROOT/circuits/jesrange.spice
+.include $ROOT/benches/sequencer.spice
+
+* KLU: a third faster than the default solver on the whole channel
+.option klu
+
 * Supplies: VDDA, VDDD, and the bench's own supply for IBIAS
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vbench vbench 0 {vdd}
 Ibias vbench ibias 1u
 
-* Clock and reset through a source impedance
-Vclk clk_src 0 pulse 0 {vddd} 0.5u 2n 2n 498n 1u
-Rclk clk_src clk 1k
-Cclk clk 0 20f
+* Clock as a digital source
+* An analog clock edge costs some 50 time points a cycle, so the sequencer's clock stays digital.
+Vctl clock_control 0 0
+aclock clock_control clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=180 rise_delay=100p fall_delay=100p
+
+* Reset through a source impedance
 Vrst rst_src 0 pwl 0 0 2.5u 0 2.51u {vddd}
 Rrst rst_src rst_n 1k
 Crst rst_n 0 20f
@@ -36,3 +46,7 @@ Ccode6 code6 0 10f
 Ccode7 code7 0 10f
 Cvalid valid 0 10f
 Cmiss miss 0 10f
+
+* Sequencer with SLEEP and ADAPT shortened
+Xseq clk rst_n win0 win1 win2 win3 win4 win5 win6 win7
++ sleep boost sb sc code0 code1 code2 code3 code4 code5 code6 code7 valid miss vddd 0 sequencer_short

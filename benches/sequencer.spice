@@ -3,15 +3,15 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Bridges and pin buffers
-.subckt sequencer_pins clk rst_n win0 win1 win2 win3 win4 win5 win6 win7
+.subckt sequencer_pins rst_n win0 win1 win2 win3 win4 win5 win6 win7
 + sleep boost sb sc code0 code1 code2 code3 code4 code5 code6 code7 valid miss vddd vssd
-+ d_clk d_rst_n d_win0 d_win1 d_win2 d_win3 d_win4 d_win5 d_win6 d_win7
++ d_rst_n d_win0 d_win1 d_win2 d_win3 d_win4 d_win5 d_win6 d_win7
 + d_sleep d_boost d_sb d_sc d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_valid d_miss
 
-* Sense the inputs at half the logic supply
-ain [%vd(clk vssd) %vd(rst_n vssd) %vd(win0 vssd) %vd(win1 vssd) %vd(win2 vssd) %vd(win3 vssd)
+* Sense the inputs at half the logic supply; clk is a digital node
+ain [%vd(rst_n vssd) %vd(win0 vssd) %vd(win1 vssd) %vd(win2 vssd) %vd(win3 vssd)
 + %vd(win4 vssd) %vd(win5 vssd) %vd(win6 vssd) %vd(win7 vssd)]
-+ [d_clk d_rst_n d_win0 d_win1 d_win2 d_win3 d_win4 d_win5 d_win6 d_win7] sense
++ [d_rst_n d_win0 d_win1 d_win2 d_win3 d_win4 d_win5 d_win6 d_win7] sense
 .model sense adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 
 * Drive the outputs
@@ -30,11 +30,11 @@ xbuf_sc sc_d vssd vssd vddd vddd sc sky130_fd_sc_hd__buf_2
 .subckt sequencer clk rst_n win0 win1 win2 win3 win4 win5 win6 win7
 + sleep boost sb sc code0 code1 code2 code3 code4 code5 code6 code7 valid miss vddd vssd
 .model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jesrange_seq.vvp"] delay=100p
-artl [d_clk d_rst_n d_win7 d_win6 d_win5 d_win4 d_win3 d_win2 d_win1 d_win0]
+artl [clk d_rst_n d_win7 d_win6 d_win5 d_win4 d_win3 d_win2 d_win1 d_win0]
 + [d_sleep d_boost d_sb d_sc d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_miss] rtl
-xpins clk rst_n win0 win1 win2 win3 win4 win5 win6 win7
+xpins rst_n win0 win1 win2 win3 win4 win5 win6 win7
 + sleep boost sb sc code0 code1 code2 code3 code4 code5 code6 code7 valid miss vddd vssd
-+ d_clk d_rst_n d_win0 d_win1 d_win2 d_win3 d_win4 d_win5 d_win6 d_win7
++ d_rst_n d_win0 d_win1 d_win2 d_win3 d_win4 d_win5 d_win6 d_win7
 + d_sleep d_boost d_sb d_sc d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_valid d_miss sequencer_pins
 .ends
 
@@ -42,10 +42,10 @@ xpins clk rst_n win0 win1 win2 win3 win4 win5 win6 win7
 .subckt sequencer_short clk rst_n win0 win1 win2 win3 win4 win5 win6 win7
 + sleep boost sb sc code0 code1 code2 code3 code4 code5 code6 code7 valid miss vddd vssd
 .model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jesrange_seq_short.vvp"] delay=100p
-artl [d_clk d_rst_n d_win7 d_win6 d_win5 d_win4 d_win3 d_win2 d_win1 d_win0]
+artl [clk d_rst_n d_win7 d_win6 d_win5 d_win4 d_win3 d_win2 d_win1 d_win0]
 + [d_sleep d_boost d_sb d_sc d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_miss] rtl
-xpins clk rst_n win0 win1 win2 win3 win4 win5 win6 win7
+xpins rst_n win0 win1 win2 win3 win4 win5 win6 win7
 + sleep boost sb sc code0 code1 code2 code3 code4 code5 code6 code7 valid miss vddd vssd
-+ d_clk d_rst_n d_win0 d_win1 d_win2 d_win3 d_win4 d_win5 d_win6 d_win7
++ d_rst_n d_win0 d_win1 d_win2 d_win3 d_win4 d_win5 d_win6 d_win7
 + d_sleep d_boost d_sb d_sc d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_valid d_miss sequencer_pins
 .ends

@@ -6,10 +6,10 @@ sequencer check
 vddd vddd 0 {vddd}
 vssd vssd 0 0
 
-* Clock and reset through a source impedance
-vclk clk_src 0 pulse 0 {vddd} 0.5u 2n 2n 498n 1u
-rclk clk_src clk 1k
-cclk clk 0 20f
+* Digital clock, reset through a source impedance
+vctl clock_control 0 0
+aclock clock_control clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=180 rise_delay=100p fall_delay=100p
 vrst rst_src 0 pwl 0 0 2.5u 0 2.51u {vddd}
 rrst rst_src rst_n 1k
 crst rst_n 0 20f
@@ -44,7 +44,7 @@ csc sc 0 200f
 
 .control
 set num_threads=1
-save v(clk) v(rst_n) v(vddd) v(sleep) v(boost) v(sb) v(sc) v(valid) v(miss)
+save v(rst_n) v(vddd) v(sleep) v(boost) v(sb) v(sc) v(valid) v(miss)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 tran 10n 350u
 

@@ -1,15 +1,6 @@
 Whole channel supply current awake and asleep
 
-.include $ROOT/circuits/row_slice.spice
-.include $ROOT/circuits/jesrange.spice
-.include $ROOT/benches/sequencer.spice
 .include $ROOT/benches/channel.spice
-
-* KLU: faster than the default solver on the whole channel
-.option klu
-
-Xseq clk rst_n win0 win1 win2 win3 win4 win5 win6 win7
-+ sleep boost sb sc code0 code1 code2 code3 code4 code5 code6 code7 valid miss vddd 0 sequencer_short
 
 * Uniform 1 nA background on every pixel
 .include $ROOT/benches/background.spice

@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures come from
+schematic simulations with ``signoff sim`` at the corner named.
+
+Receptor output above 1.1 V at the slow corner
+----------------------------------------------
+
+With a standard-threshold feedback nfet, vo rose above the 1.1 V that the
+focus slice inputs allow at the slow corner and 5 nA. The feedback gate vf
+must sit a threshold above the photodiode node, and vo follows vf. The
+feedback nfet is now an lvt device of the same 1/16 size, which puts vo
+between 0.94 and 1.08 V at the slow corner (``receptor_op``).
+
+Slice tail and bus devices out of headroom at the slow corner
+-------------------------------------------------------------
+
+The focus slice inputs, the bus2 rectifier nfet and the summer's pfet
+cascodes ran out of drain-source voltage at the slow corner, so the tail and
+the bus copies left saturation. They are lvt devices now. The lowest tail
+voltage is 0.30 V at the fast corner and 0.1 nA (``row_op``).
+
+RESET boost ending as S_b opens
+-------------------------------
+
+The receptor load runs at six times its current while the boost is on. When
+the boost ended together with RESET, vf was left set for the boosted current
+and vo landed about 0.35 V low in ADAPT (``receptor_tran``). The boost is now
+a sequencer output of its own that ends 50 cycles before RESET, so the loop
+settles at its normal current before S_b opens.
+
+Bias lines too slow to return after sleep
+-----------------------------------------
+
+The first whole-channel run at tt latched a miss. Every row gave the same
+current after wake-up, because the receptor load, cascode and rectifier lines
+had been pulled to their rails in sleep. Their masters carry 9 to 72 nA, and
+the lines carry up to 9 pF of gates across the array, so they need more than
+100 us to return. These four lines are now held by their own gate
+capacitance through sleep, with only the masters' drains cut off, and the
+receptor branches are cut by two switches in each row instead. The 3 m scene
+then gives code 6 (``scene_3m0``, tt).
+
+Bias current of the bus floor line 11% high
+-------------------------------------------
+
+The 1/8 sink that feeds the vfp master gave 11% more than half a 1/4 unit,
+so vref1 and vref2 came out at 0.55 and 1.33 V at tt. Its length is now 8.9 um,
+which gives 0.50 and 1.20 V (``row_op``).
+
+Code latched one cycle early
+----------------------------
+
+The sequencer judged the winner word over the four cycles that ended one
+cycle before WAKE ended, and took the code from the second-to-last cycle. A
+change in the last cycle was missed. The stability count now includes the
+current cycle and the code comes from the synchronised word itself
+(``make logic``).
+
+Whole-channel run over its time budget
+--------------------------------------
+
+The first whole-channel run took 4.4 minutes of CPU, against 3 minutes.
+About 50 time points a cycle were spent on the edges of the analog clock.
+The benches now use the KLU solver and give the sequencer a digital clock,
+which is not an analog pin of the channel.
+
+Open failures
+-------------
+
+Charge injection of S_b at the fast corner
+    S_b leaves -0.94 fC on vf at the fast corner against the 0.5 fC budget
+    (``receptor_tran``). Node a floats in GAP, so only half of the channel
+    charge of S_b returns to vf, and the half-size dummy cancels it only in
+    part. The retention row is the figure that this bears on.
+
+Focus current at zero contrast
+    A row with no contrast still gives 0.04 uA at tt and 0.16 uA at the slow
+    corner (``row_sml``), against about 1 uA for the sharp row. The two
+    drains of the slice input pair sit at different voltages. Cascoding the
+    pair's drains is the fix that is planned.
