@@ -6,8 +6,9 @@ BENCH    ?= scene_3m0
 CORNER   ?= tt
 TCLSH    ?= tclsh
 IVERILOG ?= iverilog
-SCENES   := 1m5 3m0 4m5
+SCENES   := 1m5 3m0 4m5 move
 STEP_US  := 210
+MOVE_US  := 280
 
 .PHONY: all channel check scenes rtl sim signoff tests clean
 
@@ -31,6 +32,11 @@ scenes: $(foreach s,$(SCENES),build/scenes/scene_$(s).spice)
 build/scenes/scene_%.spice: scripts/scene.tcl
 	mkdir -p build/scenes
 	$(TCLSH) scripts/scene.tcl $(subst m,.,$*) $(STEP_US) $@
+
+# The object at 5 m moves to 4.5 m during the second sleep
+build/scenes/scene_move.spice: scripts/scene.tcl
+	mkdir -p build/scenes
+	$(TCLSH) scripts/scene.tcl 5.0 $(STEP_US) $@ 4.5 $(MOVE_US)
 
 # Refresh the committed scenes
 cases: scenes

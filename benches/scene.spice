@@ -6,5 +6,6 @@
 set num_threads=1
 save v(vddd) v(sleep) v(valid) v(miss) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 tran 50n 264u
+let wake_number = 1
 .include $ROOT/benches/latch.control
 .endc

@@ -11,7 +11,10 @@ Row slice start-up from a cold supply
 * Supplies
 Vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
 Vbench vbench 0 pwl(0 0 {t_ramp} {vdd})
+* Clamp the IBIAS pin with the drain junction of the source's output device: an ideal source
+* alone drives the pin to about 26 V during the ramp, before the bias generator can take its current.
 Ibias vbench ibias pwl(0 0 {t_ramp} 1u)
+Xcompliance ibias vbench sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
 
 * Controls in RESET, rising with the supply
 Vsleep sleep_drive 0 0

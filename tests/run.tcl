@@ -42,6 +42,21 @@ file mkdir $scratch
 check "missing arguments fail" {[generator_status 3.0] != 0}
 check "garbled distance fails" {[generator_status three 210 [file join $scratch bad.spice]] != 0}
 check "good call passes" {[generator_status 3.0 210 [file join $scratch good.spice]] == 0}
+check "move before the step fails" {[generator_status 5.0 210 [file join $scratch bad.spice] 4.5 100] != 0}
+check "garbled moved distance fails" {[generator_status 5.0 210 [file join $scratch bad.spice] far 280] != 0}
+
+# Check a moving scene against its two still scenes
+set moving [file join $scratch moving.spice]
+generator_status 5.0 210 $moving 4.5 280
+set handle [open $moving]
+set text [read $handle]
+close $handle
+regexp {iph_r7_c1 \S+ 0 pwl\(([^)]*)\)} $text -> wave
+set points [split [string trim $wave]]
+check "moving scene has five points" {[llength $points] == 10}
+check "row 7 starts at its 5 m current" {abs([lindex $points 5] - [pixel_current 7 1 5.0]) < 1e-15}
+check "row 7 ends at its 4.5 m current" {abs([lindex $points 9] - [pixel_current 7 1 4.5]) < 1e-15}
+check "the move comes after the step" {[lindex $points 6] > [lindex $points 4]}
 
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

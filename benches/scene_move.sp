@@ -1,0 +1,13 @@
+Whole channel with the object moving from 5 m to 4.5 m in sleep
+
+.include $ROOT/tests/cases/scene_move.spice
+.include $ROOT/benches/channel.spice
+
+.control
+set num_threads=1
+save v(vddd) v(sleep) v(valid) v(miss) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+tran 50n 330u
+let wake_number = 2
+.include $ROOT/benches/latch.control
+.endc
+.end
