@@ -7,7 +7,7 @@ Whole channel supply current awake and asleep
 
 .control
 set num_threads=1
-save v(vddd) v(sleep) i(vdda) i(vbench)
+save v(vddd) v(sleep) v(ibias) i(vdda) i(vbench)
 tran 50n 258u
 
 * Find the first sleep and wake
@@ -23,6 +23,8 @@ let t_awake = t_wake + 16u
 let t_latch = t_wake + 31u
 meas tran i_active avg i(vdda) from=$&t_awake to=$&t_latch
 meas tran i_bias avg i(vbench) from=$&t_awake to=$&t_latch
+meas tran ibias_pin_awake_v avg v(ibias) from=$&t_awake to=$&t_latch
+meas tran ibias_pin_sleep_v avg v(ibias) from=$&t_asleep to=$&t_wake
 let sleep_ua = -i_sleep * 1e6
 let active_ua = -i_active * 1e6
 let ibias_ua = -i_bias * 1e6

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand from the plan and the kit's model files and ran no simulation. Each fault they showed is listed below with the fix taken into the design and the run that covers it. No limit was eased for any of them.
+Faults found in the plan before the circuits were designed are listed below, each with the fix taken into the design and the run that covers it. Cases 1 to 7 come from the first reading of the plan, cases 8 to 11 from a second one. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 1
      - A fixed WAKE of 40 cycles at 1 MHz puts ``valid`` 41 us after the fall of ``sleep`` at every corner, past the 40 us wake limit, however fast the analog settles. The wake figure would then only count clock cycles.
      - high
-     - WAKE ends after at least 8 cycles once the synchronised winner word has held one one-hot value for 4 cycles, and after 32 cycles at the latest. The wake figure is timed on the analog winner word from the fall of ``sleep``.
-     - ``wake`` prints ``t_valid_us`` and ``t_code_us`` at every corner. The sequencer's own bench (a late word, a word that never settles, a wrong word stable early) is not built yet and is listed as pending.
+     - WAKE lasts 32 cycles, and the code is valid if the synchronised word has held one one-hot value for its last 4 cycles (see case 8). The wake figure is timed on the analog winner word from the fall of ``sleep``.
+     - ``wake`` prints ``t_valid_us`` and ``t_code_us`` at every corner. ``make logic`` checks a late word, a word that never settles and a wrong word that is stable early.
    * - 2
      - The receptor input node was counted as the photodiode alone. The amplifier gate and the feedback source add 15 to 30 fF, so the damping at 0.1 nA falls to about 0.4 and the phase margin to 42 to 44 degrees.
      - high
@@ -35,7 +35,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 5
      - In RESET the amplifier drives C1 directly, so a cold start slews about 1.1 pF with 15 nA and takes 60 to 80 us.
      - medium
-     - The load current rises 6 times while ``sb`` and ``sc`` are both high, and RESET lasts 200 cycles.
+     - The load current rises 6 times during the first 150 of the 200 RESET cycles (see case 9).
      - ``startup`` at every corner.
    * - 6
      - Opening IBIAS in sleep leaves the bench's 1 uA with no path. The pin runs out of compliance, 1 uA disappears from the supply reading and the stored charge kicks every bias line at wake-up.
@@ -47,3 +47,23 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - vo is held within 0.55 to 1.1 V over 0.1 to 5 nA by long feedback and amplifier nfets, and the slice keeps at least 0.15 V across its tail.
      - ``row_op`` prints the lowest and highest vo and the lowest tail voltage at 0.1 and 5 nA at every corner, held to the project's own rows.
+   * - 8
+     - An object moves from 5 m to 4.5 m during sleep. The receptors wake near their old outputs, so row 8 leads for the first microseconds and a WAKE that ends early on a stable word latches code 10 instead of 9.
+     - high
+     - WAKE always lasts 32 cycles, which still meets the 40 us limit, and stability only decides between valid and miss.
+     - ``scene_move`` (whole channel, code at the second wake) and the moving-object case of ``make logic``.
+   * - 9
+     - The RESET boost ended as S_b opened, so vf was left set for six times the load current and vo landed far below its range.
+     - high
+     - The boost is a sequencer output of its own that ends 50 cycles before RESET does.
+     - ``startup`` and ``receptor_tran``, and the boost timing in ``sequencer_check`` and ``make logic``.
+   * - 10
+     - Nothing shields the held node from light. The S_b and dummy diffusions on vf collect photocurrent, and 0.1 um2 of lit junction alone loses about 2.8 fC in 200 us against the 1 fC budget.
+     - high
+     - The row slice must be covered by grounded top metal that is open only over the photodiodes, with a guard ring around each photodiode. The layout is not drawn yet, so this stands as a rule of the layout and as a pending item.
+     - ``retention`` and ``retention_2ms`` add an estimated residual photocurrent at vf and vo.
+   * - 11
+     - Each ADAPT joins node a, charged to vo in HOLD, to vf. This is a switched-capacitor path that removes about C_a/C2 of a still object's response in every frame.
+     - medium
+     - The sequencer enters ADAPT only every 16 frames.
+     - ``still_object`` measures the loss in each ADAPT.
