@@ -35,32 +35,8 @@ I8 pd8 0 {iph}
 .control
 set num_threads=1
 op
-let vos = vector(8)
-let tails = vector(8)
-let vos[0] = v(xrow.vo1)
-let tails[0] = v(xrow.xslice1.tail)
-let vos[1] = v(xrow.vo2)
-let tails[1] = v(xrow.xslice2.tail)
-let vos[2] = v(xrow.vo3)
-let tails[2] = v(xrow.xslice3.tail)
-let vos[3] = v(xrow.vo4)
-let tails[3] = v(xrow.xslice4.tail)
-let vos[4] = v(xrow.vo5)
-let tails[4] = v(xrow.xslice5.tail)
-let vos[5] = v(xrow.vo6)
-let tails[5] = v(xrow.xslice6.tail)
-let vos[6] = v(xrow.vo7)
-let tails[6] = v(xrow.xslice7.tail)
-let vos[7] = v(xrow.vo8)
-let tails[7] = v(xrow.xslice8.tail)
-let vo_min = vecmin(vos)
-let vo_max = vecmax(vos)
-let tail_v = vecmin(tails)
-let ivdda_ua = -i(vdda) * 1e6
-echo "vo_min = $&vo_min"
-echo "vo_max = $&vo_max"
-echo "tail_v = $&tail_v"
-echo "row_ua = $&ivdda_ua"
-print v(vbp) v(vcas) v(vtail) v(vrp) v(vrn) v(vref1) v(vref2) v(vtp) v(vtn) v(vfp) v(vfn) v(vbn_wta) v(ibias) v(xrow.sml) v(vc) v(win)
+.include $ROOT/benches/row_op.control
+let row_ua = -i(vdda) * 1e6
+echo "row_ua = $&row_ua"
 .endc
 .end

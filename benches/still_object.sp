@@ -113,19 +113,18 @@ meas tran object_once_last find v(vo_object_once) at=$&t_last
 meas tran still_once_first find v(vo_still_once) at=$&t_first
 meas tran still_once_last find v(vo_still_once) at=$&t_last
 
-* response against the adapted level
-let first_mv = 1000 * (object_every_first - object_every_before)
-let last_mv = 1000 * (object_every_last - object_every_before)
+* response against the still pixel of the same pattern
+* Take the still pixel as the adapted level: switch charge moves both outputs alike in every ADAPT.
+let first_mv = 1000 * (object_every_first - still_every_first)
+let last_mv = 1000 * (object_every_last - still_every_last)
 let kept_pct = 100 * last_mv / first_mv
 let loss_pct_per_adapt = 100 * (1 - (last_mv / first_mv)^(1 / frames))
-let kept_hold_pct = 100 * (object_once_last - object_once_before) / (object_once_first - object_once_before)
+let kept_hold_pct = 100 * (object_once_last - still_once_last) / (object_once_first - still_once_first)
 
-* response against the still pixel, free of kicks and drift
-let first_net_mv = 1000 * (object_every_first - still_every_first)
-let last_net_mv = 1000 * (object_every_last - still_every_last)
-let kept_net_pct = 100 * last_net_mv / first_net_mv
-let loss_net_pct_per_adapt = 100 * (1 - (last_net_mv / first_net_mv)^(1 / frames))
-let kept_hold_net_pct = 100 * (object_once_last - still_once_last) / (object_once_first - still_once_first)
+* shifts against the level before the step
+let first_raw_mv = 1000 * (object_every_first - object_every_before)
+let last_raw_mv = 1000 * (object_every_last - object_every_before)
+let last_hold_raw_mv = 1000 * (object_once_last - object_once_before)
 let drift_mv = 1000 * (still_every_last - still_every_first)
 let drift_hold_mv = 1000 * (still_once_last - still_once_first)
 
@@ -134,11 +133,9 @@ echo "last_mv = $&last_mv"
 echo "kept_pct = $&kept_pct"
 echo "loss_pct_per_adapt = $&loss_pct_per_adapt"
 echo "kept_hold_pct = $&kept_hold_pct"
-echo "first_net_mv = $&first_net_mv"
-echo "last_net_mv = $&last_net_mv"
-echo "kept_net_pct = $&kept_net_pct"
-echo "loss_net_pct_per_adapt = $&loss_net_pct_per_adapt"
-echo "kept_hold_net_pct = $&kept_hold_net_pct"
+echo "first_raw_mv = $&first_raw_mv"
+echo "last_raw_mv = $&last_raw_mv"
+echo "last_hold_raw_mv = $&last_hold_raw_mv"
 echo "drift_mv = $&drift_mv"
 echo "drift_hold_mv = $&drift_hold_mv"
 .endc

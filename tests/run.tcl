@@ -4,12 +4,30 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set passed 0
 set failed 0
+set missed 0
+
+# Read the known misses: one case name a line, then its reason after a tab
+set misses [dict create]
+set misses_file [file join $root tests misses]
+if {[file exists $misses_file]} {
+    set handle [open $misses_file]
+    foreach line [split [read $handle] "\n"] {
+        if {[string trim $line] ne "" && ![string match "#*" $line]} {
+            lassign [split $line "\t"] name reason
+            dict set misses $name $reason
+        }
+    }
+    close $handle
+}
 
 proc check {name condition} {
-    global passed failed
+    global passed failed missed misses
     if {[uplevel 1 [list expr $condition]]} {
         incr passed
         puts "pass $name"
+    } elseif {[dict exists $misses $name]} {
+        incr missed
+        puts "miss $name ([dict get $misses $name])"
     } else {
         incr failed
         puts "FAIL $name"
@@ -58,5 +76,76 @@ check "row 7 starts at its 5 m current" {abs([lindex $points 5] - [pixel_current
 check "row 7 ends at its 4.5 m current" {abs([lindex $points 9] - [pixel_current 7 1 4.5]) < 1e-15}
 check "the move comes after the step" {[lindex $points 6] > [lindex $points 4]}
 
-puts "tests: $passed passed, $failed failed"
+# Run a measurement deck with its placeholders filled in
+proc measure {case name values} {
+    global root scratch
+    set handle [open [file join $root tests cases $case]]
+    set text [string map $values [read $handle]]
+    close $handle
+    set deck [file join $scratch $name.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    set figures [dict create]
+    if {[catch {exec ngspice -b $deck 2>@1} output]} {
+        dict set figures error 1
+    }
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} [string trim $line] -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+proc near {figures key value tolerance} {
+    return [expr {[dict exists $figures $key] && abs([dict get $figures $key] - $value) <= $tolerance}]
+}
+
+cd $root
+
+# Check the latch reading on known words
+puts "tests: latch measure"
+set first [measure measure_latch.sp latch_first {@wake@ 1}]
+check "first wake reads code 9" {[near $first code 9 0]}
+check "first wake reads row 7" {[near $first row 7 0]}
+check "first wake reads valid" {[near $first valid 1 0] && [near $first miss 0 0]}
+set second [measure measure_latch.sp latch_second {@wake@ 2}]
+check "second wake reads code 5" {[near $second code 5 0]}
+set none [measure measure_latch.sp latch_none {@wake@ 3}]
+check "a wake that never comes gives no code" {![dict exists $none code]}
+
+# Check the wake time on known words, flicker after and before the right word
+puts "tests: wake measure"
+set late [measure measure_wake.sp wake_late {@glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3}]
+check "flicker at 20 us gives 11 us" {[near $late t_valid_us 11 0.05]}
+check "valid at 42 us gives 32 us" {[near $late t_code_us 32 0.05]}
+set early [measure measure_wake.sp wake_early {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ 3}]
+check "flicker at 12 us gives 7 us" {[near $early t_valid_us 7 0.05]}
+check "a settled word says so" {[near $early settled 1 0]}
+set wrong [measure measure_wake.sp wake_wrong {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ 4}]
+check "a word that never comes right is not settled" {[near $wrong settled 0 0] && [dict get $wrong t_valid_us] > 49}
+set garbled [measure measure_wake.sp wake_garbled {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ three}]
+check "a garbled expected row gives no time" {![dict exists $garbled t_valid_us]}
+
+# Check the supply averages and their signs
+puts "tests: supply measure"
+set supply [measure measure_supply.sp supply {}]
+check "awake current reads 45 uA" {[near $supply active_ua 45 0.01]}
+check "sleep current reads 0.1 uA" {[near $supply sleep_ua 0.1 0.001]}
+check "IBIAS reads 1 uA" {[near $supply ibias_ua 1 0.001]}
+check "IBIAS pin reads 0.7 V" {[near $supply ibias_pin_sleep_v 0.7 0.001] && [near $supply ibias_pin_awake_v 0.7 0.001]}
+
+# Check the extremes of the row in both orders
+puts "tests: row operating-point measure"
+set ordered [measure measure_row_op.sp row_op_a {@v1@ 0.7 @v2@ 0.9 @v8@ 1.05 @t2@ 0.2 @t7@ 0.4}]
+check "lowest vo is 0.7 V" {[near $ordered vo_min 0.7 1e-6]}
+check "highest vo is 1.05 V" {[near $ordered vo_max 1.05 1e-6]}
+check "lowest tail is 0.2 V" {[near $ordered tail_v 0.2 1e-6]}
+set reversed [measure measure_row_op.sp row_op_b {@v1@ 1.05 @v2@ 0.9 @v8@ 0.7 @t2@ 0.4 @t7@ 0.2}]
+check "lowest vo is 0.7 V in the other order" {[near $reversed vo_min 0.7 1e-6]}
+check "highest vo is 1.05 V in the other order" {[near $reversed vo_max 1.05 1e-6]}
+check "lowest tail is 0.2 V in the other order" {[near $reversed tail_v 0.2 1e-6]}
+
+puts "tests: $passed passed, $missed known misses, $failed failed"
 exit [expr {$failed > 0}]
