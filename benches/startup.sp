@@ -11,10 +11,12 @@ Row slice start-up from a cold supply
 * Supplies
 Vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
 Vbench vbench 0 pwl(0 0 {t_ramp} {vdd})
-* Clamp the IBIAS pin with the drain junction of the source's output device: an ideal source
-* alone drives the pin to about 26 V during the ramp, before the bias generator can take its current.
-Ibias vbench ibias pwl(0 0 {t_ramp} 1u)
-Xcompliance ibias vbench sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
+* IBIAS from a pfet mirror on the bench supply, both rising with the ramp
+* Use a mirror, not a bare current source: the pin has no path for 1 uA until the supply is up,
+* and a bare source drives it to about 26 V at the slow corner.
+Ireference reference 0 pwl(0 0 {t_ramp} 1u)
+Xreference reference reference vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsource ibias reference vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Controls in RESET, rising with the supply
 Vsleep sleep_drive 0 0

@@ -13,7 +13,7 @@ receptor response to a still object across frames
 .param o_gap_out={o_adapt+t_adapt}
 .param o_hold={o_gap_out+t_gap}
 
-* The object appears in the SLEEP after frame 0, so WAKE 0 gives the adapted level.
+* The object appears in the SLEEP after frame 0 and stays.
 .param t_step={t_frames+t_frame+1u}
 .param t_end={t_frames+(frames+1)*t_frame+t_sleep+t_wake}
 .csparam t_frames={t_frames}
@@ -54,11 +54,13 @@ Vboost boost_drive 0 pwl(0 {vdd} {t_boost} {vdd} {t_boost+edge} 0)
 Rboost boost_drive boost 1k
 
 * bias lines, held through sleep
-* Drive sb_n of both switch patterns from the bench, so the generator's own copy is left open.
+* Use the bias generator, which holds vbp and vcas through sleep. Masters that pull them to the rails,
+* as in receptor_tran, leave vo 0.45 V low at the end of a 32 us WAKE.
+* sb_n of both switch patterns comes from the bench, so the generator's own copy is left open.
 Xbias ibias sleep boost sb_every sb_n_bias vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 bias_gen
 
 * switch controls with ADAPT in every frame
-* A repeated PWL must have a point at its repeat time, hence the point at t_frames.
+* Give each repeated PWL a point at t_frames: ngspice rejects a repeat time that is not a point.
 Vsb_every sb_every_drive 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+edge} 0 {t_frames} 0
 + {t_frames+o_adapt} 0 {t_frames+o_adapt+edge} {vdd} {t_frames+o_gap_out} {vdd} {t_frames+o_gap_out+edge} 0
 + {t_frames+t_frame} 0) r={t_frames}

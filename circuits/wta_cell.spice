@@ -8,9 +8,10 @@ XM1 in vc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 XM2 mirror in vc vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Copy of the winner's current
-* 2/2: long pfet mirror, copy error well below the I_C/2 threshold
-XM3 mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 compare mirror vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2/2 lvt: long pfet mirror, copy error well below the I_C/2 threshold; a standard-Vt diode
+* needs over 1.1 V at the slow corner, which leaves the winner's M2 no drain voltage
+XM3 mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 compare mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Threshold at I_C/2
 * 1/4: one unit of the I_C line, which sinks two units at the common node
