@@ -65,5 +65,5 @@ Faults found in the plan before the circuits were designed are listed below, eac
    * - 11
      - Each ADAPT joins node a, charged to vo in HOLD, to vf. This is a switched-capacitor path that removes about C_a/C2 of a still object's response in every frame.
      - medium
-     - The sequencer enters ADAPT only every 16 frames.
-     - ``still_object`` measures the loss in each ADAPT.
+     - The case holds: each ADAPT takes 4.0 to 4.7% of the response (10 us ADAPT, ``still_object``, schematic). The sequencer now enters ADAPT only every 16 frames, which stretches the decay of a still object from about 6 ms to 64 to 92 ms. How often to adapt must be set again from node a's extracted capacitance, so the case stays on the pending list.
+     - ``still_object`` measures the loss in each ADAPT at every corner.

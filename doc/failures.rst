@@ -42,6 +42,17 @@ capacitance through sleep, with only the masters' drains cut off, and the
 receptor branches are cut by two switches in each row instead. The 3 m scene
 then gives code 6 (``scene_3m0``, tt).
 
+Winner-take-all without a winner at the slow corner
+---------------------------------------------------
+
+The three scenes latched a miss at the slow corner, and the wake-up never
+settled. With ideal row currents of 1.2 uA against 0.25 uA, the standard-Vt
+pfet diode that copies the winner's M2 current needed more than 1.1 V at the
+slow corner, so the drain of the winner's M2 fell to vc and the copy never
+reached I_C/2. The mirror pair is now lvt, which leaves the winner's drain at
+0.86 V and its compare node at 1.55 V at the slow corner (8-cell operating
+point, schematic).
+
 Bias current of the bus floor line 11% high
 -------------------------------------------
 
@@ -74,6 +85,13 @@ Charge injection of S_b at the fast corner
     (``receptor_tran``). Node a floats in GAP, so only half of the channel
     charge of S_b returns to vf, and the half-size dummy cancels it only in
     part. The retention row is the figure that this bears on.
+
+Still scene pulled down by S_b
+    With ADAPT in every frame, the output of a receptor that sees no change
+    steps down by about 2.2 mV in each ADAPT at tt and approaches a level
+    about 45 mV below its adapted one (``still_object``). The step is the
+    charge of S_b against the capacitance of node a, so adapting less often
+    only slows the approach.
 
 Focus current at zero contrast
     A row with no contrast still gives 0.04 uA at tt and 0.16 uA at the slow
