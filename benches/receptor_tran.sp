@@ -1,7 +1,7 @@
 receptor step and retention
 
 * RESET, ADAPT, step, GAP, HOLD, sleep and wake times
-.param t_boost=150u t_adapt=200u t_step=280u t_gap=330u t_hold=331u t_sleep=340u t_wake=540u t_end=640u
+.param t_boost=50u t_adapt=200u t_step=280u t_gap=330u t_hold=331u t_sleep=340u t_wake=540u t_end=640u
 .param edge=5n
 
 * supply and photocurrent with a +10% step
@@ -15,7 +15,7 @@ Vsleep_n sleep_n_drive 0 pwl(0 {vdd} {t_sleep} {vdd} {t_sleep+edge} 0 {t_wake} 0
 Rsleep_n sleep_n_drive sleep_n 1k
 
 * load bias, boosted in RESET, off in sleep
-* End the boost 50 us before RESET ends: vf must re-adapt at 9 nA, or ADAPT starts with vo 0.35 V low.
+* End the boost long before RESET ends: vf must re-adapt at 9 nA, or ADAPT starts with vo 0.35 V low.
 Iload vbp 0 pwl(0 54n {t_boost} 54n {t_boost+edge} 9n {t_sleep} 9n {t_sleep+edge} 0 {t_wake} 0 {t_wake+edge} 9n)
 * 1/16: same as the load
 Xload_master vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58

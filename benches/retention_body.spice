@@ -3,7 +3,7 @@
 .include $ROOT/circuits/row_slice.spice
 
 * Sequencer times on its 1 MHz clock
-.param t_boost=150u t_hold=200u t_gap_in=230u t_adapt=231u t_gap_out=281u t_hold_again=282u
+.param t_boost=50u t_hold=200u t_gap_in=230u t_adapt=231u t_gap_out=281u t_hold_again=282u
 .param t_sleep=320u t_wake={t_sleep+sleep_time} t_end={t_wake+62u}
 .param edge=1n iph=1n
 .csparam t_held={t_sleep-0.1u}
@@ -12,7 +12,7 @@
 
 * Residual photocurrent on the held node and the output
 * Lit junctions collect about 28 pA/um2 at 1 nA (140 pA/um2 at 5 nA). Two exposed diffusions of 0.1 um2
-* on each node give 5.6 pA unshielded. The defaults take 1% of that through the metal light shield.
+* on each node give 5.6 pA unshielded, and the defaults take 1% of that under a metal light shield.
 .param leak_vf=56f leak_vo=56f
 
 * Supplies
@@ -66,7 +66,7 @@ Ivo6 xrow.vo6 0 {leak_vo}
 Ivo7 xrow.vo7 0 {leak_vo}
 Ivo8 xrow.vo8 0 {leak_vo}
 
-* Set gmin to 1e-15: the default 1e-12 across each junction on vf leaks about 1 pA, far above the kit's junction leakage.
+* Set gmin to 1e-15. The default 1e-12 across each junction on vf leaks about 1 pA, far above the kit's junction leakage.
 .option gmin=1e-15
 
 .control
@@ -76,13 +76,24 @@ tran 20n $&t_end 0 1u
 
 * Compare each output settled after wake with its value held before sleep
 let dv_mv = 0
+let missing = 0
 foreach pixel 1 2 3 4 5 6 7 8
+  let vo_held_$pixel = -1
+  let vo_woken_$pixel = -1
   meas tran vo_held_$pixel find v(xrow.vo$pixel) at=$&t_held
   meas tran vo_woken_$pixel find v(xrow.vo$pixel) at=$&t_woken
-  let change = 1000 * (vo_woken_$pixel - vo_held_$pixel)
-  if abs(change) > abs(dv_mv)
-    let dv_mv = change
+  if vo_held_$pixel > 0 and vo_woken_$pixel > 0
+    let change = 1000 * (vo_woken_$pixel - vo_held_$pixel)
+    if abs(change) > abs(dv_mv)
+      let dv_mv = change
+    end
+  else
+    let missing = missing + 1
   end
 end
-echo "dv_mv = $&dv_mv"
+if missing = 0
+  echo "dv_mv = $&dv_mv"
+else
+  echo "dv_mv not measured"
+end
 .endc

@@ -3,17 +3,16 @@ Row slice start-up from a cold supply
 .include $ROOT/circuits/row_slice.spice
 
 * Supply ramp, boost window and run length
-.param t_ramp=10u t_boost=150u t_end=400u
+.param t_ramp=10u t_boost=60u t_end=400u
 .param edge=1n iph=1n
 .csparam t_end={t_end}
-.csparam t_boost={t_boost}
 
 * Supplies
 Vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
 Vbench vbench 0 pwl(0 0 {t_ramp} {vdd})
-* IBIAS from a pfet mirror on the bench supply, both rising with the ramp
-* Use a mirror, not a bare current source: the pin has no path for 1 uA until the supply is up,
-* and a bare source drives it to about 26 V at the slow corner.
+* IBIAS from a pfet mirror on the bench supply
+* Feed IBIAS through a mirror, not a bare current source. The pin takes no current until the supply
+* is up, and a bare source then drives it to tens of volts.
 Ireference reference 0 pwl(0 0 {t_ramp} 1u)
 Xreference reference reference vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsource ibias reference vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,15 +35,17 @@ Xic1 vc vbn_wta 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 Xic2 vc vbn_wta 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwin win 0 5f
 
-* Photocurrents
-I1 pd1 0 {iph}
-I2 pd2 0 {iph}
-I3 pd3 0 {iph}
-I4 pd4 0 {iph}
-I5 pd5 0 {iph}
-I6 pd6 0 {iph}
-I7 pd7 0 {iph}
-I8 pd8 0 {iph}
+* Photocurrents, on as the ramp ends
+* Switch the light on only as the ramp ends. A photodiode forward-biased by 1 nA before the supply
+* is up (pd near -0.29 V) stalls ngspice at the slow corner, at a 2 ps time step in the kit's photodiode model.
+I1 pd1 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {iph})
+I2 pd2 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {iph})
+I3 pd3 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {iph})
+I4 pd4 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {iph})
+I5 pd5 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {iph})
+I6 pd6 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {iph})
+I7 pd7 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {iph})
+I8 pd8 0 pwl(0 0 {t_ramp} 0 {t_ramp+1u} {iph})
 
 .control
 set num_threads=1
@@ -52,15 +53,29 @@ save xrow.vo1 xrow.vo2 xrow.vo3 xrow.vo4 xrow.vo5 xrow.vo6 xrow.vo7 xrow.vo8
 tran 20n $&t_end 0 200n
 
 * Find when the last output enters its final 10 mV band for good
+* The final value is the last point, so the run must reach its end.
 let t_ready_us = 0
+let missing = 0
+let t_last = time[length(time) - 1]
+if t_last < 0.999 * t_end
+  let missing = 1
+end
 foreach pixel 1 2 3 4 5 6 7 8
   let output = v(xrow.vo$pixel)
   let deviation = abs(output - output[length(output) - 1])
+  let t_in_$pixel = -1
   meas tran t_in_$pixel when deviation=10m cross=last
+  if t_in_$pixel < 0
+    let missing = missing + 1
+  end
   if t_in_$pixel * 1e6 > t_ready_us
     let t_ready_us = t_in_$pixel * 1e6
   end
 end
-echo "t_ready_us = $&t_ready_us"
+if missing = 0
+  echo "t_ready_us = $&t_ready_us"
+else
+  echo "t_ready_us not measured"
+end
 .endc
 .end

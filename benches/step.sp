@@ -3,7 +3,7 @@ Row slice receptor step
 .include $ROOT/circuits/row_slice.spice
 
 * Sequencer times on its 1 MHz clock, and the step on pixel 4
-.param t_boost=150u t_hold=200u t_gap_in=230u t_adapt=231u t_gap_out=281u t_hold_again=282u
+.param t_boost=50u t_hold=200u t_gap_in=230u t_adapt=231u t_gap_out=281u t_hold_again=282u
 .param t_step=300u t_settled=350u t_end=352u
 .param edge=1n iph=1n
 .csparam t_before={t_step-0.1u}
@@ -43,18 +43,24 @@ I6 pd6 0 {iph}
 I7 pd7 0 {iph}
 I8 pd8 0 {iph}
 
-* Set gmin to 1e-15: the default 1e-12 across each junction on vf leaks about 1 pA, far above the kit's junction leakage.
+* Set gmin to 1e-15. The default 1e-12 across each junction on vf leaks about 1 pA, far above the kit's junction leakage.
 .option gmin=1e-15
 
 .control
 set num_threads=1
-save xrow.vo4 xrow.xreceptor4.vf
+save xrow.vo4
 tran 20n $&t_end 0 200n
 
 * Take the settled step in HOLD, 50 us after the edge, not the peak.
+let vo_before = -1
+let vo_after = -1
 meas tran vo_before find v(xrow.vo4) at=$&t_before
 meas tran vo_after find v(xrow.vo4) at=$&t_settled
-let dv_mv = 1000 * (vo_after - vo_before)
-echo "dv_mv = $&dv_mv"
+if vo_before > 0 and vo_after > 0
+  let dv_mv = 1000 * (vo_after - vo_before)
+  echo "dv_mv = $&dv_mv"
+else
+  echo "dv_mv not measured"
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 receptor response to a still object across frames
 
 * RESET, then frames with the short sequencer lengths
-.param t_boost=150u t_reset=200u t_frames=201u
+.param t_boost=50u t_reset=200u t_frames=201u
 .param t_sleep=20u t_wake=32u t_latch=1u t_gap=1u t_adapt=10u t_hold=1u
 .param t_frame={t_sleep+t_wake+t_latch+t_gap+t_adapt+t_gap+t_hold}
 .param frames=16

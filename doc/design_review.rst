@@ -35,7 +35,7 @@ Faults found in the plan before the circuits were designed are listed below, eac
    * - 5
      - In RESET the amplifier drives C1 directly, so a cold start slews about 1.1 pF with 15 nA and takes 60 to 80 us.
      - medium
-     - The load current rises 6 times during the first 150 of the 200 RESET cycles (see case 9).
+     - The load current rises 6 times during the first 50 of the 200 RESET cycles (see case 9 and the start-up entry of the design failures).
      - ``startup`` at every corner.
    * - 6
      - Opening IBIAS in sleep leaves the bench's 1 uA with no path. The pin runs out of compliance, 1 uA disappears from the supply reading and the stored charge kicks every bias line at wake-up.

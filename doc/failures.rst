@@ -27,8 +27,18 @@ RESET boost ending as S_b opens
 The receptor load runs at six times its current while the boost is on. When
 the boost ended together with RESET, vf was left set for the boosted current
 and vo landed about 0.35 V low in ADAPT (``receptor_tran``). The boost is now
-a sequencer output of its own that ends 50 cycles before RESET, so the loop
+a sequencer output of its own that ends well before RESET, so the loop
 settles at its normal current before S_b opens.
+
+Start-up slower than 100 us
+---------------------------
+
+With the boost on for the first 150 of the 200 RESET cycles, vo sat about
+96 mV above its final value until the boost ended and settled 15 us later,
+so every receptor was ready only after about 165 us at every corner
+(``startup``). Without any boost the loop needs 88 to 144 us. The boost now
+lasts the first 50 cycles, which leaves 150 cycles for the loop to settle at
+its normal current before S_b opens.
 
 Bias lines too slow to return after sleep
 -----------------------------------------

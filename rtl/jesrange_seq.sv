@@ -4,7 +4,7 @@
 
 module jesrange_seq #(
     parameter int RESET_CYCLES  = 200,
-    parameter int BOOST_CYCLES  = 150,
+    parameter int BOOST_CYCLES  = 50,
     parameter int SLEEP_CYCLES  = 200,
     parameter int WAKE_CYCLES   = 32,
     parameter int STABLE_CYCLES = 4,

@@ -5,7 +5,7 @@
 module jesrange_seq_tb;
 
     localparam int RESET_CYCLES  = 200;
-    localparam int BOOST_CYCLES  = 150;
+    localparam int BOOST_CYCLES  = 50;
     localparam int SLEEP_CYCLES  = 200;
     localparam int WAKE_CYCLES   = 32;
     localparam int STABLE_CYCLES = 4;

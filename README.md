@@ -99,7 +99,7 @@ their off rail, and IBIAS is steered into a dummy diode.
 
 | State | sleep | boost | sb | sc | Cycles at 1 MHz |
 |---|---|---|---|---|---|
-| RESET | 0 | 1, then 0 | 1 | 1 | 200 (boost for the first 150) |
+| RESET | 0 | 1, then 0 | 1 | 1 | 200 (boost for the first 50) |
 | HOLD | 0 | 0 | 0 | 1 | 1 |
 | SLEEP | 1 | 0 | 0 | 1 | 200 |
 | WAKE | 0 | 0 | 0 | 1 | 32 |
