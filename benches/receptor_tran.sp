@@ -18,7 +18,8 @@ Rsleep_n sleep_n_drive sleep_n 1k
 * End the boost long before RESET ends: vf must re-adapt at 9 nA, or ADAPT starts with vo 0.35 V low.
 Iload vbp 0 pwl(0 54n {t_boost} 54n {t_boost+edge} 9n {t_sleep} 9n {t_sleep+edge} 0 {t_wake} 0 {t_wake+edge} 9n)
 * 1/16: same as the load
-Xload_master vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_master_1 master_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_master_2 vbp vbp master_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1/0.5: pulls vbp to vdda in sleep
 Xload_off vbp sleep_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

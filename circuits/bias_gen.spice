@@ -35,24 +35,33 @@ Xsink_boost boosted vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=5.6 ad=0.29 
 Xboost_switch vbp_d boost boosted vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Receptor load line vbp
-* eight 1/16 units of the receptor load at 9 nA each
-* The line holds its voltage on 64 load gates (about 9 pF) through sleep, because 72 nA would need
+* eight units of the receptor load (two 2/16 in series) at 9 nA each
+* The line holds its voltage on 64 load gates (about 35 pF) through sleep, because 72 nA would need
 * over 100 us to bring it back from the rail. Only the master's drain is cut off.
-Xload_1 vbp_d vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_2 vbp_d vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_3 vbp_d vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_4 vbp_d vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_5 vbp_d vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_6 vbp_d vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_7 vbp_d vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_8 vbp_d vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_1_1 load_1_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_1_2 vbp_d vbp load_1_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_2_1 load_2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_2_2 vbp_d vbp load_2_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_3_1 load_3_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_3_2 vbp_d vbp load_3_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_4_1 load_4_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_4_2 vbp_d vbp load_4_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_5_1 load_5_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_5_2 vbp_d vbp load_5_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_6_1 load_6_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_6_2 vbp_d vbp load_6_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_7_1 load_7_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_7_2 vbp_d vbp load_7_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_8_1 load_8_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_8_2 vbp_d vbp load_8_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.42/0.15 nfet pass: vbp stays under 1.1 V at every corner
 Xhold_bp vbp_d sleep_n vbp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Cascode line vcas
-* 1/16 unit of the load master: 9 nA into the stack, off in sleep
+* one unit of the load master: 9 nA into the stack, off in sleep
 * vcas is held through sleep like vbp.
-Xcas_src vcas_d vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcas_src_1 cas_src_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcas_src_2 vcas_d vbp_d cas_src_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1/2 diode over a 1/9 diode: copies of the receptor cascode and amplifier,
 * so the amplifier drain sits one saturation voltage above its need
 Xcas_top vcas_d vcas vamp vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,7 +84,8 @@ Xr_bottom vref1 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=502
 
 * Rectifier replicas at the rest voltage xr, 9 nA at nine times the width
 * of the slice device: the same current density as 1 nA in the slice
-Xrn_src vrn_d vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrn_src_1 rn_src_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrn_src_2 vrn_d vbp_d rn_src_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 18/1 lvt: nine 2/1 rectifier nfets
 Xreplica_n vrn_d vrn xr vssa sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * vrn and vrp are held through sleep like vbp: their 9 nA masters would need 100 us to restore them.

@@ -7,20 +7,25 @@
 Xdiode vssa pd sky130_fd_pr__photodiode area=36 perim=24
 
 * feedback and amplifier
-* 1/16: long for matching; lvt keeps vo under 1.1 V at the slow corner
-Xfeedback vdda vf pd vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two 2/16 in series: four times the area of 1/16 for the row offset, at no cost to the loop,
+* because the gates are on vf; lvt keeps vo under 1.1 V at the slow corner
+Xfeedback_1 vdda vf feedback_mid vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeedback_2 feedback_mid vf pd vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1/9: long for matching, keeps vo high
 Xamplifier x pd vfoot vssa sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/2: long for output resistance
 Xcascode vo vcas x vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/16: long for matching of the 9 nA load
-Xload vo vbp vload vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two 2/16 in series: large for matching of the 9 nA load, the gates are on the held vbp line
+Xload_1 load_mid vbp vload vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_2 vo vbp load_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feedback capacitor C2
 * 6.9 x 6.9 um: 100 fF unit
 Xc2 vo vf sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
-* capacitor C1 from ten units of C2
+* capacitor C1 from twelve units of C2
+* A gain of 13/kappa instead of 11/kappa lifts the focus signal above the row offset, and
+* stays under the 60 mV step limit at the fast corner.
 Xc1_0 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xc1_1 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xc1_2 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
@@ -31,6 +36,8 @@ Xc1_6 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xc1_7 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xc1_8 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xc1_9 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc1_10 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc1_11 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * adaptive element
 * Keep the drain area: without it ngspice drops the drain-to-well junction that adapts one way.
