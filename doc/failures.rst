@@ -70,6 +70,35 @@ The 1/8 sink that feeds the vfp master gave 11% more than half a 1/4 unit,
 so vref1 and vref2 came out at 0.55 and 1.33 V at tt. Its length is now 8.9 um,
 which gives 0.50 and 1.20 V (``row_op``).
 
+Row offset above 8%
+-------------------
+
+The first row offset run gave 9.2% sigma over 30 samples at tt against the
+8% limit (``row_offset``). The receptor outputs alone differed by 2.7 mV
+sigma against the 1.5 mV of the plan. The runs that followed are these, all
+30 samples at tt on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Row offset
+     - Step at fast
+   * - feedback nfet and load pfet as two 2/16 devices in series instead of 1/16
+     - 8.6%
+     - 44.7 mV
+   * - the same, and C1 of thirteen units instead of ten
+     - 5.5%
+     - 62.5 mV, above the 60 mV limit
+   * - the same, and C1 of twelve units
+     - 5.6%
+     - 58.9 mV
+
+The larger devices cost nothing in the loop, because their gates sit on vf
+and on the held vbp line. The higher gain lifts the focus signal, while the
+adapted offsets of vo stay where they are. The design keeps the last line.
+The step at the fast corner is left with 1.1 mV of margin.
+
 Code latched one cycle early
 ----------------------------
 
