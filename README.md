@@ -57,26 +57,42 @@ Other targets:
 
 ## Results
 
-Every figure below comes from the schematic, simulated with
-`signoff sim signoff/jesrange.toml BENCH --corner CORNER`, where BENCH is the
-name in the last column. None comes from an extracted layout, because the
-row slice is not drawn yet.
+Every figure below comes from the schematic, in the `signoff run
+signoff/jesrange.toml` of CI on a clean clone of this revision, where each
+bench runs at each corner (tt: 1.8 V, 27 C; slow: ss, 1.62 V, 0 C; fast: ff,
+1.98 V, 70 C). None comes from an extracted layout, because the row slice is
+not drawn yet. The last column names the bench.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| code of the 3 m scene | 6 | 6 | | | `scene_3m0` |
-| row of the 1.5 m scene | 1 | 1 | miss | 1 | `scene_1m5` |
-| row of the 3 m scene | 4 | 4 | miss | 4 | `scene_3m0` |
-| row of the 4.5 m scene | 7 | 7 | miss | 7 | `scene_4m5` |
-| code after a move from 5 m to 4.5 m | 9 | 9 | | | `scene_move` |
-| wake-up to a valid winner (us) | at most 40 | 7.4 | | | `wake` |
-| code after wake-up (us) | | 32 | | | `wake` |
-| active supply current (uA) | at most 120 at tt | 45.2 | | 46.3 | `supply` |
-| sleep supply current (uA) | at most 1 at fast | 0.089 | | 0.30 | `supply` |
-| IBIAS pin asleep and awake (V) | | | | 0.640, 0.640 | `supply` |
+| code of the 3 m scene | 6 | 6 | 6 | 6 | `scene_3m0` |
+| row of the 1.5 m scene | 1 | 1 | 1 | 1 | `scene_1m5` |
+| row of the 3 m scene | 4 | 4 | 4 | 4 | `scene_3m0` |
+| row of the 4.5 m scene | 7 | 7 | 7 | 7 | `scene_4m5` |
+| code after a move from 5 m to 4.5 m in sleep | 9 | 9 | 9 | 9 | `scene_move` |
+| wake-up to a valid winner (us) | at most 40 | 7.17 | 8.07 | 6.31 | `wake` |
+| wake-up to the valid flag (us) | | 32.0 | 32.0 | 32.0 | `wake` |
+| receptor step on 1 nA (mV) | 20 to 60 | 51.6 | 46.8 | 58.9 | `step` |
+| row offset, sigma of 30 samples (%) | at most 8 | 5.64 | | | `row_offset` |
+| retention through 200 us of sleep (mV) | within 10 at fast | | | 1.66 | `retention` |
+| retention through 2 ms of sleep (mV, stretch) | within 10 at fast | | | 7.17 | `retention_2ms` |
+| active supply current (uA) | at most 120 at tt | 44.1 | | 45.5 | `supply` |
+| sleep supply current (uA) | at most 1 at fast | 0.145 | | 0.500 | `supply` |
+| IBIAS pin asleep (V) | | 0.683 | | 0.640 | `supply` |
+| receptor loop phase margin, 0.1 to 5 nA (deg) | at least 45 | 70.0 | 70.6 | 69.3 | `receptor_loop` |
+| bus clamp phase margin (deg) | at least 45 | 69.1 | 74.7 | 68.3 | `clamp_loop` |
+| start-up to every vo within 10 mV (us) | at most 100 | 69.2 | 72.6 | 69.1 | `startup` |
+| lowest vo at 0.1 nA (V) | at least 0.55 | 0.847 | 0.945 | 0.717 | `row_op` |
+| highest vo at 5 nA (V) | at most 1.1 | 0.983 | 1.072 | 0.868 | `row_op` |
+| lowest slice tail voltage at 0.1 nA (V) | at least 0.15 | 0.361 | 0.407 | 0.298 | `row_op` |
+| sequencer outputs unknown after reset | 0 | 0 | | | `logic_reset` |
+| sequencer setup and hold slack (ns) | at least 0 | 796.9, 0.118 | | | `flow` |
+| sequencer routing and DRC violations | 0 | 0 | | | `flow` |
 
-A miss means that the sequencer latched no one-hot word, so the code stayed
-at its reset value. The slow corner is the next design step.
+The wake-up and step rows of the specification ask for the extracted row
+slice, so their figures stand for the schematic until it is drawn. A
+whole-channel run takes about 80 to 115 s of CPU, and the whole of CI takes
+about 6 minutes on 8 cores.
 
 ## Design
 
@@ -124,6 +140,7 @@ collect photocurrent.
 ## What is not done
 
 Everything that is not met or not built yet is listed in `signoff/pending`
-with its reason, and `make check` prints it. The main open items are the
-slow corner of the whole channel, the real-number model, the drawn and
-extracted row slice, and the four planted faults.
+with its reason, and `make check` prints it. The open items are the
+real-number model and the sequencer bench around it, the drawn and extracted
+row slice with its light shield, how often the receptors adapt, and the four
+planted faults. `make check` ends in SIGNOFF OPEN until they are done.
