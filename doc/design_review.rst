@@ -55,7 +55,7 @@ Faults found in the plan before the circuits were designed are listed below, eac
    * - 9
      - The RESET boost ended as S_b opened, so vf was left set for six times the load current and vo landed far below its range.
      - high
-     - The boost is a sequencer output of its own that ends 50 cycles before RESET does.
+     - The boost is a sequencer output of its own. It lasts the first 50 of the 200 RESET cycles, so the loop settles at its normal current for 150 cycles before S_b opens.
      - ``startup`` and ``receptor_tran``, and the boost timing in ``sequencer_check`` and ``make logic``.
    * - 10
      - Nothing shields the held node from light. The S_b and dummy diffusions on vf collect photocurrent, and 0.1 um2 of lit junction alone loses about 2.8 fC in 200 us against the 1 fC budget.

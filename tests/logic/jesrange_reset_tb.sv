@@ -16,18 +16,7 @@ module jesrange_reset_tb;
 
     int unknown_outputs = 0;
 
-    jesrange_seq dut (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .win  (win),
-        .sleep(sleep),
-        .boost(boost),
-        .sb   (sb),
-        .sc   (sc),
-        .code (code),
-        .valid(valid),
-        .miss (miss)
-    );
+    jesrange_seq dut (.*);
 
     always #(PERIOD / 2) clk = !clk;
 

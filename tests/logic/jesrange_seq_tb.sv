@@ -35,18 +35,7 @@ module jesrange_seq_tb;
         .STABLE_CYCLES(STABLE_CYCLES),
         .ADAPT_CYCLES (ADAPT_CYCLES),
         .ADAPT_EVERY  (ADAPT_EVERY)
-    ) dut (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .win  (win),
-        .sleep(sleep),
-        .boost(boost),
-        .sb   (sb),
-        .sc   (sc),
-        .code (code),
-        .valid(valid),
-        .miss (miss)
-    );
+    ) dut (.*);
 
     always #(PERIOD / 2) clk = !clk;
 
