@@ -35,6 +35,16 @@ Xtop vdda 0 vddd 0 ibias sleep boost sb sc win0 win1 win2 win3 win4 win5 win6 wi
 + pd_r7_c1 pd_r7_c2 pd_r7_c3 pd_r7_c4 pd_r7_c5 pd_r7_c6 pd_r7_c7 pd_r7_c8
 + pd_r8_c1 pd_r8_c2 pd_r8_c3 pd_r8_c4 pd_r8_c5 pd_r8_c6 pd_r8_c7 pd_r8_c8 jesrange
 
+* Winner word loads: the synchroniser's first flops and their wires
+Cwin0 win0 0 5f
+Cwin1 win1 0 5f
+Cwin2 win2 0 5f
+Cwin3 win3 0 5f
+Cwin4 win4 0 5f
+Cwin5 win5 0 5f
+Cwin6 win6 0 5f
+Cwin7 win7 0 5f
+
 * Code and flag loads: the pins of the next block
 Ccode0 code0 0 10f
 Ccode1 code1 0 10f

@@ -74,26 +74,6 @@ set num_threads=1
 save xrow.vo1 xrow.vo2 xrow.vo3 xrow.vo4 xrow.vo5 xrow.vo6 xrow.vo7 xrow.vo8
 tran 20n $&t_end 0 1u
 
-* Compare each output settled after wake with its value held before sleep
-let dv_mv = 0
-let missing = 0
-foreach pixel 1 2 3 4 5 6 7 8
-  let vo_held_$pixel = -1
-  let vo_woken_$pixel = -1
-  meas tran vo_held_$pixel find v(xrow.vo$pixel) at=$&t_held
-  meas tran vo_woken_$pixel find v(xrow.vo$pixel) at=$&t_woken
-  if vo_held_$pixel > 0 and vo_woken_$pixel > 0
-    let change = 1000 * (vo_woken_$pixel - vo_held_$pixel)
-    if abs(change) > abs(dv_mv)
-      let dv_mv = change
-    end
-  else
-    let missing = missing + 1
-  end
-end
-if missing = 0
-  echo "dv_mv = $&dv_mv"
-else
-  echo "dv_mv not measured"
-end
+.include $ROOT/benches/retention.control
+
 .endc

@@ -76,17 +76,7 @@ meas tran uniform_b find @m.xrowb.xwta.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=$
 meas tran current_a find @m.xrowa.xwta.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=$&t_read
 meas tran current_b find @m.xrowb.xwta.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=$&t_read
 
-* Take the offset as a share of the mean of both rows, which is this sample's sharp-row current
-* The same share at uniform light, before the scene, separates offset from gain mismatch.
-if uniform_a > 0 and uniform_b > 0 and current_a > 0 and current_b > 0
-  let sharp_row_ua = 0.5e6 * (current_a + current_b)
-  let offset_pct = 200 * (current_a - current_b) / (current_a + current_b)
-  let uniform_offset_pct = 200 * (uniform_a - uniform_b) / (current_a + current_b)
-  echo "sharp_row_ua = $&sharp_row_ua"
-  echo "uniform_offset_pct = $&uniform_offset_pct"
-  echo "offset_pct = $&offset_pct"
-else
-  echo "offset_pct not measured"
-end
+.include $ROOT/benches/row_offset.control
+
 .endc
 .end

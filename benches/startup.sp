@@ -52,30 +52,7 @@ set num_threads=1
 save xrow.vo1 xrow.vo2 xrow.vo3 xrow.vo4 xrow.vo5 xrow.vo6 xrow.vo7 xrow.vo8
 tran 20n $&t_end 0 200n
 
-* Find when the last output enters its final 10 mV band for good
-* The final value is the last point, so the run must reach its end.
-let t_ready_us = 0
-let missing = 0
-let t_last = time[length(time) - 1]
-if t_last < 0.999 * t_end
-  let missing = 1
-end
-foreach pixel 1 2 3 4 5 6 7 8
-  let output = v(xrow.vo$pixel)
-  let deviation = abs(output - output[length(output) - 1])
-  let t_in_$pixel = -1
-  meas tran t_in_$pixel when deviation=10m cross=last
-  if t_in_$pixel < 0
-    let missing = missing + 1
-  end
-  if t_in_$pixel * 1e6 > t_ready_us
-    let t_ready_us = t_in_$pixel * 1e6
-  end
-end
-if missing = 0
-  echo "t_ready_us = $&t_ready_us"
-else
-  echo "t_ready_us not measured"
-end
+.include $ROOT/benches/startup.control
+
 .endc
 .end

@@ -51,16 +51,7 @@ set num_threads=1
 save xrow.vo4
 tran 20n $&t_end 0 200n
 
-* Take the settled step in HOLD, 50 us after the edge, not the peak.
-let vo_before = -1
-let vo_after = -1
-meas tran vo_before find v(xrow.vo4) at=$&t_before
-meas tran vo_after find v(xrow.vo4) at=$&t_settled
-if vo_before > 0 and vo_after > 0
-  let dv_mv = 1000 * (vo_after - vo_before)
-  echo "dv_mv = $&dv_mv"
-else
-  echo "dv_mv not measured"
-end
+.include $ROOT/benches/step.control
+
 .endc
 .end

@@ -89,11 +89,13 @@ Xrn_src_2 vrn_d vbp_d rn_src_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 a
 * 18/1 lvt: nine 2/1 rectifier nfets
 Xreplica_n vrn_d vrn xr vssa sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * vrn and vrp are held through sleep like vbp: their 9 nA masters would need 100 us to restore them.
+* 0.42/0.15 pfet pass: vrn sits near 1.3 V, too high for an nfet at the slow corner
 Xhold_rn vrn_d sleep vrn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 1/9 unit of the amplifier diode: 9 nA out of the pfet replica
 Xrp_sink vrp_d vamp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 9/1 lvt: nine 1/1 rectifier pfets
 Xreplica_p vrp_d vrp xr vdda sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* 0.42/0.15 nfet pass: vrp sits near 0.5 V
 Xhold_rp vrp_d sleep_n vrp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Clamp and slice masters

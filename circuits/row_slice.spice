@@ -4,9 +4,10 @@
 
 * Receptor power-down
 * The load and cascode lines are held through sleep, so the receptor branches are cut here instead.
-* 1/0.15 switches: 72 nA for the row, a drop of microvolts
+* minimum inverter for the foot switch, pfet twice the nfet
 Xsleep_p sleep_n sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xsleep_n sleep_n sleep vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1/0.15 switches: 72 nA for the row, a drop of microvolts
 Xload_switch vload sleep vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfoot_switch vfoot sleep_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -116,6 +116,24 @@ About 50 time points a cycle were spent on the edges of the analog clock.
 The benches now use the KLU solver and give the sequencer a digital clock,
 which is not an analog pin of the channel.
 
+Co-simulation voided at a latch
+-------------------------------
+
+The first ``scene_move`` run stopped with a time reversal in Icarus's
+d_cosim bridge at the second latch, although the code it read was right.
+Time steps that end on an output event could not be cut back to it within
+the 33 ps margin that a 100 ps output delay leaves. The sequencer's outputs
+now leave the bridge 10 ns after the clock edge, which is nothing against the
+1 us cycle, and the run completes at every corner.
+
+Wake-up timed past the end of WAKE
+----------------------------------
+
+The first ``wake`` run gave 65 us at tt, because it asked for the right word
+to hold to the end of the run, and the winner outputs fall in the next
+sleep. The wake-up is now timed within the awake window that ends at the
+next rise of ``sleep``.
+
 Open failures
 -------------
 
@@ -131,6 +149,14 @@ Still scene pulled down by S_b
     about 45 mV below its adapted one (``still_object``). The step is the
     charge of S_b against the capacitance of node a, so adapting less often
     only slows the approach.
+
+Late cascode bias in a supply ramp
+    In the start-up run the drain of the vcas master is pulled below ground
+    while the supply ramps, and the pfet pass that joins it to the held vcas
+    line conducts only once vdda is near 1.6 V at tt. Start-up still meets its
+    row at every corner (69 to 73 us, ``startup``), but with little supply
+    margin at the slow corner. A transmission gate would pass the low
+    voltage, at the cost of more leakage from the held line in sleep.
 
 Focus current at zero contrast
     A row with no contrast still gives 0.04 uA at tt and 0.16 uA at the slow

@@ -147,5 +147,43 @@ check "lowest vo is 0.7 V in the other order" {[near $reversed vo_min 0.7 1e-6]}
 check "highest vo is 1.05 V in the other order" {[near $reversed vo_max 1.05 1e-6]}
 check "lowest tail is 0.2 V in the other order" {[near $reversed tail_v 0.2 1e-6]}
 
+# Check the retention measure, the worst output in both orders and with its sign
+puts "tests: retention measure"
+set lower [measure measure_retention.sp retention_lower {@v2@ 0.905 @v7@ 0.892 @end@ 40u}]
+check "retention takes the largest drop, -8 mV" {[near $lower dv_mv -8 0.01]}
+set higher [measure measure_retention.sp retention_higher {@v2@ 0.909 @v7@ 0.897 @end@ 40u}]
+check "retention takes the largest rise, 9 mV" {[near $higher dv_mv 9 0.01]}
+set short [measure measure_retention.sp retention_short {@v2@ 0.905 @v7@ 0.892 @end@ 25u}]
+check "a run that ends before wake-up gives no retention" {![dict exists $short dv_mv]}
+
+# Check the start-up measure, the last output in both orders
+puts "tests: start-up measure"
+set third [measure measure_startup.sp startup_third {@t3@ 49u @t3_edge@ 50u @t6@ 29u @t6_edge@ 30u @end@ 100u}]
+check "start-up takes the last output, near 50 us" {[near $third t_ready_us 50 0.05]}
+set sixth [measure measure_startup.sp startup_sixth {@t3@ 29u @t3_edge@ 30u @t6@ 59u @t6_edge@ 60u @end@ 100u}]
+check "start-up takes the last output, near 60 us" {[near $sixth t_ready_us 60 0.05]}
+set cut [measure measure_startup.sp startup_cut {@t3@ 49u @t3_edge@ 50u @t6@ 29u @t6_edge@ 30u @end@ 80u}]
+check "a run cut short gives no start-up time" {![dict exists $cut t_ready_us]}
+
+# Check the step measure with both signs
+puts "tests: step measure"
+set rise [measure measure_step.sp step_rise {@after@ 0.94 @end@ 40u}]
+check "a rise of 40 mV reads 40 mV" {[near $rise dv_mv 40 0.01]}
+set fall [measure measure_step.sp step_fall {@after@ 0.86 @end@ 40u}]
+check "a fall of 40 mV reads -40 mV" {[near $fall dv_mv -40 0.01]}
+set early [measure measure_step.sp step_early {@after@ 0.94 @end@ 25u}]
+check "a run that ends before the settled time gives no step" {![dict exists $early dv_mv]}
+
+# Check the row offset arithmetic in both orders
+puts "tests: row offset measure"
+set ahead [measure measure_row_offset.sp offset_ahead {@uniform_a@ 0.2u @uniform_b@ 0.1u @current_a@ 2u @current_b@ 1.8u}]
+check "row A ahead by 0.2 uA of 1.9 uA reads 10.53%" {[near $ahead offset_pct 10.526 0.01]}
+check "the mean row current reads 1.9 uA" {[near $ahead sharp_row_ua 1.9 0.001]}
+check "the uniform offset reads 5.26%" {[near $ahead uniform_offset_pct 5.263 0.01]}
+set behind [measure measure_row_offset.sp offset_behind {@uniform_a@ 0.1u @uniform_b@ 0.2u @current_a@ 1.8u @current_b@ 2u}]
+check "row A behind reads -10.53%" {[near $behind offset_pct -10.526 0.01]}
+set failed_row [measure measure_row_offset.sp offset_failed {@uniform_a@ 0.2u @uniform_b@ 0.1u @current_a@ 2u @current_b@ -1}]
+check "a failed current reading gives no offset" {![dict exists $failed_row offset_pct]}
+
 puts "tests: $passed passed, $missed known misses, $failed failed"
 exit [expr {$failed > 0}]
