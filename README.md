@@ -70,7 +70,7 @@ not drawn yet. The last column names the bench.
 | row of the 3 m scene | 4 | 4 | 4 | 4 | `scene_3m0` |
 | row of the 4.5 m scene | 7 | 7 | 7 | 7 | `scene_4m5` |
 | code after a move from 5 m to 4.5 m in sleep | 9 | 9 | 9 | 9 | `scene_move` |
-| wake-up to a valid winner (us) | at most 40 | 7.17 | 8.07 | 6.31 | `wake` |
+| wake-up to a valid winner (us) | at most 40 | 7.18 | 8.07 | 6.32 | `wake` |
 | wake-up to the valid flag (us) | | 32.0 | 32.0 | 32.0 | `wake` |
 | receptor step on 1 nA (mV) | 20 to 60 | 51.6 | 46.8 | 58.9 | `step` |
 | row offset, sigma of 30 samples (%) | at most 8 | 5.64 | | | `row_offset` |
