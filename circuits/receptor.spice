@@ -3,8 +3,9 @@
 .subckt receptor pd vo sb sb_n sc vbp vcas vload vfoot vdda vssa
 
 * photodiode
-* 6 x 6 um: about 20 fF at its bias
-Xdiode vssa pd sky130_fd_pr__photodiode area=36 perim=24
+* One 3 x 3 um kit unit, the device and size that Magic extracts from the drawn unit.
+* Two units do not fit the 30 um pixel pitch with their deep n-well spacing.
+Xdiode vssa pd sky130_fd_pr__model__parasitic__diode_ps2dn area=9
 
 * feedback and amplifier
 * two 2/16 in series: four times the area of 1/16 for the row offset, at no cost to the loop,
@@ -23,9 +24,9 @@ Xload_2 vo vbp load_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd
 * 6.9 x 6.9 um: 100 fF unit
 Xc2 vo vf sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
-* capacitor C1 from twelve units of C2
-* A gain of 13/kappa instead of 11/kappa lifts the focus signal above the row offset, and
-* stays under the 60 mV step limit at the fast corner.
+* capacitor C1 from eleven units of C2
+* A gain of 12/kappa keeps the step 3 mV inside its limits at every corner with the
+* drawn slice's extra capacitance on vf, and the focus signal above the row offset.
 Xc1_0 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xc1_1 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xc1_2 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
@@ -37,7 +38,6 @@ Xc1_7 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xc1_8 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xc1_9 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xc1_10 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-Xc1_11 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * adaptive element
 * Keep the drain area: without it ngspice drops the drain-to-well junction that adapts one way.
