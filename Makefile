@@ -10,7 +10,7 @@ SCENES   := 1m5 3m0 4m5 move
 STEP_US  := 210
 MOVE_US  := 280
 
-.PHONY: all channel check scenes rtl sim signoff tests clean
+.PHONY: all channel check scenes rtl sim signoff tests clean crossings offset200
 
 all: scenes rtl
 
@@ -49,6 +49,14 @@ channel: all
 # Run one bench at one corner
 sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run each block's shortest bench at the crossings of the specification's ranges
+crossings: all
+	$(TCLSH) scripts/crossings.tcl
+
+# Run the row offset with 200 mismatch samples at typical
+offset200: all
+	$(SIGNOFF) sim $(CONFIG) row_offset --corner tt --samples 200 -j 4 --out build/offset200
 
 # Run the project's own tests
 tests: all
