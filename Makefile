@@ -10,7 +10,7 @@ SCENES   := 1m5 3m0 4m5 move
 STEP_US  := 210
 MOVE_US  := 280
 
-.PHONY: all channel check scenes rtl sim signoff tests clean crossings offset200
+.PHONY: all channel check scenes rtl sim signoff tests clean crossings offset200 layout
 
 all: scenes rtl
 
@@ -42,6 +42,14 @@ build/scenes/scene_move.spice: scripts/scene.tcl
 cases: scenes
 	cp build/scenes/scene_*.spice tests/cases/
 
+# Draw the row slice
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/row_slice.gds
+
+build/layout/row_slice.gds: layout/row_slice.tcl layout/tracks.tcl layout/pixel.tcl layout/row_end.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/row_slice.tcl </dev/null
+
 # Run the whole channel on the 3 m scene at typical
 channel: all
 	$(SIGNOFF) sim $(CONFIG) scene_3m0 --corner tt
@@ -56,7 +64,7 @@ crossings: all
 
 # Run the row offset with 200 mismatch samples at typical
 offset200: all
-	$(SIGNOFF) sim $(CONFIG) row_offset --corner tt --samples 200 -j 4 --out build/offset200
+	$(SIGNOFF) sim $(CONFIG) row_offset --corner tt --samples 200 -j 2 --out build/offset200
 
 # Run the project's own tests
 tests: all

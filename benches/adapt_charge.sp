@@ -6,7 +6,7 @@ Row slice shift of the held receptors in each ADAPT
 .param t_boost=50u t_reset=200u t_frames=201u
 .param t_sleep=20u t_wake=32u t_latch=1u t_gap=1u t_adapt=10u t_hold=1u
 .param t_frame={t_sleep+t_wake+t_latch+t_gap+t_adapt+t_gap+t_hold}
-.param frames=4
+.param frames=8
 .param edge=5n iph=1n
 
 * offsets in a frame
@@ -16,13 +16,13 @@ Row slice shift of the held receptors in each ADAPT
 .param o_hold={o_gap_out+t_gap}
 .param t_end={t_frames+frames*t_frame+t_sleep+t_wake}
 .csparam t_first={t_frames+t_sleep+t_wake-0.1u}
+.csparam t_middle={t_frames+frames/2*t_frame+t_sleep+t_wake-0.1u}
 .csparam t_last={t_frames+frames*t_frame+t_sleep+t_wake-0.1u}
 .csparam frames={frames}
 .csparam t_end={t_end}
 
-* Share of a standing error that one ADAPT takes back, C_a/C2 of the drawn pixel
-.param adapt_share=0.045
-.csparam adapt_share={adapt_share}
+* Half-Laplacian of the sharp row of the 3 m scene: eight slices of 33 mV at a gain of 12/kappa
+.csparam row_signal_mv=266
 
 * Supplies
 Vdda vdda 0 {vdd}
