@@ -11,7 +11,7 @@ file mkdir $out
 cd $out
 drc off
 snap internal
-load row_slice -silent
+cellname rename (UNNAMED) row_slice
 box 0 0 0 0
 
 # Place the pixel columns and the row end
