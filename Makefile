@@ -10,7 +10,7 @@ SCENES   := 1m5 3m0 4m5 move
 STEP_US  := 210
 MOVE_US  := 280
 
-.PHONY: all channel check scenes rtl sim signoff tests clean crossings offset200 layout
+.PHONY: all channel check scenes rtl sim signoff tests clean crossings offset200 layout picture
 
 all: scenes rtl
 
@@ -49,6 +49,11 @@ layout: build/layout/row_slice.gds
 
 build/layout/row_slice.gds: layout/row_slice.tcl layout/tracks.tcl layout/pixel.tcl layout/row_end.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/row_slice.tcl </dev/null
+
+# Draw the picture of the row slice for the documents
+PYTHON_EXE ?= python3
+picture: build/layout/row_slice.gds
+	$(PYTHON_EXE) scripts/layout_picture.py $< doc/row_slice.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # Run the whole channel on the 3 m scene at typical
 channel: all

@@ -134,6 +134,28 @@ to hold to the end of the run, and the winner outputs fall in the next
 sleep. The wake-up is now timed within the awake window that ends at the
 next rise of ``sleep``.
 
+Photodiode that Magic cannot draw
+---------------------------------
+
+The receptor was simulated with a 6 x 6 um kit photodiode. Magic's
+generator draws the kit photodiode only as 3 x 3 um units inside their own
+n-well and deep n-well rings, and two units do not fit the 30 um pixel pitch
+with the deep n-well spacing. Each pixel now has one unit, and the schematic
+uses the device and size that Magic extracts from it
+(``sky130_fd_pr__model__parasitic__diode_ps2dn``, area 9). The smaller input
+node raises the receptor's phase margin at 0.1 nA to 72.3 to 73.9 degrees
+(``receptor_loop``, schematic, every corner).
+
+Step too close to its upper limit
+---------------------------------
+
+The step at the fast corner was 58.9 mV against the 60 mV limit, and every
+femtofarad that the drawn slice adds from vf to ground raises the transient
+gain. C1 now has eleven units instead of twelve, which gives a gain of
+12/kappa and a step of 48.2, 43.8 and 55.4 mV at tt, slow and fast
+(``step``, schematic). The row offset rose from 5.64% to 5.82% sigma over
+30 samples (``row_offset``, schematic, tt).
+
 Open failures
 -------------
 
@@ -159,7 +181,16 @@ Late cascode bias in a supply ramp
     voltage, at the cost of more leakage from the held line in sleep.
 
 Focus current at zero contrast
-    A row with no contrast still gives 0.04 uA at tt and 0.16 uA at the slow
-    corner (``row_sml``), against about 1 uA for the sharp row. The two
-    drains of the slice input pair sit at different voltages. Cascoding the
-    pair's drains is the fix that is planned.
+    A row with no contrast still gives 0.04 uA at tt, 0.16 uA at the slow
+    corner and 0.09 uA at the fast corner (``row_sml``, schematic), against
+    about 1.2 uA for the sharp row. About 16 nA of it is the standing current
+    of the eight class-AB rectifiers and is meant. A cascode on the input
+    pair's drains (lvt, 2/0.5 um, gate on vrn) was tried in ``row_sml``: it
+    brings tt to 0.031 uA and fast to 0.035 uA, but slow only to 0.127 uA,
+    because the standard pfet diode of the slice mirror needs 1.05 V at the
+    slow corner and leaves its drain at 0.58 V, 0.33 V below x, so the
+    mirror's own drain voltages differ and the mirror-side cascode sits in
+    triode. An lvt mirror moves the error to the fast corner (0.21 uA). Both
+    drains of the mirror would have to be held too, which was not tried, so
+    the pair is not cascoded. The current is common to every row, and its
+    spread is part of the measured row offset (``row_offset``).
