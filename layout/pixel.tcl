@@ -1,0 +1,346 @@
+# Pixel column of the row slice
+
+if {![namespace exists ::tracks]} {
+    source [file join [file dirname [info script]] tracks.tcl]
+}
+
+namespace eval pixel {
+    # Via x offsets into the vo tracks: left gate, own output, right gate
+    variable tap_vl 0.6
+    variable tap_vo 18.7
+    variable tap_vr 29.45
+
+    # Shield opening over the photodiode, relative to the column origin.
+    # The photo area is 3 um square at (15, 69.065). The margin of 2.5 um covers light that
+    # arrives obliquely on the tilted sensor and stays inside the inner guard ring.
+    variable opening {11.0 65.065 19.0 73.065}
+
+    variable x0 0
+    variable y0 0
+    variable index 1
+}
+
+# Round to the 5 nm grid
+proc pixel::grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+# Paint a rectangle given in column coordinates
+proc pixel::rect {layer x1 y1 x2 y2} {
+    variable x0
+    variable y0
+    box [grid [expr {$x0 + $x1}]]um [grid [expr {$y0 + $y1}]]um \
+        [grid [expr {$x0 + $x2}]]um [grid [expr {$y0 + $y2}]]um
+    paint $layer
+}
+
+# Paint a square centred on a point
+proc pixel::square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Horizontal and vertical wires of a given width
+proc pixel::hwire {layer y x1 x2 {width 0.23}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc pixel::vwire {layer x y1 y2 {width 0.23}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Vias with their landing pads
+proc pixel::mcon {x y} {
+    square li $x $y 0.25
+    square m1 $x $y 0.29
+    square mcon $x $y 0.17
+}
+
+proc pixel::via1 {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc pixel::via2 {x y} {
+    square m2 $x $y 0.4
+    square m3 $x $y 0.4
+    square via2 $x $y 0.28
+}
+
+proc pixel::via3 {x y} {
+    square m3 $x $y 0.44
+    square m4 $x $y 0.44
+    square via3 $x $y 0.32
+}
+
+# Place a kit device with its diffusion centred on (x, y).
+# A device with its gate contact on one side only has its diffusion off the cell centre.
+proc pixel::device {name type x y args} {
+    variable x0
+    variable y0
+    variable index
+    set instance ${name}_$index
+    box 0 0 0 0
+    magic::gencell sky130::$type $instance guard 0 {*}$args
+    set shift [expr {[string match *pfet* $type] ? 0.18 : 0.155}]
+    set top [expr {[dict exists $args topc] ? [dict get $args topc] : 1}]
+    set bottom [expr {[dict exists $args botc] ? [dict get $args botc] : 1}]
+    if {$top && !$bottom} {
+        set y [expr {$y + $shift}]
+    } elseif {$bottom && !$top} {
+        set y [expr {$y - $shift}]
+    }
+    select cell $instance
+    set bounds [box values]
+    set dx [grid [expr {$x0 + $x - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]]
+    set dy [grid [expr {$y0 + $y - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]]
+    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
+    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
+    select clear
+}
+
+# Put a label on metal 1 at a point
+proc pixel::label_net {name x y {layer m1}} {
+    variable x0
+    variable y0
+    box [grid [expr {$x0 + $x}]]um [grid [expr {$y0 + $y}]]um \
+        [grid [expr {$x0 + $x}]]um [grid [expr {$y0 + $y}]]um
+    label $name center $layer
+}
+
+# Photodiode, its rings and the pd wire
+proc pixel::photodiode {} {
+    variable index
+    device photodiode sky130_fd_pr__photodiode 15.0 69.065
+
+    # Bring the cathode out of the centre contact
+    mcon 15.0 69.065
+    vwire m1 15.0 57.6 69.065 0.17
+    label_net pd$index 15.0 61.0
+
+    # Cover the inner edge of the deep n-well ring with n-well, which the generator leaves bare
+    rect nwell 6.2 60.265 23.8 62.665
+    rect nwell 6.2 75.465 23.8 77.865
+    rect nwell 6.2 60.265 8.6 77.865
+    rect nwell 21.4 60.265 23.8 77.865
+
+    # Tie the p+ ring to the bottom plates of C1
+    mcon 6.0 58.595
+    hwire m1 58.595 6.0 6.6
+    via1 6.6 58.595
+    hwire m2 58.595 6.6 7.2 0.32
+    via2 7.2 58.595
+    vwire m3 7.2 52.5 58.8 0.5
+
+    # Tie the n guard ring to vdda down the left edge
+    mcon 5.515 59.58
+    hwire m1 59.58 0.5 5.515
+    via1 0.5 59.58
+    vwire m2 0.5 50.625 59.58 0.32
+    via1 0.5 50.625
+}
+
+# Feedback pair, amplifier and cascode under the photodiode
+proc pixel::feedback {} {
+    # Feedback pair, gates facing each other across the vf plate
+    device feedback_2 sky130_fd_pr__nfet_01v8_lvt 9.3 56.0 w 2 l 16 topc 0 botc 1
+    device feedback_1 sky130_fd_pr__nfet_01v8_lvt 9.3 52.4 w 2 l 16 topc 1 botc 0
+    rect m1 1.45 53.56 19.41 54.84
+
+    # Join the pair at its left end outside the vf plate
+    rect m1 0.4 55.8 1.27 56.2
+    rect m1 0.4 52.2 1.27 52.6
+    vwire m1 0.515 52.2 56.2
+
+    # Drain of feedback_1 to the well tap below
+    rect m1 17.33 50.45 17.56 51.4
+
+    # Amplifier, its gate on pd
+    device amplifier sky130_fd_pr__nfet_01v8 24.7 57.0 w 1 l 9 topc 0 botc 1
+    rect m1 17.33 56.11 20.3 56.34
+    rect m1 17.33 57.0 17.56 57.83
+    rect m1 14.915 57.6 17.56 57.83
+
+    # Amplifier source up and over to its trunk
+    via1 20.055 57.2
+    rect m2 19.895 57.04 20.215 57.9
+    hwire m2 57.75 19.895 28.75 0.3
+    vwire m2 28.6 19.7 57.9 0.3
+
+    # Cascode, its source joined to the amplifier drain
+    device cascode sky130_fd_pr__nfet_01v8 27.9 54.6 w 1 l 2 topc 0 botc 1
+    rect m1 28.93 54.87 29.73 55.1
+    rect m1 29.5 54.87 29.73 57.0
+    rect m1 29.23 56.5 29.73 57.0
+    via1 27.9 53.825
+    vwire m2 27.9 19.7 53.825 0.3
+
+    # Cascode drain down to the vo line
+    rect m1 26.4 54.1 26.87 55.0
+    rect m1 26.4 50.8 26.63 55.0
+}
+
+# T-switch: dummy, S_b and S_c on one diffusion, drawn directly so that they share it.
+# From the top the diffusion holds vf, the dummy gate, vf, the S_b gate, node a, the S_c gate and vo.
+proc pixel::tswitch {} {
+    set left 18.5
+    set right 18.92
+    set top 53.6
+
+    # Diffusion, 0.84 um wide around S_b
+    rect ndiff $left [expr {$top - 2.19}] $right $top
+    rect ndiff $left [expr {$top - 1.475}] [expr {$left + 0.84}] [expr {$top - 0.715}]
+
+    # Gates and their contacts on the right
+    foreach {gate_top width contact} {0.29 0.42 53.135  0.92 0.84 52.505  1.55 0.42 51.875} {
+        set high [expr {$top - $gate_top}]
+        set low [expr {$high - 0.35}]
+        rect poly [expr {$left - 0.13}] $low 19.8 $high
+        rect nfetlvt $left $low [expr {$left + $width}] $high
+        rect poly 19.47 [expr {$contact - 0.175}] 19.8 [expr {$contact + 0.175}]
+        square pc 19.635 $contact 0.17
+        rect li 19.47 [expr {$contact - 0.085}] 19.8 [expr {$contact + 0.085}]
+        mcon 19.635 $contact
+    }
+
+    # Diffusion contacts
+    foreach y {53.455 52.82 52.19 51.555} {
+        square ndc 18.71 $y 0.17
+        rect li 18.625 [expr {$y - 0.165}] 18.795 [expr {$y + 0.165}]
+    }
+    rect li 18.625 52.735 18.795 53.54
+    mcon 18.71 53.455
+    mcon 18.71 52.19
+    mcon 18.71 51.555
+
+    # Gate lines out to their trunks: sb_n, sb, sc
+    foreach {y x} {53.135 21.7  52.505 21.1  51.875 20.5} {
+        hwire m1 $y 19.49 $x
+        via1 $x $y
+        vwire m2 $x 19.7 $y 0.3
+    }
+
+    # Node a to the adaptive element below
+    rect m1 17.885 52.075 18.855 52.305
+    rect m1 17.885 49.215 18.115 52.305
+    rect m1 17.885 49.215 19.99 49.445
+
+    # vo from the bottom contact along the vo line
+    rect m1 18.595 50.8 18.825 51.7
+    rect m1 18.595 50.8 26.63 51.03
+
+    # Substrate tap beside the switches
+    rect psd 22.4 52.3 23.4 52.7
+    square psc 22.7 52.5 0.17
+    square psc 23.1 52.5 0.17
+    rect li 22.535 52.415 23.265 52.585
+}
+
+# Adaptive element in its own well on vo
+proc pixel::element {} {
+    device element sky130_fd_pr__pfet_01v8 21.9 48.8 w 0.42 l 4 topc 1 botc 0
+    rect m1 19.64 48.59 19.99 49.445
+    rect m1 23.93 48.6 24.75 49.0
+    rect m1 24.52 47.95 24.75 51.03
+
+    # Well and its tap
+    rect nwell 19.1 47.6 25.9 50.2
+    rect nsd 25.0 48.2 25.4 49.6
+    square nsc 25.2 48.6 0.17
+    square nsc 25.2 49.2 0.17
+    rect li 25.115 48.35 25.285 49.45
+    mcon 25.2 48.9
+    hwire m1 48.9 24.52 25.3
+}
+
+# Load pair with its vbp plate, and the well tap for vdda
+proc pixel::loads {} {
+    device load_2 sky130_fd_pr__pfet_01v8 9.3 48.8 w 2 l 16 topc 0 botc 1
+    device load_1 sky130_fd_pr__pfet_01v8 9.3 44.9 w 2 l 16 topc 1 botc 0
+    rect m1 1.45 46.105 17.0 47.595
+    rect m1 17.0 46.4 18.3 47.3
+
+    # Join the pair at its left end
+    rect m1 0.4 48.6 1.27 49.0
+    rect m1 0.4 44.7 1.27 45.1
+    vwire m1 0.515 44.7 49.0
+
+    # vbp and vload out to their trunks
+    hwire m1 46.75 18.3 22.3
+    via1 22.3 46.75
+    vwire m2 22.3 19.7 46.75 0.3
+    hwire m1 44.9 17.33 22.9
+    via1 22.9 44.9
+    vwire m2 22.9 19.7 44.9 0.3
+
+    # vo from the load drain to the element and down
+    rect m1 17.33 47.95 24.75 48.25
+    via1 18.7 48.1
+    vwire m2 18.7 19.7 48.1 0.3
+
+    # Well and its tap strip along the top
+    rect nwell 0.3 43.4 17.77 51.06
+    rect nsd 0.8 50.45 17.2 50.8
+    for {set x 1.2} {$x < 16.7} {set x [expr {$x + 0.6}]} {
+        square nsc $x 50.625 0.17
+    }
+    rect li 0.8 50.54 17.0 50.71
+    rect m1 0.3 50.51 17.56 50.74
+    foreach x {1.2 6.0 12.0 16.8} {
+        square mcon $x 50.625 0.17
+    }
+}
+
+# C1 and C2: twelve MIM units, three across and four high, C2 in the middle column.
+# C2 has its top plate on vf like C1, so every vf plate is joined on metal 4 and vo leaves
+# C2 from its bottom plate straight down. The bottom plates of C1 merge into one vssa sheet.
+proc pixel::capacitors {} {
+    variable index
+    set columns {5.04 15.0 24.96}
+    set rows {23.55 32.05 40.55 49.05}
+    foreach x $columns {
+        foreach y $rows {
+            set name [expr {$x == 15.0 && $y == 40.55 ? "c2" : "c1_[lsearch $columns $x][lsearch $rows $y]"}]
+            device $name sky130_fd_pr__cap_mim_m3_1 $x $y w 6.9 l 6.9
+        }
+        # Join the top plates of the column on metal 4
+        rect m4 [expr {$x - 3.0}] 20.3 [expr {$x + 1.5}] 54.42
+    }
+
+    # Fill metal 3 between the C1 units, leaving 1.2 um around C2
+    rect m3 0.66 19.9 9.42 52.7
+    rect m3 20.58 19.9 29.34 52.7
+    rect m3 9.42 19.9 20.58 35.7
+    rect m3 9.42 45.4 20.58 52.7
+
+    # vf down from metal 4 to the feedback gates
+    rect m4 1.5 53.98 20.57 54.42
+    via3 20.35 54.2
+    hwire m3 54.2 19.75 20.35 0.4
+    via2 19.75 54.2
+    hwire m2 54.2 19.25 19.75 0.32
+    via1 19.25 54.2
+
+    # vo onto the bottom plate of C2
+    via2 18.7 40.5
+}
+
+# Draw one column with its lower-left corner at (x, y) um
+proc pixel::draw {x y column} {
+    variable x0
+    variable y0
+    variable index
+    set x0 $x
+    set y0 $y
+    set index $column
+    units microns
+    photodiode
+    feedback
+    tswitch
+    element
+    loads
+    capacitors
+}
