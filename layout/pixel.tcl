@@ -6,9 +6,9 @@ if {![namespace exists ::tracks]} {
 
 namespace eval pixel {
     # Via x offsets into the vo tracks: left gate, own output, right gate
-    variable tap_vl 0.6
+    variable tap_vl 5.5
     variable tap_vo 18.7
-    variable tap_vr 29.45
+    variable tap_vr 15.7
 
     # Shield opening over the photodiode, relative to the column origin.
     # The photo area is 3 um square at (15, 69.065). The margin of 2.5 um covers light that
@@ -139,7 +139,7 @@ proc pixel::photodiode {} {
     mcon 5.515 59.58
     hwire m1 59.58 0.5 5.515
     via1 0.5 59.58
-    vwire m2 0.5 50.625 59.58 0.32
+    vwire m2 0.5 18.79 59.58 0.32
     via1 0.5 50.625
 }
 
@@ -168,7 +168,7 @@ proc pixel::feedback {} {
     via1 20.055 57.2
     rect m2 19.895 57.04 20.215 57.9
     hwire m2 57.75 19.895 28.75 0.3
-    vwire m2 28.6 19.7 57.9 0.3
+    vwire m2 28.6 18.79 57.9 0.3
 
     # Cascode, its source joined to the amplifier drain
     device cascode sky130_fd_pr__nfet_01v8 27.9 54.6 w 1 l 2 topc 0 botc 1
@@ -176,7 +176,7 @@ proc pixel::feedback {} {
     rect m1 29.5 54.87 29.73 57.0
     rect m1 29.23 56.5 29.73 57.0
     via1 27.9 53.825
-    vwire m2 27.9 19.7 53.825 0.3
+    vwire m2 27.9 18.79 53.825 0.3
 
     # Cascode drain down to the vo line
     rect m1 26.4 54.1 26.87 55.0
@@ -220,7 +220,7 @@ proc pixel::tswitch {} {
     foreach {y x} {53.135 21.7  52.505 21.1  51.875 20.5} {
         hwire m1 $y 19.49 $x
         via1 $x $y
-        vwire m2 $x 19.7 $y 0.3
+        vwire m2 $x 18.79 $y 0.3
     }
 
     # Node a to the adaptive element below
@@ -271,15 +271,15 @@ proc pixel::loads {} {
     # vbp and vload out to their trunks
     hwire m1 46.75 18.3 22.3
     via1 22.3 46.75
-    vwire m2 22.3 19.7 46.75 0.3
+    vwire m2 22.3 18.79 46.75 0.3
     hwire m1 44.9 17.33 22.9
     via1 22.9 44.9
-    vwire m2 22.9 19.7 44.9 0.3
+    vwire m2 22.9 18.79 44.9 0.3
 
     # vo from the load drain to the element and down
     rect m1 17.33 47.95 24.75 48.25
     via1 18.7 48.1
-    vwire m2 18.7 19.7 48.1 0.3
+    vwire m2 18.7 18.79 48.1 0.3
 
     # Well and its tap strip along the top
     rect nwell 0.3 43.4 17.77 51.06
@@ -328,6 +328,221 @@ proc pixel::capacitors {} {
     via2 18.7 40.5
 }
 
+# Place a kit device with the lower-left corner of its cell at (x, y)
+proc pixel::put {name type x y args} {
+    variable x0
+    variable y0
+    variable index
+    set instance ${name}_$index
+    box 0 0 0 0
+    magic::gencell sky130::$type $instance guard 0 {*}$args
+    select cell $instance
+    set bounds [box values]
+    set dx [grid [expr {$x0 + $x - [lindex $bounds 0]}]]
+    set dy [grid [expr {$y0 + $y - [lindex $bounds 1]}]]
+    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
+    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
+    select clear
+}
+
+# Via1 onto a track, its metal-2 pad no taller than the via so it stays inside a 0.3 um track
+proc pixel::track_via {x y} {
+    square m1 $x $y 0.32
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    square via1 $x $y 0.26
+}
+
+# Metal-1 stub from y_top down to a track
+proc pixel::stub {x y_top track} {
+    set y [tracks::y $track]
+    vwire m1 $x $y $y_top
+    track_via $x $y
+}
+
+# Focus slice: input row, tail, mirror and rectifiers under the capacitors.
+# The input row's sources and drains drop onto metal-2 trunks above it (x, mirror, tail, vssa),
+# and the mirror row drops onto a second set below it.
+proc pixel::slice {} {
+    variable index
+    set bottom 21.0
+
+    # Input row: dummy, left, centre a, centre b, right, dummy, gates at the bottom
+    set names {dummy_l left centre_a centre_b right dummy_r}
+    foreach name $names x {0.8 4.2 7.6 11.0 14.4 17.8} {
+        put $name sky130_fd_pr__nfet_01v8_lvt $x $bottom w 2 l 2 topc 0 botc 1
+    }
+
+    # Tie the dummies to vssa
+    foreach x {0.8 17.8} {
+        rect m1 [expr {$x + 0.03}] 21.05 [expr {$x + 2.55}] 21.44
+    }
+
+    # Join the centre gates and take them to vo on metal 2
+    rect m1 9.87 21.05 11.31 21.28
+    via1 10.59 21.165
+    hwire m2 21.165 10.59 18.7 0.3
+
+    # Bridge the shared tail between the centre devices
+    rect m1 9.92 22.2 11.26 22.6
+    vwire m1 10.59 22.2 25.2
+
+    # Trunks above the input row
+    foreach {net y x1 x2} {x 24.0 6.635 14.545  mirror 24.6 7.745 13.435
+                           tail 25.2 4.345 16.835  vssa 25.8 3.235 17.945} {
+        hwire m2 $y $x1 $x2 0.32
+    }
+    foreach {x y} {6.635 24.0  14.545 24.0  7.745 24.6  13.435 24.6
+                   4.345 25.2  16.835 25.2  3.235 25.8  17.945 25.8} {
+        vwire m1 $x 23.4 $y
+        via1 $x $y
+    }
+    via1 10.59 25.2
+
+    # Tie the vssa trunk to the C1 bottom plates
+    via2 10.4 25.8
+
+    # Tail, gates at the top
+    put tail sky130_fd_pr__nfet_01v8 5.0 26.4 w 4 l 2 nf 2 topc 1 botc 0
+    rect m1 7.27 30.69 7.6 30.92
+    foreach {x y} {5.145 25.8  7.435 25.2  9.725 25.8} {
+        vwire m1 $x $y 26.6
+        via1 $x $y
+    }
+
+    # Substrate tap beside the tail
+    rect psd 10.3 27.0 10.7 30.0
+    for {set y 27.3} {$y < 29.8} {set y [expr {$y + 0.5}]} {
+        square psc 10.5 $y 0.17
+    }
+    rect li 10.415 27.1 10.585 29.9
+    mcon 10.5 28.5
+    hwire m1 28.5 9.725 10.5
+
+    # vtail down the gap between the left dummy and the left input
+    rect m1 3.675 30.69 5.31 30.92
+    vwire m1 3.79 [tracks::y vtail] 30.92
+    track_via 3.79 [tracks::y vtail]
+
+    # Links from the lower trunks up to the mirror row
+    vwire m1 11.9 24.6 32.6
+    via1 11.9 24.6
+    vwire m1 13.99 24.0 32.0
+    via1 13.99 24.0
+
+    # Mirror row in its own well: dummy, A, B, B, A, dummy, gates at the top
+    set row 33.6
+    foreach name {mirror_dummy_l diode_a load_b load_c diode_d mirror_dummy_r} \
+            x {1.3 4.2 7.1 10.0 12.9 15.8} {
+        put $name sky130_fd_pr__pfet_01v8 $x $row w 4 l 2 topc 1 botc 0
+    }
+    rect nwell 0.3 $row 18.74 [expr {$row + 4.81}]
+
+    # Join the mirror gates with the diode drains
+    set gate [expr {$row + 4.515}]
+    set gate_top [expr {$row + 4.745}]
+    rect m1 4.69 $gate 15.35 $gate_top
+    foreach x {6.815 13.225} {
+        vwire m1 $x 37.8 $gate_top
+    }
+
+    # Tie the mirror dummies to vdda
+    foreach x {1.3 15.8} {
+        rect m1 [expr {$x + 0.21}] $gate [expr {$x + 2.73}] $gate_top
+        rect m1 [expr {$x + 0.21}] 37.8 [expr {$x + 0.44}] $gate_top
+        rect m1 [expr {$x + 2.5}] 37.8 [expr {$x + 2.73}] $gate_top
+    }
+
+    # Trunks below the mirror row
+    hwire m2 32.0 7.425 13.99 0.32
+    hwire m2 32.6 6.815 13.225 0.32
+    hwire m2 33.2 0.5 16.125 0.32
+    foreach {x y} {7.425 32.0  12.615 32.0  6.815 32.6  13.225 32.6
+                   1.625 33.2  3.915 33.2  4.525 33.2  9.715 33.2
+                   10.325 33.2  15.515 33.2  16.125 33.2} {
+        vwire m1 $x $y 34.0
+        via1 $x $y
+    }
+    via1 11.9 32.6
+    via1 13.99 32.0
+
+    # Well tap on the left end of the mirror row
+    rect nsd 0.55 34.3 0.95 37.5
+    for {set y 34.6} {$y < 37.3} {set y [expr {$y + 0.5}]} {
+        square nsc 0.75 $y 0.17
+    }
+    rect li 0.665 34.4 0.835 37.4
+    mcon 0.75 35.9
+    hwire m1 35.9 0.75 1.74
+
+    # Second tap on the right end, within latch-up reach of the right dummy
+    rect nwell 18.7 $row 19.7 [expr {$row + 4.81}]
+    rect nsd 19.05 34.3 19.45 37.5
+    for {set y 34.6} {$y < 37.3} {set y [expr {$y + 0.5}]} {
+        square nsc 19.25 $y 0.17
+    }
+    rect li 19.165 34.4 19.335 37.4
+    mcon 19.25 35.9
+    hwire m1 35.9 18.3 19.25
+
+    # Rectifiers to the right of the input row
+    put rectify_n sky130_fd_pr__nfet_01v8_lvt 23.2 $bottom w 2 l 1 topc 0 botc 1
+    put rectify_p sky130_fd_pr__pfet_01v8_lvt 25.8 21.2 w 1 l 1 topc 0 botc 1
+
+    # Sources on x along the top
+    hwire m1 31.0 13.99 27.415
+    vwire m1 23.345 23.4 31.0
+    vwire m1 27.415 22.6 31.0
+
+    # Drains over and down to bus1 and bus2
+    hwire m1 23.85 24.52 25.05
+    vwire m1 24.635 23.4 23.965
+    stub 25.05 23.965 bus2
+    hwire m1 23.85 25.6 26.24
+    vwire m1 26.125 22.6 23.965
+    stub 25.6 23.965 bus1
+
+    # Gates down to vrn and vrp
+    stub 23.99 21.28 vrn
+    stub 26.77 21.495 vrp
+
+    # Well and tap of the pfet rectifier
+    rect nwell 25.6 20.9 28.9 23.3
+    rect nsd 28.2 21.5 28.6 22.5
+    square nsc 28.4 21.8 0.17
+    square nsc 28.4 22.2 0.17
+    rect li 28.315 21.6 28.485 22.4
+    mcon 28.4 22.0
+    hwire m1 22.0 28.4 29.25
+    stub 29.25 22.115 vdda
+}
+
+# Stubs from the column into the tracks
+proc pixel::stubs {} {
+    variable index
+    variable tap_vl
+    variable tap_vo
+    variable tap_vr
+    if {$index % 2} {
+        set own vo_odd
+        set other vo_even
+    } else {
+        set own vo_even
+        set other vo_odd
+    }
+
+    # Receptor lines come down on metal 2 and change to metal 1 above the band
+    foreach {x track} [list 0.5 vdda $tap_vo $own 20.5 sc 21.1 sb 21.7 sb_n 22.3 vbp 22.9 vload \
+                           27.9 vcas 28.6 vfoot] {
+        via1 $x 18.95
+        stub $x 18.95 $track
+    }
+
+    # Slice gates onto the neighbour track, dummies onto vssa
+    stub $tap_vl 21.28 $other
+    stub $tap_vr 21.28 $other
+    stub 2.09 21.28 vssa
+}
+
 # Draw one column with its lower-left corner at (x, y) um
 proc pixel::draw {x y column} {
     variable x0
@@ -343,4 +558,6 @@ proc pixel::draw {x y column} {
     element
     loads
     capacitors
+    slice
+    stubs
 }
