@@ -22,7 +22,7 @@ Xload_2 vo vbp load_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd
 
 * feedback capacitor C2
 * 6.9 x 6.9 um: 100 fF unit
-Xc2 vo vf sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xc2 vf vo sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * capacitor C1 from eleven units of C2
 * A gain of 12/kappa keeps the step 3 mV inside its limits at every corner with the

@@ -316,8 +316,8 @@ proc pixel::capacitors {} {
     rect m3 9.42 19.9 20.58 35.7
     rect m3 9.42 45.4 20.58 52.7
 
-    # vf down from metal 4 to the feedback gates
-    rect m4 1.5 53.98 20.57 54.42
+    # Join the three top-plate columns and take vf down to the feedback gates
+    rect m4 1.5 53.98 26.46 54.42
     via3 20.35 54.2
     hwire m3 54.2 19.75 20.35 0.4
     via2 19.75 54.2
