@@ -359,16 +359,13 @@ proc pixel::stub {x y_top track} {
     track_via $x $y
 }
 
-# Focus slice: input row, tail, mirror and rectifiers under the capacitors.
-# The input row's sources and drains drop onto metal-2 trunks above it (x, mirror, tail, vssa),
-# and the mirror row drops onto a second set below it.
+# Focus slice under the capacitors.
+# Metal 1 runs vertically and metal 2 horizontally in the slice, so no two of its nets cross on one layer.
 proc pixel::slice {} {
-    variable index
     set bottom 21.0
 
-    # Input row: dummy, left, centre a, centre b, right, dummy, gates at the bottom
-    set names {dummy_l left centre_a centre_b right dummy_r}
-    foreach name $names x {0.8 4.2 7.6 11.0 14.4 17.8} {
+    # Place the input row, gates at the bottom
+    foreach name {dummy_l left centre_a centre_b right dummy_r} x {0.8 4.2 7.6 11.0 14.4 17.8} {
         put $name sky130_fd_pr__nfet_01v8_lvt $x $bottom w 2 l 2 topc 0 botc 1
     }
 
@@ -386,7 +383,7 @@ proc pixel::slice {} {
     rect m1 9.92 22.2 11.26 22.6
     vwire m1 10.59 22.2 25.2
 
-    # Trunks above the input row
+    # Draw the trunks above the input row
     foreach {net y x1 x2} {x 24.0 6.635 14.545  mirror 24.6 7.745 13.435
                            tail 25.2 4.345 16.835  vssa 25.8 3.235 17.945} {
         hwire m2 $y $x1 $x2 0.32
@@ -401,7 +398,7 @@ proc pixel::slice {} {
     # Tie the vssa trunk to the C1 bottom plates
     via2 10.4 25.8
 
-    # Tail, gates at the top
+    # Place the tail, gates at the top
     put tail sky130_fd_pr__nfet_01v8 5.0 26.4 w 4 l 2 nf 2 topc 1 botc 0
     rect m1 7.27 30.69 7.6 30.92
     foreach {x y} {5.145 25.8  7.435 25.2  9.725 25.8} {
@@ -418,18 +415,18 @@ proc pixel::slice {} {
     mcon 10.5 28.5
     hwire m1 28.5 9.725 10.5
 
-    # vtail down the gap between the left dummy and the left input
+    # Run vtail down the gap beside the left dummy
     rect m1 3.675 30.69 5.31 30.92
     vwire m1 3.79 [tracks::y vtail] 30.92
     track_via 3.79 [tracks::y vtail]
 
-    # Links from the lower trunks up to the mirror row
+    # Link the lower trunks to the mirror row
     vwire m1 11.9 24.6 32.6
     via1 11.9 24.6
     vwire m1 13.99 24.0 32.0
     via1 13.99 24.0
 
-    # Mirror row in its own well: dummy, A, B, B, A, dummy, gates at the top
+    # Place the mirror row as dummy, A, B, B, A, dummy in one well
     set row 33.6
     foreach name {mirror_dummy_l diode_a load_b load_c diode_d mirror_dummy_r} \
             x {1.3 4.2 7.1 10.0 12.9 15.8} {
@@ -452,7 +449,7 @@ proc pixel::slice {} {
         rect m1 [expr {$x + 2.5}] 37.8 [expr {$x + 2.73}] $gate_top
     }
 
-    # Trunks below the mirror row
+    # Draw the trunks below the mirror row
     hwire m2 32.0 7.425 13.99 0.32
     hwire m2 32.6 6.815 13.225 0.32
     hwire m2 33.2 0.5 16.125 0.32
@@ -465,7 +462,7 @@ proc pixel::slice {} {
     via1 11.9 32.6
     via1 13.99 32.0
 
-    # Well tap on the left end of the mirror row
+    # Tap the well at the left end
     rect nsd 0.55 34.3 0.95 37.5
     for {set y 34.6} {$y < 37.3} {set y [expr {$y + 0.5}]} {
         square nsc 0.75 $y 0.17
@@ -474,7 +471,7 @@ proc pixel::slice {} {
     mcon 0.75 35.9
     hwire m1 35.9 0.75 1.74
 
-    # Second tap on the right end, within latch-up reach of the right dummy
+    # Tap it again at the right end, within latch-up reach of the right dummy
     rect nwell 18.7 $row 19.7 [expr {$row + 4.81}]
     rect nsd 19.05 34.3 19.45 37.5
     for {set y 34.6} {$y < 37.3} {set y [expr {$y + 0.5}]} {
@@ -484,16 +481,16 @@ proc pixel::slice {} {
     mcon 19.25 35.9
     hwire m1 35.9 18.3 19.25
 
-    # Rectifiers to the right of the input row
+    # Place the rectifiers right of the input row
     put rectify_n sky130_fd_pr__nfet_01v8_lvt 23.2 $bottom w 2 l 1 topc 0 botc 1
     put rectify_p sky130_fd_pr__pfet_01v8_lvt 25.8 21.2 w 1 l 1 topc 0 botc 1
 
-    # Sources on x along the top
+    # Join their sources to x along the top
     hwire m1 31.0 13.99 27.415
     vwire m1 23.345 23.4 31.0
     vwire m1 27.415 22.6 31.0
 
-    # Drains over and down to bus1 and bus2
+    # Take the drains over and down to bus1 and bus2
     hwire m1 23.85 24.52 25.05
     vwire m1 24.635 23.4 23.965
     stub 25.05 23.965 bus2
@@ -501,11 +498,11 @@ proc pixel::slice {} {
     vwire m1 26.125 22.6 23.965
     stub 25.6 23.965 bus1
 
-    # Gates down to vrn and vrp
+    # Drop the gates to vrn and vrp
     stub 23.99 21.28 vrn
     stub 26.77 21.495 vrp
 
-    # Well and tap of the pfet rectifier
+    # Draw the well and tap of the pfet rectifier
     rect nwell 25.6 20.9 28.9 23.3
     rect nsd 28.2 21.5 28.6 22.5
     square nsc 28.4 21.8 0.17
@@ -530,14 +527,14 @@ proc pixel::stubs {} {
         set other vo_odd
     }
 
-    # Receptor lines come down on metal 2 and change to metal 1 above the band
+    # Change the receptor lines to metal 1 above the band
     foreach {x track} [list 0.5 vdda $tap_vo $own 20.5 sc 21.1 sb 21.7 sb_n 22.3 vbp 22.9 vload \
                            27.9 vcas 28.6 vfoot] {
         via1 $x 18.95
         stub $x 18.95 $track
     }
 
-    # Slice gates onto the neighbour track, dummies onto vssa
+    # Drop the neighbour gates and the dummies
     stub $tap_vl 21.28 $other
     stub $tap_vr 21.28 $other
     stub 2.09 21.28 vssa
