@@ -12,7 +12,7 @@ MOVE_US  := 280
 
 .PHONY: all channel check scenes rtl sim signoff tests clean crossings offset200 layout picture
 
-all: scenes rtl
+all: scenes rtl layout
 
 # Build the sequencer for d_cosim
 # The short build has SLEEP of 20 cycles and ADAPT of 10 cycles for the channel benches.

@@ -1,4 +1,4 @@
-Row slice shift of the held receptors in each ADAPT
+Row slice shift of the held receptors and a still object's decay in each ADAPT
 
 .include $ROOT/circuits/row_slice.spice
 
@@ -8,6 +8,8 @@ Row slice shift of the held receptors in each ADAPT
 .param t_frame={t_sleep+t_wake+t_latch+t_gap+t_adapt+t_gap+t_hold}
 .param frames=8
 .param edge=5n iph=1n
+* The object steps pixel 4 by 10% in the first SLEEP and stays.
+.param t_object={t_frames+5u}
 
 * offsets in a frame
 .param o_gap_in={t_sleep+t_wake+t_latch}
@@ -54,11 +56,11 @@ Xic1 vc vbn_wta 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 Xic2 vc vbn_wta 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwin win 0 5f
 
-* Uniform light
+* Uniform light, and a still object on pixel 4
 I1 pd1 0 {iph}
 I2 pd2 0 {iph}
 I3 pd3 0 {iph}
-I4 pd4 0 {iph}
+I4 pd4 0 pwl(0 {iph} {t_object} {iph} {t_object+1u} {1.1*iph})
 I5 pd5 0 {iph}
 I6 pd6 0 {iph}
 I7 pd7 0 {iph}

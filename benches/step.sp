@@ -1,10 +1,12 @@
 Row slice receptor step
 
 .include $ROOT/circuits/row_slice.spice
+.include $ROOT/circuits/bias_gen.spice
 
 * Sequencer times on its 1 MHz clock, and the step on pixel 4
+* Step well after HOLD begins: the outputs take about 60 us to settle from the switch edges on the extracted slice.
 .param t_boost=50u t_hold=200u t_gap_in=230u t_adapt=231u t_gap_out=281u t_hold_again=282u
-.param t_step=300u t_settled=350u t_end=352u
+.param t_step=400u t_settled=450u t_end=452u
 .param edge=1n iph=1n
 .csparam t_before={t_step-0.1u}
 .csparam t_settled={t_settled}

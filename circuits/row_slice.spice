@@ -38,7 +38,5 @@ Xsummer copy1 copy2 sml vref1 vref2 vfp vfn vdda vssa row_summer
 * Winner-take-all cell
 Xwta sml vc win sleep vbn_wta vdda vssa wta_cell
 
-* Estimated wire loads, dropped once the row is drawn
-Xwires pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vo8 bus1 bus2 copy1 copy2 sml vssa row_wires
 
 .ends row_slice

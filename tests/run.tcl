@@ -185,22 +185,23 @@ check "row A behind reads -10.53%" {[near $behind offset_pct -10.526 0.01]}
 set failed_row [measure measure_row_offset.sp offset_failed {@uniform_a@ 0.2u @uniform_b@ 0.1u @current_a@ 2u @current_b@ -1}]
 check "a failed current reading gives no offset" {![dict exists $failed_row offset_pct]}
 
-# Check the ADAPT charge fit, with both signs, a run cut short and a level that grows
+# Check the ADAPT charge fit, with both signs, a run cut short and a response that grows
 puts "tests: ADAPT charge measure"
-set falling [measure measure_adapt.sp adapt_falling {@scale@ 1 @ratio@ 0.8 @end@ 40u}]
+set falling [measure measure_adapt.sp adapt_falling {@scale@ 1 @ratio@ 0.6 @end@ 50u}]
 check "a fall of 4 mV in four frames reads -1 mV an ADAPT" {[near $falling shift_mean_mv -1.0 1e-4]}
-check "the spread of the shift reads 0.053 mV" {[near $falling shift_sigma_mv 0.05345 1e-4]}
-check "a ratio of 0.8 in four frames reads a share of 5.43%" {[near $falling share_pct 5.426 0.002]}
-check "the still scene settles 20 mV low" {[near $falling standing_mean_mv -20.0 1e-3]}
-check "the standing spread reads 1.07 mV" {[near $falling standing_sigma_mv 1.0690 1e-3]}
-check "the standing spread reads 3.27% of the row" {[near $falling standing_offset_pct 3.265 0.002]}
-set rising [measure measure_adapt.sp adapt_rising {@scale@ -1 @ratio@ 0.8 @end@ 40u}]
+check "the spread of the shift reads 0.058 mV" {[near $falling shift_sigma_mv 0.05774 1e-4]}
+check "the object's response reads 50 mV" {[near $falling response_mv 50.0 1e-3]}
+check "a ratio of 0.6 in eight frames reads a share of 6.18%" {[near $falling share_pct 6.184 0.002]}
+check "the still scene settles 16.2 mV low" {[near $falling standing_mean_mv -16.17 0.01]}
+check "the standing spread reads 0.93 mV" {[near $falling standing_sigma_mv 0.9337 1e-3]}
+check "the standing spread reads 2.85% of the row" {[near $falling standing_offset_pct 2.852 0.002]}
+set rising [measure measure_adapt.sp adapt_rising {@scale@ -1 @ratio@ 0.6 @end@ 50u}]
 check "a rise reads +1 mV an ADAPT" {[near $rising shift_mean_mv 1.0 1e-4]}
-check "a rise settles 20 mV high" {[near $rising standing_mean_mv 20.0 1e-3]}
-set cut [measure measure_adapt.sp adapt_cut {@scale@ 1 @ratio@ 0.8 @end@ 25u}]
+check "a rise settles 16.2 mV high" {[near $rising standing_mean_mv 16.17 0.01]}
+set cut [measure measure_adapt.sp adapt_cut {@scale@ 1 @ratio@ 0.6 @end@ 35u}]
 check "a run cut short gives no shift" {![dict exists $cut shift_mean_mv]}
-set growing [measure measure_adapt.sp adapt_growing {@scale@ 1 @ratio@ 1.2 @end@ 40u}]
-check "a level that does not settle gives no standing figure" {![dict exists $growing standing_mean_mv]}
+set growing [measure measure_adapt.sp adapt_growing {@scale@ 1 @ratio@ 1.2 @end@ 50u}]
+check "a response that grows gives no standing figure" {![dict exists $growing standing_mean_mv]}
 
 puts "tests: $passed passed, $missed known misses, $failed failed"
 exit [expr {$failed > 0}]
