@@ -6,9 +6,10 @@ BENCH    ?= scene_3m0
 CORNER   ?= tt
 TCLSH    ?= tclsh
 IVERILOG ?= iverilog
-SCENES   := 1m5 3m0 4m5 move
+SCENES   := 1m5 3m0 4m5 move held
 STEP_US  := 210
 MOVE_US  := 280
+HELD_US  := 100
 
 .PHONY: all channel check scenes rtl sim signoff tests clean
 
@@ -37,6 +38,11 @@ build/scenes/scene_%.spice: scripts/scene.tcl
 build/scenes/scene_move.spice: scripts/scene.tcl
 	mkdir -p build/scenes
 	$(TCLSH) scripts/scene.tcl 5.0 $(STEP_US) $@ 4.5 $(MOVE_US)
+
+# The 3 m scene from the middle of RESET, so the receptors hold it through the first sleep
+build/scenes/scene_held.spice: scripts/scene.tcl
+	mkdir -p build/scenes
+	$(TCLSH) scripts/scene.tcl 3.0 $(HELD_US) $@
 
 # Refresh the committed scenes
 cases: scenes
