@@ -117,16 +117,36 @@ check "a wake that never comes gives no code" {![dict exists $none code]}
 
 # Check the wake time on known words, flicker after and before the right word
 puts "tests: wake measure"
-set late [measure measure_wake.sp wake_late {@glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3}]
+set late [measure measure_wake.sp wake_late {@glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 1.8 @end@ 64u}]
 check "flicker at 20 us gives 11 us" {[near $late t_valid_us 11 0.05]}
 check "valid at 42 us gives 32 us" {[near $late t_code_us 32 0.05]}
-set early [measure measure_wake.sp wake_early {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ 3}]
+check "valid high after the latch reads 1" {[near $late valid 1 0]}
+set early [measure measure_wake.sp wake_early {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ 3 @valid_high@ 1.8 @end@ 64u}]
 check "flicker at 12 us gives 7 us" {[near $early t_valid_us 7 0.05]}
 check "a settled word says so" {[near $early settled 1 0]}
-set wrong [measure measure_wake.sp wake_wrong {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ 4}]
+set wrong [measure measure_wake.sp wake_wrong {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ 4 @valid_high@ 1.8 @end@ 64u}]
 check "a word that never comes right is not settled" {[near $wrong settled 0 0] && [dict get $wrong t_valid_us] > 49}
-set garbled [measure measure_wake.sp wake_garbled {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ three}]
+set garbled [measure measure_wake.sp wake_garbled {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ three @valid_high@ 1.8 @end@ 64u}]
 check "a garbled expected row gives no time" {![dict exists $garbled t_valid_us]}
+set unflagged [measure measure_wake.sp wake_missed {@glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 0 @end@ 64u}]
+check "valid low after the latch reads 0" {[near $unflagged valid 0 0]}
+check "a flag that never rises gives the run length" {[near $unflagged t_code_us 54 0.05]}
+set open [measure measure_wake.sp wake_open {@glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 1.8 @end@ 50u}]
+check "a run that ends awake still times the word" {[near $open t_valid_us 11 0.05] && [near $open settled 1 0]}
+check "a run that ends awake still reads valid" {[near $open valid 1 0]}
+set cut [measure measure_wake.sp wake_cut {@glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 1.8 @end@ 40u}]
+check "a run that ends before the latch gives no valid" {![dict exists $cut valid]}
+
+# Check the held-value measure, the worst output in both orders and with its sign
+puts "tests: held-value measure"
+set lower [measure measure_held.sp held_lower {@v2@ 0.905 @v7@ 0.892 @end@ 45u}]
+check "held value takes the largest drop, -8 mV" {[near $lower vo_mv -8 0.01]}
+check "held lines read 3 and -2 mV" {[near $lower vbp_mv 3 0.01] && [near $lower vcas_mv -2 0.01] && [near $lower vrn_mv 0 0.01]}
+check "row 4 output 2 reads 5 mV" {[near $lower vo_r4_c2_mv 5 0.01]}
+set higher [measure measure_held.sp held_higher {@v2@ 0.909 @v7@ 0.897 @end@ 45u}]
+check "held value takes the largest rise, 9 mV" {[near $higher vo_mv 9 0.01]}
+set short [measure measure_held.sp held_short {@v2@ 0.905 @v7@ 0.892 @end@ 38u}]
+check "a run that ends before the latch gives no held value" {![dict exists $short vo_mv] && ![dict exists $short vbp_mv]}
 
 # Check the supply averages and their signs
 puts "tests: supply measure"
