@@ -10,61 +10,61 @@ Xsleep_n sleep_n sleep vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 a
 Xsbn_p sb_n sb vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 Xsbn_n sb_n sb vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* IBIAS steering
-* IBIAS goes into a dummy diode of the master's size in sleep, so the pin stays near its awake voltage.
-* 2/0.15 switches: 20 mV drop at 1 uA, keeps the pin voltage equal in both states
-Xsteer_on ibias sleep_n vbn_wta vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsteer_off ibias sleep dummy vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* IBIAS master
+* IBIAS stays in its master through sleep, so the pin voltage never moves and the vbp
+* sink keeps its current. Only the vbn_wta line is cut and grounded.
 * master: two 1/4 units at 0.5 uA, the unit of the wta threshold and of I_C
-Xmaster_1 vbn_wta vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmaster_2 vbn_wta vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dummy diode: the master's size, takes IBIAS in sleep
-Xdummy_1 dummy dummy vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdummy_2 dummy dummy vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmaster_1 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmaster_2 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.15 pass: no current, only the gates of the vbn_wta line
+Xwta_pass ibias sleep_n vbn_wta vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sinks from the master into the pfet masters
 * 1/20: a fifth of a 1/4 unit, 0.1 uA for vtp
 Xsink_tp vtp vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/8.9: half a 1/4 unit, 0.25 uA for vfp; 8 alone gave 11% more (tt schematic, row_op)
 Xsink_fp vfp vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.5/14: 0.143 of a unit, 72 nA for the eight load units of vbp
-Xsink_bp vbp_d vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* 0.5/14: 0.143 of a unit, 72 nA for the eight load units of vbp, on through sleep
+Xsink_bp vbp_d ibias vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * 1/5.6: 0.71 of a unit, 5 times the vbp sink, on only while boost is high in RESET
 Xsink_boost boosted vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=5.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/0.15 switch: small drop against the sink
 Xboost_switch vbp_d boost boosted vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Receptor load line vbp
-* eight units of the receptor load (two 2/16 in series) at 9 nA each
+* eight units of the receptor load (two 2/16 in series) at 9 nA each, a diode on vbp_d
 * The line holds its voltage on 64 load gates (about 35 pF) through sleep, because 72 nA would need
-* over 100 us to bring it back from the rail. Only the master's drain is cut off.
-Xload_1_1 load_1_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_1_2 vbp_d vbp load_1_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_2_1 load_2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_2_2 vbp_d vbp load_2_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_3_1 load_3_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_3_2 vbp_d vbp load_3_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_4_1 load_4_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_4_2 vbp_d vbp load_4_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_5_1 load_5_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_5_2 vbp_d vbp load_5_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_6_1 load_6_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_6_2 vbp_d vbp load_6_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_7_1 load_7_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_7_2 vbp_d vbp load_7_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_8_1 load_8_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_8_2 vbp_d vbp load_8_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* over 100 us to bring it back from the rail. The master keeps running on its own node, so vbp_d
+* meets the line at the line's value when the pass closes and puts no charge on it.
+* Keep the line floating in sleep: it follows the row's load sources down and back up, and a
+* master that drives it through sleep turns that return into a kick of about 100 mV.
+Xload_1_1 load_1_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_1_2 vbp_d vbp_d load_1_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_2_1 load_2_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_2_2 vbp_d vbp_d load_2_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_3_1 load_3_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_3_2 vbp_d vbp_d load_3_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_4_1 load_4_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_4_2 vbp_d vbp_d load_4_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_5_1 load_5_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_5_2 vbp_d vbp_d load_5_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_6_1 load_6_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_6_2 vbp_d vbp_d load_6_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_7_1 load_7_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_7_2 vbp_d vbp_d load_7_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_8_1 load_8_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_8_2 vbp_d vbp_d load_8_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.42/0.15 nfet pass: vbp stays under 1.1 V at every corner
 Xhold_bp vbp_d sleep_n vbp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Cascode line vcas
-* one unit of the load master: 9 nA into the stack, off in sleep
-* vcas is held through sleep like vbp.
+* one unit of the load master: 9 nA into the stack, on through sleep
+* vcas is held through sleep like vbp, and its master runs on vcas_d.
 Xcas_src_1 cas_src_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcas_src_2 vcas_d vbp_d cas_src_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1/2 diode over a 1/9 diode: copies of the receptor cascode and amplifier,
 * so the amplifier drain sits one saturation voltage above its need
-Xcas_top vcas_d vcas vamp vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcas_top vcas_d vcas_d vamp vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcas_bottom vamp vamp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.42/0.15 pfet pass: vcas sits too high for an nfet at the slow corner
 Xhold_cas vcas_d sleep vcas vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
