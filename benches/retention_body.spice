@@ -1,13 +1,15 @@
 * Row slice retention through sleep
 
 .include $ROOT/circuits/row_slice.spice
+.include $ROOT/benches/array_load.spice
 
 * Sequencer times on its 1 MHz clock
 .param t_boost=50u t_hold=200u t_gap_in=230u t_adapt=231u t_gap_out=281u t_hold_again=282u
-.param t_sleep=320u t_wake={t_sleep+sleep_time} t_end={t_wake+62u}
+.param t_sleep=320u t_wake={t_sleep+sleep_time} t_end={t_wake+33u}
 .param edge=1n iph=1n
 .csparam t_held={t_sleep-0.1u}
-.csparam t_woken={t_wake+60u}
+* Read at the latch, the end of WAKE
+.csparam t_woken={t_wake+31u}
 .csparam t_end={t_end}
 
 * Residual photocurrent on the held node and the output
@@ -32,6 +34,15 @@ Rsc sc_drive sc 1k
 
 Xbias ibias sleep boost sb sb_n vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 bias_gen
 Xrow pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 win vc sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 row_slice
+
+* Bias line load of the other seven rows
+Xload2 vbp vcas vrn vrp vref1 vref2 vbn_wta sleep vdda 0 row_bias_load
+Xload3 vbp vcas vrn vrp vref1 vref2 vbn_wta sleep vdda 0 row_bias_load
+Xload4 vbp vcas vrn vrp vref1 vref2 vbn_wta sleep vdda 0 row_bias_load
+Xload5 vbp vcas vrn vrp vref1 vref2 vbn_wta sleep vdda 0 row_bias_load
+Xload6 vbp vcas vrn vrp vref1 vref2 vbn_wta sleep vdda 0 row_bias_load
+Xload7 vbp vcas vrn vrp vref1 vref2 vbn_wta sleep vdda 0 row_bias_load
+Xload8 vbp vcas vrn vrp vref1 vref2 vbn_wta sleep vdda 0 row_bias_load
 
 * Common node current I_C
 Xic1 vc vbn_wta 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
