@@ -89,6 +89,8 @@ Xrn_src_2 vrn_d vbp_d rn_src_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 a
 * 18/1 lvt: nine 2/1 rectifier nfets
 Xreplica_n vrn_d vrn xr vssa sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * vrn and vrp are held through sleep like vbp: their 9 nA masters would need 100 us to restore them.
+* Their masters' drains still fall in sleep, because xr dies with the bus references, and the
+* lines dip by up to 0.7 V for the first 20 us of WAKE while xr returns (fast, wake_held).
 * 0.42/0.15 pfet pass: vrn sits near 1.3 V, too high for an nfet at the slow corner
 Xhold_rn vrn_d sleep vrn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 1/9 unit of the amplifier diode: 9 nA out of the pfet replica
