@@ -6,10 +6,11 @@ BENCH    ?= scene_3m0
 CORNER   ?= tt
 TCLSH    ?= tclsh
 IVERILOG ?= iverilog
-SCENES   := 1m5 3m0 4m5 move held
+SCENES   := 1m5 3m0 4m5 move held bright
 STEP_US  := 210
 MOVE_US  := 280
 HELD_US  := 100
+BRIGHT_A := 4.5e-9
 
 .PHONY: all channel check scenes rtl sim signoff tests clean
 
@@ -43,6 +44,11 @@ build/scenes/scene_move.spice: scripts/scene.tcl
 build/scenes/scene_held.spice: scripts/scene.tcl
 	mkdir -p build/scenes
 	$(TCLSH) scripts/scene.tcl 3.0 $(HELD_US) $@
+
+# The 3 m scene on a 4.5 nA background, the top of the photocurrent range
+build/scenes/scene_bright.spice: scripts/scene.tcl
+	mkdir -p build/scenes
+	$(TCLSH) scripts/scene.tcl -background $(BRIGHT_A) 3.0 $(STEP_US) $@
 
 # Refresh the committed scenes
 cases: scenes

@@ -63,6 +63,19 @@ check "good call passes" {[generator_status 3.0 210 [file join $scratch good.spi
 check "move before the step fails" {[generator_status 5.0 210 [file join $scratch bad.spice] 4.5 100] != 0}
 check "garbled moved distance fails" {[generator_status 5.0 210 [file join $scratch bad.spice] far 280] != 0}
 
+# Check the background option
+check "4.5 nA background scales column 1" {[generator_status -background 4.5e-9 3.0 210 [file join $scratch bright.spice]] == 0}
+set handle [open [file join $scratch bright.spice]]
+set text [read $handle]
+close $handle
+regexp {iph_r4_c1 \S+ 0 pwl\(([^)]*)\)} $text -> wave
+set points [split [string trim $wave]]
+check "bright row 4 column 1 reads 4.704 nA" {abs([lindex $points 5] - 4.7043e-9) < 1e-12}
+check "bright background reads 4.5 nA" {abs([lindex $points 1] - 4.5e-9) < 1e-15}
+check "garbled background fails" {[generator_status -background bright 3.0 210 [file join $scratch bad.spice]] != 0}
+check "a pixel above 5 nA fails" {[generator_status -background 4.9e-9 3.0 210 [file join $scratch bad.spice]] != 0}
+check "a pixel below 0.1 nA fails" {[generator_status -background 0.1e-9 3.0 210 [file join $scratch bad.spice]] != 0}
+
 # Check a moving scene against its two still scenes
 set moving [file join $scratch moving.spice]
 generator_status 5.0 210 $moving 4.5 280
