@@ -12,6 +12,7 @@ set columns      8
 set background_a 1e-9
 set contrast     0.10
 set edge_s       1e-6
+set light_on_s   2e-6
 set sigma0_px    0.4
 set pi           [expr {acos(-1.0)}]
 
@@ -50,7 +51,7 @@ proc pixel_current {row column distance_m} {
 }
 
 proc write_scene {distance_m step_us path {moved_m ""} {move_us ""}} {
-    global rows columns background_a edge_s
+    global rows columns background_a edge_s light_on_s
     set t0 [expr {$step_us * 1e-6}]
     set t1 [expr {$t0 + $edge_s}]
     set call "$distance_m $step_us"
@@ -88,7 +89,10 @@ proc write_scene {distance_m step_us path {moved_m ""} {move_us ""}} {
     for {set row 1} {$row <= $rows} {incr row} {
         for {set column 1} {$column <= $columns} {incr column} {
             set current [pixel_current $row $column $distance_m]
-            set wave [format "0 %.6e %.6e %.6e %.6e %.6e" $background_a $t0 $background_a $t1 $current]
+            # Start dark and light up once the sequencer holds RESET. Until its first clock edge vf
+            # floats, and a lit photodiode is forward-biased, which stalls ngspice at 4.5 nA.
+            set wave [format "0 0 %.6e 0 %.6e %.6e %.6e %.6e %.6e %.6e" $light_on_s \
+                [expr {$light_on_s + $edge_s}] $background_a $t0 $background_a $t1 $current]
             if {$moved_m ne ""} {
                 append wave [format " %.6e %.6e %.6e %.6e" $t2 $current $t3 [pixel_current $row $column $moved_m]]
             }

@@ -70,8 +70,8 @@ set text [read $handle]
 close $handle
 regexp {iph_r4_c1 \S+ 0 pwl\(([^)]*)\)} $text -> wave
 set points [split [string trim $wave]]
-check "bright row 4 column 1 reads 4.704 nA" {abs([lindex $points 5] - 4.7043e-9) < 1e-12}
-check "bright background reads 4.5 nA" {abs([lindex $points 1] - 4.5e-9) < 1e-15}
+check "bright row 4 column 1 reads 4.704 nA" {abs([lindex $points 9] - 4.7043e-9) < 1e-12}
+check "bright background reads 4.5 nA" {abs([lindex $points 5] - 4.5e-9) < 1e-15}
 check "garbled background fails" {[generator_status -background bright 3.0 210 [file join $scratch bad.spice]] != 0}
 check "a pixel above 5 nA fails" {[generator_status -background 4.9e-9 3.0 210 [file join $scratch bad.spice]] != 0}
 check "a pixel below 0.1 nA fails" {[generator_status -background 0.1e-9 3.0 210 [file join $scratch bad.spice]] != 0}
@@ -84,10 +84,11 @@ set text [read $handle]
 close $handle
 regexp {iph_r7_c1 \S+ 0 pwl\(([^)]*)\)} $text -> wave
 set points [split [string trim $wave]]
-check "moving scene has five points" {[llength $points] == 10}
-check "row 7 starts at its 5 m current" {abs([lindex $points 5] - [pixel_current 7 1 5.0]) < 1e-15}
-check "row 7 ends at its 4.5 m current" {abs([lindex $points 9] - [pixel_current 7 1 4.5]) < 1e-15}
-check "the move comes after the step" {[lindex $points 6] > [lindex $points 4]}
+check "moving scene has seven points" {[llength $points] == 14}
+check "the scene starts dark" {[lindex $points 1] == 0 && [lindex $points 5] > 0}
+check "row 7 starts at its 5 m current" {abs([lindex $points 9] - [pixel_current 7 1 5.0]) < 1e-15}
+check "row 7 ends at its 4.5 m current" {abs([lindex $points 13] - [pixel_current 7 1 4.5]) < 1e-15}
+check "the move comes after the step" {[lindex $points 10] > [lindex $points 8]}
 
 # Run a measurement deck with its placeholders filled in
 proc measure {case name values} {
