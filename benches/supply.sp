@@ -8,7 +8,8 @@ Whole channel supply current awake and asleep
 .control
 set num_threads=1
 save v(vddd) v(sleep) v(ibias) i(vdda) i(vbench)
-tran 50n 258u
+* A 250 ns step cap keeps the run under 3 CPU-minutes.
+tran 50n 258u 0 250n
 
 .include $ROOT/benches/supply.control
 .endc
