@@ -6,9 +6,11 @@ BENCH    ?= scene_3m0
 CORNER   ?= tt
 TCLSH    ?= tclsh
 IVERILOG ?= iverilog
-SCENES   := 1m5 3m0 4m5 move
+SCENES   := 1m5 3m0 4m5 move held bright
 STEP_US  := 210
 MOVE_US  := 280
+HELD_US  := 100
+BRIGHT_A := 4.5e-9
 
 .PHONY: all channel check scenes rtl sim signoff tests clean crossings offset200 layout picture
 
@@ -37,6 +39,16 @@ build/scenes/scene_%.spice: scripts/scene.tcl
 build/scenes/scene_move.spice: scripts/scene.tcl
 	mkdir -p build/scenes
 	$(TCLSH) scripts/scene.tcl 5.0 $(STEP_US) $@ 4.5 $(MOVE_US)
+
+# The 3 m scene from the middle of RESET, so the receptors hold it through the first sleep
+build/scenes/scene_held.spice: scripts/scene.tcl
+	mkdir -p build/scenes
+	$(TCLSH) scripts/scene.tcl 3.0 $(HELD_US) $@
+
+# The 3 m scene on a 4.5 nA background, the top of the photocurrent range
+build/scenes/scene_bright.spice: scripts/scene.tcl
+	mkdir -p build/scenes
+	$(TCLSH) scripts/scene.tcl -background $(BRIGHT_A) 3.0 $(STEP_US) $@
 
 # Refresh the committed scenes
 cases: scenes
