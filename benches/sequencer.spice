@@ -27,10 +27,11 @@ xbuf_sc sc_d vssd vssd vddd vddd sc sky130_fd_sc_hd__buf_2
 .ends
 
 * Sequencer with the frame lengths of the architecture
-* An output delay of 10 ns leaves room to cut a time step back to an output event.
+* Let the outputs leave 200 ns after the clock edge: with the extracted row slice ngspice cuts
+* a time step back by up to 65 ns, and a shorter delay voids the run with a time reversal.
 .subckt sequencer clk rst_n win0 win1 win2 win3 win4 win5 win6 win7
 + sleep boost sb sc code0 code1 code2 code3 code4 code5 code6 code7 valid miss vddd vssd
-.model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jesrange_seq.vvp"] delay=10n
+.model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jesrange_seq.vvp"] delay=200n
 artl [clk d_rst_n d_win7 d_win6 d_win5 d_win4 d_win3 d_win2 d_win1 d_win0]
 + [d_sleep d_boost d_sb d_sc d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_miss] rtl
 xpins rst_n win0 win1 win2 win3 win4 win5 win6 win7
@@ -42,7 +43,7 @@ xpins rst_n win0 win1 win2 win3 win4 win5 win6 win7
 * Sequencer with SLEEP of 20 cycles and ADAPT of 10 cycles for short benches
 .subckt sequencer_short clk rst_n win0 win1 win2 win3 win4 win5 win6 win7
 + sleep boost sb sc code0 code1 code2 code3 code4 code5 code6 code7 valid miss vddd vssd
-.model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jesrange_seq_short.vvp"] delay=10n
+.model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jesrange_seq_short.vvp"] delay=200n
 artl [clk d_rst_n d_win7 d_win6 d_win5 d_win4 d_win3 d_win2 d_win1 d_win0]
 + [d_sleep d_boost d_sb d_sc d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_miss] rtl
 xpins rst_n win0 win1 win2 win3 win4 win5 win6 win7

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Faults found in the plan before the circuits were designed are listed below, each with the fix taken into the design and the run that covers it. Cases 1 to 7 come from the first reading of the plan, cases 8 to 11 from a second one. No limit was eased for any of them.
+Faults found in the plan before the circuits were designed are listed below, each with the fix taken into the design and the run that covers it. Cases 1 to 7 come from the first reading of the plan, cases 8 to 11 from a second one, and cases 12 to 19 from the review of the first whole-channel design on transistors. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,43 @@ Faults found in the plan before the circuits were designed are listed below, eac
      - medium
      - The case holds: each ADAPT takes 4.0 to 4.7% of the response (10 us ADAPT, ``still_object``, schematic). The sequencer now enters ADAPT only every 16 frames, which stretches the decay of a still object from about 6 ms to 64 to 92 ms. How often to adapt must be set again from node a's extracted capacitance, so the case stays on the pending list.
      - ``still_object`` measures the loss in each ADAPT at every corner.
+   * - 12
+     - With the full 200-cycle SLEEP the held bias lines are kicked when ``sleep`` falls, because the masters' own nodes leave their values in sleep and dump charge on the lines when the pass switches close. Every receptor output was 97 to 111 mV below its held value at the latch (3 m scene, schematic, fast and tt).
+     - high
+     - The vbp and vcas masters run through sleep as diodes on their own nodes and IBIAS stays in its master, so the lines come back within 0.7 mV. The receptor outputs still float up in sleep and are 17 to 25 mV high at the latch, against the project's own 10 mV row, which stays on the pending list (see the design failures).
+     - ``wake_held`` prints each held line and the worst receptor output of rows 3 to 5 at the latch at every corner (``wake_held_vo``). ``retention`` is read at the end of WAKE with the other seven rows' gates on the bias lines.
+   * - 13
+     - Every ADAPT leaves the switch's net charge on vf and takes back only a share of the standing error, so a still scene settles away from its adapted level, and the spread of that level between pixels is a row offset that no single-frame bench shows.
+     - high
+     - Measured rather than assumed: on the extracted slice each ADAPT moves a still pixel by about 0.1 to 0.3 mV and takes back 5.3 to 5.5% of the error, so a still scene settles within about 5 mV, and its spread adds about 2% to the row offset. No circuit change was needed. ADAPT stays at every 16 frames, which sets how long a still object stays visible (a decay of about 80 ms).
+     - ``adapt_charge`` runs eight ADAPT cycles on a row slice with a still object on one pixel and prints the shift per cycle (mean and sigma), the share and the standing offset, with 30 mismatch samples at every corner (``adapt_offset``).
+   * - 14
+     - The code is latched only if the synchronised word has held for 4 cycles before cycle 32, so a channel that settles after about 26 us passes the wake row and raises ``miss`` in every frame.
+     - medium
+     - WAKE stays at 32 cycles, because a longer WAKE breaks the 40 us row.
+     - ``wake`` prints ``valid`` at every corner, held to 1 (``wake_valid``).
+   * - 15
+     - Magic draws the kit photodiode only as 3 x 3 um units in their own rings, extracted as ``sky130_fd_pr__model__parasitic__diode_ps2dn``, so the 6 x 6 um schematic diode could be neither drawn in the pixel pitch nor matched in LVS.
+     - medium
+     - One unit a pixel, and the schematic uses the extracted device and size.
+     - LVS of the row slice, and ``receptor_loop`` at 0.1 nA at every corner.
+   * - 16
+     - The step at the fast corner was 58.9 mV against 60 mV, and the drawn slice adds capacitance on vf that raises the gain.
+     - medium
+     - C1 has eleven units instead of twelve. The step on the extracted slice is 44.6 to 56.6 mV, 3.4 mV inside the upper limit, with the row offset still met.
+     - ``step`` on the extracted slice at every corner, and ``row_offset``.
+   * - 17
+     - The whole channel at a 4.5 nA background did not finish at the slow corner.
+     - medium
+     - No oscillation was found. The run stalled in the simulator, because before the sequencer's first edge vf floats and a lit photodiode is forward biased. The scenes now start dark and light up once RESET holds, and the scene benches cap the time step at 250 ns.
+     - ``scene_bright`` on the 3 m scene at 4.5 nA at every corner (row 4), 77 to 89 s of CPU on the schematic.
+   * - 18
+     - A row with no contrast still gives 0.04 uA at tt and 0.16 uA at slow, because the drains of the slice input pair sit at different voltages.
+     - medium
+     - Not cascoded. A cascode on the pair alone leaves the slow corner at 0.13 uA, because the slice mirror's own drains differ by 0.33 V there (see the design failures). The current is common to every row and its spread is inside the measured row offset.
+     - ``row_sml`` at zero contrast at every corner, and ``row_offset``.
+   * - 19
+     - The S_b and dummy diffusions on vf collect light, which the schematic only estimates.
+     - high
+     - The drawn slice is covered by a grounded metal-5 shield that is open only over each photodiode, each photodiode has its own guard rings with the p+ ring on VSSA, and no diffusion of vf or node a lies under an opening.
+     - DRC and LVS of the row slice, and ``retention`` with the estimated residual photocurrent.

@@ -156,21 +156,82 @@ gain. C1 now has eleven units instead of twelve, which gives a gain of
 (``step``, schematic). The row offset rose from 5.64% to 5.82% sigma over
 30 samples (``row_offset``, schematic, tt).
 
+Held bias lines kicked at wake-up
+---------------------------------
+
+With the full 200-cycle SLEEP every receptor output was 97 to 111 mV below
+its held value when the code was latched (``wake_held``, schematic, fast and
+tt). In sleep the masters' own nodes left their values (vbp_d rose 0.94 V,
+vcas_d fell 0.79 V and vrn_d fell to 0 V at fast), and their charge landed
+on the held lines when the pass switches closed. vbp peaked 40 mV high 2 us
+after wake, and the receptor output moves about 12 mV for each mV of vbp.
+The vbp and vcas masters now run through sleep as diodes on their own nodes,
+and IBIAS stays in its master, so the held lines are back within 0.7 mV at
+the latch. Driving vbp through sleep without a pass switch was tried first
+and left vo 409 mV low, and floating diode nodes for vrn and vrp leaked 0.37
+to 0.82 V in sleep. The sleep current rose from 0.50 to 0.62 uA at fast
+(``supply``).
+
+Whole channel stalled at the top of the photocurrent range
+----------------------------------------------------------
+
+The 3 m scene on a 4.5 nA background stopped with a time step too small at a
+photodiode node. No oscillation was found. Before the sequencer's first
+clock edge, sb and sc are both low, so vf floats near ground and a lit
+photodiode is forward biased. The scenes now start dark and light up once
+the sequencer holds RESET, and the scene and supply benches cap the time
+step at 250 ns, which also brought a whole-channel run at 4.5 nA from about
+210 s to 77 to 89 s of CPU (``scene_bright``, schematic).
+
+Step read while the outputs still settled
+-----------------------------------------
+
+The first ``step`` run on the extracted slice gave 56.2 mV at tt against
+48.3 mV on the schematic. The step came 18 us after HOLD began, while the
+outputs still settled from the switch edges (about 60 us on the extracted
+slice, with its larger output load), so the reading took part of that
+settling as step. The step now comes 118 us after HOLD begins, which gives
+49.3 mV at tt on the extracted slice.
+
+Co-simulation voided on the extracted slice
+-------------------------------------------
+
+With the extracted row slice, the whole-channel runs stopped with a time
+reversal in Icarus's d_cosim bridge at a latch or a wake (``scene_3m0`` and
+``supply`` at the crossings). ngspice cut a time step back by up to 65 ns,
+past the 10 ns by which the sequencer's outputs followed the clock edge. The
+outputs now leave the bridge 200 ns after the edge, a fifth of the 1 us
+cycle, which delays every control line alike, and ``scene_3m0`` completes
+at the crossing where it failed (ss, 1.62 V, 0 C).
+
 Open failures
 -------------
 
-Charge injection of S_b at the fast corner
-    S_b leaves -0.94 fC on vf at the fast corner against the 0.5 fC budget
-    (``receptor_tran``). Node a floats in GAP, so only half of the channel
-    charge of S_b returns to vf, and the half-size dummy cancels it only in
-    part. The retention row is the figure that this bears on.
+Receptor outputs float up in sleep
+    In sleep the row cuts its receptor branches above the loads and below
+    the amplifiers, so vo floats. Within 50 ns of sleep the slice tails jump
+    about 120 mV and lift vo by about 40 mV through the input gates, and the
+    row's floating load node then drains into vo. vo ends 0.45 to 0.56 V
+    high in mid-sleep and comes back through the receptor loop with a time
+    constant of about 14 us, so at the latch it is still 17 to 25 mV high
+    (``wake_held``, schematic) against the project's own 10 mV row. Three
+    attempts were made: masters that drive vbp through sleep (vo 409 mV low),
+    floating master nodes for vrn and vrp (lines leak 0.37 to 0.82 V), and
+    the row's load node parked low in sleep (mid-sleep rise cut to 0.16 V,
+    vo still 22 mV high). A row power-down that holds vo is needed. The wake
+    row of the specification is met, because the winner settles long before
+    the latch.
 
-Still scene pulled down by S_b
-    With ADAPT in every frame, the output of a receptor that sees no change
-    steps down by about 2.2 mV in each ADAPT at tt and approaches a level
-    about 45 mV below its adapted one (``still_object``). The step is the
-    charge of S_b against the capacitance of node a, so adapting less often
-    only slows the approach.
+Charge of S_b at each ADAPT
+    S_b and its dummy were expected to leave up to 0.94 fC on vf in every
+    ADAPT. Measured over eight ADAPT cycles with a still object on one pixel
+    (``adapt_charge``), a still pixel moves by 1.0 to 1.6 mV a cycle on the
+    schematic and by about 0.1 to 0.3 mV on the extracted slice, whose S_b
+    and dummy share one diffusion. Each ADAPT takes back 4 to 6% of the
+    standing error, so a still scene settles at the shift divided by that
+    share, and the spread of that level is the row offset that matters. The
+    figures of the extracted slice with 30 mismatch samples are in the
+    results of the sign-off run.
 
 Late cascode bias in a supply ramp
     In the start-up run the drain of the vcas master is pulled below ground

@@ -6,7 +6,7 @@ cd $root
 set config sim/crossings.toml
 set corners {cold_slow hot_fast_low ss_low_rc ff_high_rc}
 set benches {receptor_loop row_op row_sml clamp_loop step startup adapt_charge supply scene_3m0}
-set jobs 4
+set jobs 6
 set out build/crossings
 file mkdir $out
 
@@ -23,7 +23,7 @@ set running 0
 set results [dict create]
 proc start {bench corner} {
     global config out running
-    set channel [open "|signoff sim $config $bench --corner $corner --out $out/$bench.$corner 2>@1" r]
+    set channel [open "|signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $out/$bench.$corner 2>@1" r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list collect $channel $bench $corner]
     incr running
