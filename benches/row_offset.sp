@@ -63,7 +63,12 @@ Ib8 pdb8 0 pwl(0 {background} {t_scene} {background} {t_scene+1u} {dark})
 
 .control
 set num_threads=1
-save @m.xrowa.xwta.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrowb.xwta.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+* Find M1 of each winner-take-all cell, whose name differs between schematic and extraction
+* The names come as a circuit of their own, so return to the bench's circuit, the second loaded.
+shell tclsh $ROOT/scripts/wta_input.tcl cells.spice wta_input.control
+source wta_input.control
+setcirc 2
+save $current_a $current_b
 tran 20n $&t_end 0 200n
 
 * Read each row current as the drain current of its winner-take-all input device
@@ -71,10 +76,10 @@ let uniform_a = -1
 let uniform_b = -1
 let current_a = -1
 let current_b = -1
-meas tran uniform_a find @m.xrowa.xwta.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=$&t_uniform
-meas tran uniform_b find @m.xrowb.xwta.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=$&t_uniform
-meas tran current_a find @m.xrowa.xwta.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=$&t_read
-meas tran current_b find @m.xrowb.xwta.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=$&t_read
+meas tran uniform_a find $current_a at=$&t_uniform
+meas tran uniform_b find $current_b at=$&t_uniform
+meas tran current_a find $current_a at=$&t_read
+meas tran current_b find $current_b at=$&t_read
 
 .include $ROOT/benches/row_offset.control
 

@@ -237,5 +237,30 @@ check "a run cut short gives no shift" {![dict exists $cut shift_mean_mv]}
 set growing [measure measure_adapt.sp adapt_growing {@scale@ 1 @ratio@ 1.2 @end@ 50u}]
 check "a response that grows gives no standing figure" {![dict exists $growing standing_mean_mv]}
 
+# Check the search for the winner-take-all input in both netlist forms
+puts "tests: winner-take-all input search"
+proc wta_input {netlist} {
+    global root scratch
+    set control [file join $scratch wta_input.control]
+    file delete $control
+    set status [catch {exec tclsh [file join $root scripts wta_input.tcl] [file join $root tests cases $netlist] $control 2>@1}]
+    set text ""
+    if {[file exists $control]} {
+        set handle [open $control]
+        set text [read $handle]
+        close $handle
+    }
+    return [list $status $text]
+}
+lassign [wta_input wta_input_flat.spice] status text
+check "the flat row slice finds the lvt device on sml, vc and vssa" {$status == 0 && [string match "*set current_a = @m.xrowa.x31.msky130_fd_pr__nfet_01v8_lvt\\\[id\\\]*" $text]}
+check "the flat row slice names row B too" {[string match "*@m.xrowb.x31.*" $text]}
+lassign [wta_input wta_input_hierarchy.spice] status text
+check "the hierarchy finds M1 of the winner-take-all cell" {$status == 0 && [string match "*@m.xrowa.xwta.xm1.msky130_fd_pr__nfet_01v8_lvt*" $text]}
+lassign [wta_input wta_input_none.spice] status text
+check "a row slice without the device fails" {$status != 0 && $text eq ""}
+lassign [wta_input missing.spice] status text
+check "a missing netlist fails" {$status != 0}
+
 puts "tests: $passed passed, $missed known misses, $failed failed"
 exit [expr {$failed > 0}]
