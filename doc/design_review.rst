@@ -26,7 +26,7 @@ Faults found in the plan before the circuits were designed are listed below, eac
      - With a 2-pixel bar period each receptor's offset enters its row coherently with a weight of 2. A 1/1 um feedback nfet alone gives 4.5 mV and two rows differ by about 15 % sigma against the 8 % limit.
      - high
      - Long feedback, amplifier and load devices for a vo offset near 1.5 mV sigma, 2/2 um slice inputs, and a budget that uses the coherent weight. The design aims at 6 % because 30 samples estimate sigma only to about 13 %.
-     - ``row_offset`` with 30 samples at typical. The 200-sample run outside CI is not run yet.
+     - ``row_offset`` with 30 samples at typical, and ``make offset200`` with 200 samples outside CI (7.40%, see the corner crossings).
    * - 4
      - A bus clamp is a two-stage loop whose right-half-plane zero sits at gm2/Cc. A blurred row carries only nanoamps, so gm2 falls far below gm1 and the clamp oscillates (seven rows of the 1.5 m scene).
      - high
@@ -70,12 +70,12 @@ Faults found in the plan before the circuits were designed are listed below, eac
    * - 12
      - With the full 200-cycle SLEEP the held bias lines are kicked when ``sleep`` falls, because the masters' own nodes leave their values in sleep and dump charge on the lines when the pass switches close. Every receptor output was 97 to 111 mV below its held value at the latch (3 m scene, schematic, fast and tt).
      - high
-     - The vbp and vcas masters run through sleep as diodes on their own nodes and IBIAS stays in its master, so the lines come back within 0.7 mV. The receptor outputs still float up in sleep and are 17 to 25 mV high at the latch, against the project's own 10 mV row, which stays on the pending list (see the design failures).
-     - ``wake_held`` prints each held line and the worst receptor output of rows 3 to 5 at the latch at every corner (``wake_held_vo``). ``retention`` is read at the end of WAKE with the other seven rows' gates on the bias lines.
+     - The vbp and vcas masters run through sleep as diodes on their own nodes and IBIAS stays in its master, so the lines come back within 0.7 mV. The receptor outputs still float in sleep and are 17 to 25 mV off at the latch on the schematic and 10.4 to 16.6 mV on the extracted slice, against the project's own 10 mV row, which stays on the pending list with the retention row (see the design failures).
+     - ``wake_held`` prints each held line and the worst receptor output of rows 3 to 5 at the latch at every corner (``wake_held_vo``). ``retention`` is read at the end of WAKE with the other seven rows' gates on the bias lines (29.1 mV at fast on the extracted slice, unmet).
    * - 13
      - Every ADAPT leaves the switch's net charge on vf and takes back only a share of the standing error, so a still scene settles away from its adapted level, and the spread of that level between pixels is a row offset that no single-frame bench shows.
      - high
-     - Measured rather than assumed: on the extracted slice each ADAPT moves a still pixel by about 0.1 to 0.3 mV and takes back 5.3 to 5.5% of the error, so a still scene settles within about 5 mV, and its spread adds about 2% to the row offset. No circuit change was needed. ADAPT stays at every 16 frames, which sets how long a still object stays visible (a decay of about 80 ms).
+     - Measured rather than assumed: on the extracted slice each ADAPT moves a still pixel by 0.1 to 0.8 mV and takes back 3.8 to 7.6% of the error (tt, fast and the four crossings), so a still scene settles 2 to 16 mV from its adapted level, and the spread of that level adds at most 1.9% to the row offset over 30 samples at tt. No circuit change was made. ADAPT stays at every 16 frames, which sets how long a still object stays visible (a decay of about 80 ms).
      - ``adapt_charge`` runs eight ADAPT cycles on a row slice with a still object on one pixel and prints the shift per cycle (mean and sigma), the share and the standing offset, with 30 mismatch samples at every corner (``adapt_offset``).
    * - 14
      - The code is latched only if the synchronised word has held for 4 cycles before cycle 32, so a channel that settles after about 26 us passes the wake row and raises ``miss`` in every frame.

@@ -204,6 +204,16 @@ outputs now leave the bridge 200 ns after the edge, a fifth of the 1 us
 cycle, which delays every control line alike, and ``scene_3m0`` completes
 at the crossing where it failed (ss, 1.62 V, 0 C).
 
+Row offset higher on the extracted slice
+----------------------------------------
+
+On the extracted slice the row offset is 7.47% sigma over the 30 samples of
+the sign-off, against 5.82% for the same samples on the schematic, and the
+200 samples on the schematic give 7.40%. The sharp row carries 1.60 uA on
+the extraction against 1.76 uA on the schematic, so the same offsets weigh
+more. The row is met with little margin. Larger receptor devices or in-pixel
+trim would widen it.
+
 Open failures
 -------------
 
@@ -226,12 +236,12 @@ Charge of S_b at each ADAPT
     S_b and its dummy were expected to leave up to 0.94 fC on vf in every
     ADAPT. Measured over eight ADAPT cycles with a still object on one pixel
     (``adapt_charge``), a still pixel moves by 1.0 to 1.6 mV a cycle on the
-    schematic and by about 0.1 to 0.3 mV on the extracted slice, whose S_b
-    and dummy share one diffusion. Each ADAPT takes back 4 to 6% of the
+    schematic and by 0.1 to 0.8 mV on the extracted slice, whose S_b and
+    dummy share one diffusion. Each ADAPT takes back 3.8 to 7.6% of the
     standing error, so a still scene settles at the shift divided by that
-    share, and the spread of that level is the row offset that matters. The
-    figures of the extracted slice with 30 mismatch samples are in the
-    results of the sign-off run.
+    share, 2 to 16 mV from its adapted level. Its spread adds at most 1.9% to
+    the row offset over 30 samples at tt, so it is held to its own row and
+    not mended further.
 
 Late cascode bias in a supply ramp
     In the start-up run the drain of the vcas master is pulled below ground

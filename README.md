@@ -35,8 +35,8 @@ make check       # the project's tests and signoff run on each configuration
 ```
 
 `.ci/run` installs what the project needs and runs `make check`. The tools
-are ngspice with XSPICE and d_cosim, Icarus Verilog, Tcl, make, and the
-OpenROAD flow for the sequencer. The project also needs `signoff`, the
+are ngspice with XSPICE and d_cosim, Icarus Verilog, Tcl, make, Magic and
+Netgen for the layout, KLayout, and the OpenROAD flow for the sequencer. The project also needs `signoff`, the
 sign-off command of this machine, which runs every bench at its corners and
 holds each figure to the specification. Its last line is the verdict: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -54,45 +54,88 @@ Other targets:
 | `make logic_reset` | runs the reset test of the sequencer |
 | `make flow` | builds the sequencer on sky130_fd_sc_hd and times it |
 | `make tests` | runs the project's own tests |
+| `make layout` | draws the row slice into `build/layout/row_slice.gds` |
+| `make picture` | draws `doc/row_slice.png` from the layout |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (results in `doc/crossings.rst`) |
+| `make offset200` | runs the row offset with 200 mismatch samples at tt |
 
 ## Results
 
-Every figure below comes from the schematic, in the `signoff run
-signoff/jesrange.toml` of CI on a clean clone of this revision, where each
-bench runs at each corner (tt: 1.8 V, 27 C; slow: ss, 1.62 V, 0 C; fast: ff,
-1.98 V, 70 C). None comes from an extracted layout, because the row slice is
-not drawn yet. The last column names the bench.
+Every figure below comes from `signoff run` on the two configurations in
+`signoff/`, run on this revision while it was prepared (the same commands
+that CI runs, with fixed seeds). The benches that hold a row slice simulate
+its extraction (Magic, capacitance only) in the columns headed extracted,
+with the bias generator, the kit buffers and the sequencer as schematic or
+RTL. The schematic columns come from `signoff sim ... --schematic` runs of the
+same benches on this revision where they are given, and otherwise from the
+last schematic sign-off before the slice was drawn, which the design
+failures describe. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
+high res and cap) and fast (ff, 1.98 V, 70 C, low res and cap).
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| code of the 3 m scene | 6 | 6 | 6 | 6 | `scene_3m0` |
-| row of the 1.5 m scene | 1 | 1 | 1 | 1 | `scene_1m5` |
-| row of the 3 m scene | 4 | 4 | 4 | 4 | `scene_3m0` |
-| row of the 4.5 m scene | 7 | 7 | 7 | 7 | `scene_4m5` |
-| code after a move from 5 m to 4.5 m in sleep | 9 | 9 | 9 | 9 | `scene_move` |
-| wake-up to a valid winner (us) | at most 40 | 7.18 | 8.07 | 6.32 | `wake` |
-| wake-up to the valid flag (us) | | 32.0 | 32.0 | 32.0 | `wake` |
-| receptor step on 1 nA (mV) | 20 to 60 | 51.6 | 46.8 | 58.9 | `step` |
-| row offset, sigma of 30 samples (%) | at most 8 | 5.64 | | | `row_offset` |
-| retention through 200 us of sleep (mV) | within 10 at fast | | | 1.66 | `retention` |
-| retention through 2 ms of sleep (mV, stretch) | within 10 at fast | | | 7.17 | `retention_2ms` |
-| active supply current (uA) | at most 120 at tt | 44.1 | | 45.5 | `supply` |
-| sleep supply current (uA) | at most 1 at fast | 0.145 | | 0.500 | `supply` |
-| IBIAS pin asleep (V) | | 0.683 | | 0.640 | `supply` |
-| receptor loop phase margin, 0.1 to 5 nA (deg) | at least 45 | 70.0 | 70.6 | 69.3 | `receptor_loop` |
-| bus clamp phase margin (deg) | at least 45 | 69.1 | 74.7 | 68.3 | `clamp_loop` |
-| start-up to every vo within 10 mV (us) | at most 100 | 69.2 | 72.6 | 69.1 | `startup` |
-| lowest vo at 0.1 nA (V) | at least 0.55 | 0.847 | 0.945 | 0.717 | `row_op` |
-| highest vo at 5 nA (V) | at most 1.1 | 0.983 | 1.072 | 0.868 | `row_op` |
-| lowest slice tail voltage at 0.1 nA (V) | at least 0.15 | 0.361 | 0.407 | 0.298 | `row_op` |
-| sequencer outputs unknown after reset | 0 | 0 | | | `logic_reset` |
-| sequencer setup and hold slack (ns) | at least 0 | 796.9, 0.118 | | | `flow` |
-| sequencer routing and DRC violations | 0 | 0 | | | `flow` |
+| Row | Limit | Extracted tt | slow | fast | Schematic tt | slow | fast | Bench |
+|---|---|---|---|---|---|---|---|---|
+| code of the 3 m scene | 6 | 6 | | | | | | `scene_3m0` |
+| row of the 1.5 m, 3 m and 4.5 m scenes | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | | | | `scene_*` |
+| row of the 3 m scene on a 4.5 nA background | 4 | 4 | 4 | 4 | 4 | 4 | 4 | `scene_bright` |
+| code after a move from 5 m to 4.5 m in sleep | 9 | 9 | 9 | 9 | | | | `scene_move` |
+| wake-up to a valid winner, full SLEEP (us) | at most 40 | 14.0 | 14.9 | 12.6 | 6.68 | 11.2 | 6.08 | `wake` |
+| valid flag of that frame | 1 | 1 | 1 | 1 | 1 | 1 | 1 | `wake` |
+| receptor step on 1 nA (mV) | 20 to 60 | 49.3 | 44.6 | 56.6 | 48.3 | 43.9 | 55.4 | `step` |
+| row offset, sigma of 30 samples (%) | at most 8 | 7.47 | | | 5.82 | | | `row_offset` |
+| row offset, sigma of 200 samples (%), outside CI | at most 8 | | | | 7.40 | | | `make offset200` |
+| still scene through ADAPT, row offset of its spread, worst of 30 samples (%) | at most 5.5 | 1.90 | | | | | | `adapt_charge` |
+| retention through 200 us of sleep, read at the latch (mV) | within 10 at fast | | | 29.1, unmet | | | 6.44 | `retention` |
+| retention through 2 ms of sleep (mV, stretch) | within 10 at fast | | | 51.7, unmet | | | 17.7 | `retention_2ms` |
+| receptor outputs at the latch after the full SLEEP (mV) | within 10 | -16.6, unmet | -15.0, unmet | -10.4, unmet | 17.1 | 18.0 | 25.1 | `wake_held` |
+| active supply current (uA) | at most 120 at tt | 40.0 | | 43.0 | 45.2 | | 46.3 | `supply` |
+| sleep supply current (uA) | at most 1 at fast | 0.467 | | 0.803 | 0.250 | | 0.616 | `supply` |
+| IBIAS pin, asleep and awake (V) | | 0.682 | | 0.640 | | | | `supply` |
+| start-up to every vo within 10 mV (us) | at most 100 | 70.9 | 74.2 | 71.0 | | | | `startup` |
+| lowest vo at 0.1 nA (V) | at least 0.55 | 0.847 | 0.945 | 0.715 | | | | `row_op` |
+| highest vo at 5 nA (V) | at most 1.1 | 0.983 | 1.072 | 0.868 | | | | `row_op` |
+| lowest slice tail voltage at 0.1 nA (V) | at least 0.15 | 0.366 | 0.413 | 0.301 | | | | `row_op` |
+| receptor loop phase margin, 0.1 to 5 nA (deg) | at least 45 | | | | 73.0 | 73.9 | 72.3 | `receptor_loop` |
+| bus clamp phase margin (deg) | at least 45 | | | | 69.1 | 74.7 | 68.3 | `clamp_loop` |
+| sequencer outputs unknown after reset | 0 | | | | 0 | | | `logic_reset` |
+| sequencer setup and hold slack (ns) | at least 0 | | | | 796.9, 0.118 | | | `flow` |
+| sequencer routing and DRC violations | 0 | | | | 0 | | | `flow` |
 
-The wake-up and step rows of the specification ask for the extracted row
-slice, so their figures stand for the schematic until it is drawn. A
-whole-channel run takes about 80 to 115 s of CPU, and the whole of CI takes
-about 6 minutes on 8 cores.
+The receptor loop and the bus clamp are simulated as schematic blocks, so
+their figures stand for the schematic. The schematic wake, retention,
+held-output and 4.5 nA figures come from the runs that fixed the wake-up
+(the design failures, "Held bias lines kicked at wake-up"), and the supply
+figures of the schematic from the same runs with the 20-cycle SLEEP. The
+200-sample row offset ran on the schematic before the slice was drawn. A
+whole-channel run on the extraction takes about 2 to 2.5 minutes of CPU.
+
+The rows marked unmet stand in `signoff/pending` with their reason, and
+`make check` ends in SIGNOFF OPEN. The stretch rows (wake-up in 10 us,
+retention through 2 ms) are printed and gate nothing.
+
+## Layout
+
+![Row slice](doc/row_slice.png)
+
+The row slice is drawn by `layout/row_slice.tcl` (`make layout`, and
+`make picture` for the image above, with the metal-5 shield hidden). Eight
+pixel columns of 30 um (`layout/pixel.tcl`) sit left of a 40 um row end with
+the clamps, summer, winner-take-all cell and the row's sleep switches
+(`layout/row_end.tcl`). Long metal-2 tracks along the bottom
+(`layout/tracks.tcl`) carry the buses, the bias and control lines and the
+receptor outputs to the neighbouring slices. A grounded metal-5 shield covers
+the slice and is open only over each photodiode.
+
+| Check | Result | Run |
+|---|---|---|
+| LVS, Netgen against `circuits/row_slice.spice` | match | `signoff run signoff/row_slice.toml` |
+| Magic DRC, full rules | 0 errors | same |
+| KLayout DRC, the kit's deck | 32 errors, all `dnwell.2` inside the 8 kit photodiode cells; pending with its reason | same |
+| Area of the slice | 280 x 80 um, 22,400 um2 | same |
+| Layout fault (an unjoined receptor output) | caught by LVS | same |
+
+The rows of the array lie about 1.73 mm apart from first to last, because
+the sensor plane is tilted, so the array of eight slices takes about
+0.48 mm2 (1.73 mm by 0.28 mm), most of it the space between rows.
 
 ## Design
 
@@ -107,9 +150,13 @@ In sleep the sequencer sets `sleep`, and the switches rest in HOLD (`sb` low,
 `sc` high), so vf is isolated. The bias lines of the receptor load and
 cascode and of the rectifier replicas carry 9 to 72 nA and up to 9 pF of gates,
 so they are held by their own gate capacitance through sleep, and only their
-masters' drains are cut off. Each row cuts its receptor branches with one
-switch above the loads and one below the amplifiers. The other lines go to
-their off rail, and IBIAS is steered into a dummy diode.
+vbp and vcas masters keep running through sleep as diodes on their own
+nodes, so nothing is dumped on the held lines when their pass switches close
+at wake-up. IBIAS stays in its master, so the pin voltage does not move. Each
+row cuts its receptor branches with one switch above the loads and one below
+the amplifiers, and the other lines go to their off rail. The receptor
+outputs float while the branches are cut and have not fully returned when the
+code is latched (see the results), which is open.
 
 ### Sequencer
 
@@ -130,17 +177,22 @@ the synchronised winner word has held one one-hot value for the last 4
 cycles. Otherwise `miss` rises and the code keeps its value. The channel
 benches shorten SLEEP to 20 cycles and ADAPT to 10 through module parameters.
 
-### Layout rules
+### Adaptation
 
-The row slice is not drawn yet. When it is, it must be covered by grounded
-top metal that is open only over the photodiodes, with a guard ring around
-each photodiode, because the diffusions of S_b and its dummy on the held node
-collect photocurrent.
+Each ADAPT joins node a, charged to vo in HOLD, to vf, so it takes back a
+share of any standing error (5 to 8% on the extracted slice) and leaves the
+switch's net charge. A still scene therefore settles at the shift of one
+ADAPT divided by that share. `adapt_charge` measures both with a still
+object on one pixel, and the spread of the settled level between pixels is
+held to its own row. ADAPT runs every 16 frames, which sets how long a still
+object stays visible (a decay of roughly 70 to 80 ms at 5.5% a cycle).
 
 ## What is not done
 
 Everything that is not met or not built yet is listed in `signoff/pending`
 with its reason, and `make check` prints it. The open items are the
-real-number model and the sequencer bench around it, the drawn and extracted
-row slice with its light shield, how often the receptors adapt, and the four
-planted faults. `make check` ends in SIGNOFF OPEN until they are done.
+real-number model and the sequencer bench around it, the planted faults in
+the circuits and the logic, the receptor outputs that float in sleep (the
+retention row at the end of WAKE and the project's own held-output row), and
+the kit's KLayout deck, which flags the kit's own photodiode cell. `make
+check` ends in SIGNOFF OPEN until they are done.
