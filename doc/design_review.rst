@@ -60,7 +60,7 @@ Faults found in the plan before the circuits were designed are listed below, eac
    * - 10
      - Nothing shields the held node from light. The S_b and dummy diffusions on vf collect photocurrent, and 0.1 um2 of lit junction alone loses about 2.8 fC in 200 us against the 1 fC budget.
      - high
-     - The row slice must be covered by grounded top metal that is open only over the photodiodes, with a guard ring around each photodiode. The layout is not drawn yet, so this stands as a rule of the layout and as a pending item.
+     - The row slice is covered by grounded metal 5 that is open only over the photodiodes, with the kit's guard rings around each photodiode (case 19).
      - ``retention`` and ``retention_2ms`` add an estimated residual photocurrent at vf and vo.
    * - 11
      - Each ADAPT joins node a, charged to vo in HOLD, to vf. This is a switched-capacitor path that removes about C_a/C2 of a still object's response in every frame.
