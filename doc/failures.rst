@@ -243,6 +243,14 @@ Charge of S_b at each ADAPT
     the row offset over 30 samples at tt, so it is held to its own row and
     not mended further.
 
+Photodiode cell flagged by the KLayout deck
+    The kit's KLayout deck reports 32 errors of its deep n-well spacing rule
+    (6.3 um) on the row slice, four inside each of the eight photodiode
+    cells that Magic's generator draws. The generator places the photo deep
+    n-well 5.3 um from the cell's own guard ring, which Magic's photodiode
+    rule allows, and Magic's full DRC of the same GDS finds no error. No
+    change inside the pixel can clear it, so it is listed as pending.
+
 Late cascode bias in a supply ramp
     In the start-up run the drain of the vcas master is pulled below ground
     while the supply ramps, and the pfet pass that joins it to the held vcas

@@ -61,9 +61,9 @@ Other targets:
 
 ## Results
 
-Every figure below comes from `signoff run` on the two configurations in
-`signoff/`, run on this revision while it was prepared (the same commands
-that CI runs, with fixed seeds). The benches that hold a row slice simulate
+Every figure in the extracted columns comes from the `signoff run` of both
+configurations in `signoff/` that `.ci/run` made on a clean clone of commit
+f7857a3, with fixed seeds. Later commits change only documents. The benches that hold a row slice simulate
 its extraction (Magic, capacitance only) in the columns headed extracted,
 with the bias generator, the kit buffers and the sequencer as schematic or
 RTL. The schematic columns come from `signoff sim ... --schematic` runs of the
