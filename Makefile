@@ -118,3 +118,29 @@ $(LOGIC)/%.vvp: rtl/jesrange_seq.sv tests/logic/%.sv
 
 flow:
 	$(TCLSH) flow/run.tcl
+
+# Real-number model
+# PARAMS picks the parameter file, and the records' ADAPT options follow the adaptation
+# figures of the extracted slice (5.5% a cycle).
+MODEL       := build/model
+RECORDS     := build/records
+PARAMS      ?= model/params_tt.txt
+ADAPT_SHIFT ?= 1e-3
+ADAPT_SHARE ?= 0.055
+MODEL_SOURCES := model/jesrange_scene.sv rtl/jesrange_seq.sv model/jesrange_model.sv
+
+.PHONY: model_wake record_distance record_sleep record_still
+
+$(MODEL)/wake_tb.vvp: $(MODEL_SOURCES) model/wake_measure.sv model/wake_tb.sv model/scene_drive.svh
+	mkdir -p $(MODEL)
+	$(IVERILOG) -g2012 -I model -o $@ $(MODEL_SOURCES) model/wake_measure.sv model/wake_tb.sv
+
+model_wake: $(MODEL)/wake_tb.vvp
+	$(VVP) -n $< +params=$(PARAMS)
+
+record_distance record_sleep: $(MODEL_SOURCES) model/record.tcl model/record_tb.sv model/wake_measure.sv model/wake_tb.sv model/scene_drive.svh
+	$(TCLSH) model/record.tcl $(@:record_%=%) $(RECORDS)/$(@:record_%=%).txt -params $(PARAMS)
+
+record_still: $(MODEL_SOURCES) model/record.tcl model/record_tb.sv model/scene_drive.svh
+	$(TCLSH) model/record.tcl still $(RECORDS)/still.txt -params $(PARAMS) \
+	  -adapt_shift $(ADAPT_SHIFT) -adapt_share $(ADAPT_SHARE)

@@ -262,5 +262,117 @@ check "a row slice without the device fails" {$status != 0 && $text eq ""}
 lassign [wta_input missing.spice] status text
 check "a missing netlist fails" {$status != 0}
 
+# Build a model testbench into the scratch folder
+proc build_model {name top args} {
+    global root scratch
+    set image [file join $scratch $name.vvp]
+    file delete $image
+    catch {exec iverilog -g2012 -I [file join $root model] -s $top -o $image {*}$args 2>@1}
+    return $image
+}
+
+# Run a model testbench and read its figures
+proc model_run {image args} {
+    set figures [dict create]
+    if {![file exists $image] || [catch {exec vvp -n $image {*}$args 2>@1} output]} {
+        dict set figures error 1
+        if {![info exists output]} {
+            return $figures
+        }
+    }
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} [string trim $line] -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+proc relative {figures key value tolerance} {
+    return [expr {[dict exists $figures $key] && abs([dict get $figures $key] / $value - 1.0) <= $tolerance}]
+}
+
+# Check the model's optics against the scene generator
+puts "tests: model scene functions"
+set image [build_model model_scene model_scene_tb model/jesrange_scene.sv tests/cases/model_scene_tb.sv]
+set scene [model_run $image]
+check "model blur of row 3 at 3 m matches the generator" {[relative $scene blur_r3_3m0 [blur_px 3 3.0] 1e-9]}
+check "model blur of row 5 at 3 m matches the generator" {[relative $scene blur_r5_3m0 [blur_px 5 3.0] 1e-9]}
+check "model keeps 0.454 on the sharp row" {[relative $scene kept_r4_3m0 [kept_amplitude 4 3.0] 1e-9]}
+check "model row 8 at 4.5 m matches the generator" {[relative $scene kept_r8_4m5 [kept_amplitude 8 4.5] 1e-9]}
+check "model column 1 is bright" {[relative $scene current_r4_c1_3m0 [pixel_current 4 1 3.0] 1e-9]}
+check "model column 2 is dark" {[relative $scene current_r4_c2_3m0 [pixel_current 4 2 3.0] 1e-9]}
+check "model bright background reads 4.704 nA" {[relative $scene current_r4_c1_bright 4.7043e-9 1e-4]}
+
+# Check the parameter reader on a known file and on bad ones
+puts "tests: model parameter reader"
+set image [build_model model_params model_params_tb rtl/jesrange_seq.sv model/jesrange_model.sv tests/cases/model_params_tb.sv]
+set known [model_run $image +params=tests/cases/params_known.txt]
+check "known file reads ut, kappa and c_in" {[near $known ut 0.025 1e-9] && [near $known kappa 0.5 1e-9] && [relative $known c_in 2e-14 1e-6]}
+check "known file reads the loop" {[relative $known amp_pole 1e5 1e-6] && [near $known gain 24 1e-9] && [relative $known t_restart 3e-6 1e-6]}
+check "known file reads the slice" {[relative $known slice_gm 4e-6 1e-6] && [near $known slice_dead 0 0] && [relative $known slice_i0 6e-9 1e-6]}
+check "known file reads the winner-take-all" {[near $known wta_res 0.1 1e-9] && [relative $known wta_delay 7e-7 1e-6]}
+check "ADAPT options default to no shift and a full share" {[near $known adapt_shift 0 0] && [near $known adapt_share 1 0]}
+set options [model_run $image +params=tests/cases/params_known.txt +adapt_shift=-2e-3 +adapt_share=0.06]
+check "ADAPT options read -2 mV and 6%" {[relative $options adapt_shift -2e-3 1e-6] && [relative $options adapt_share 0.06 1e-6]}
+set typical [model_run $image]
+check "without a file the typical parameters are read" {![dict exists $typical error] && [dict exists $typical ut]}
+foreach {case label} {
+    nothing.txt "a missing file fails"
+    params_garbled.txt "a garbled value fails"
+    params_bare.txt "a name without a value fails"
+    params_unknown.txt "an unknown name fails"
+    params_missing.txt "a missing name fails"
+    params_twice.txt "a name given twice fails"
+    params_negative.txt "a negative capacitance fails"
+} {
+    set bad [model_run $image +params=tests/cases/$case]
+    check $label {[dict exists $bad error] && ![dict exists $bad ut]}
+}
+set bad [model_run $image +params=tests/cases/params_known.txt +adapt_share=1.5]
+check "an ADAPT share above 1 fails" {[dict exists $bad error] && ![dict exists $bad ut]}
+
+# Check the rows on one lit pixel of known light
+# e nA on a 1 nA background gives vo = gain ut = 0.6 V, so the centre slice sees 0.6 V and its
+# neighbours 0.3 V each: 4.8 uA at 4 uA/V, plus 48 nA of zero-contrast current in every row.
+puts "tests: model rows"
+set image [build_model model_rows model_rows_tb rtl/jesrange_seq.sv model/jesrange_model.sv tests/cases/model_rows_tb.sv]
+set middle [model_run $image +params=tests/cases/params_known.txt]
+check "a lit pixel settles at 600 mV" {[near $middle settled_vo_mv 600 0.01]}
+check "its row carries 4.848 uA" {[near $middle settled_row2_ua 4.848 0.001]}
+check "a dark row carries its 48 nA" {[near $middle settled_row5_ua 0.048 1e-6]}
+check "row 2 wins" {[near $middle settled_win 2 0]}
+check "no row conducts and no bit is set in sleep" {[near $middle asleep_row2_ua 0 0] && [near $middle asleep_win 0 0]}
+check "no row conducts within the restart delay" {[near $middle restart_row2_ua 0 0] && [near $middle restart_win 0 0]}
+check "row 2 wins again after the restart delay" {[near $middle awake_row2_ua 4.848 0.001] && [near $middle awake_win 2 0]}
+set edge [model_run $image +params=tests/cases/params_known.txt +column=1]
+check "an edge pixel takes its neighbour twice, 3.648 uA" {[near $edge settled_row2_ua 3.648 0.001]}
+set dimmed [model_run $image +params=tests/cases/params_known.txt +dim=1]
+check "vo holds through sleep" {[near $dimmed asleep_vo_mv 600 0.01]}
+check "the pd node follows a dimmed pixel with 1 us, -520 mV after 2 us" {[near $dimmed early_node_mv -520 10]}
+check "the dimmed pixel is seen at once on wake-up" {[dict exists $dimmed restart_vo_mv] && [dict get $dimmed restart_vo_mv] < 590 && [dict get $dimmed restart_vo_mv] > 400}
+
+# Check the wake-up measure on known signals
+puts "tests: model wake measure"
+set image [build_model wake_measure wake_measure_tb model/wake_measure.sv tests/cases/wake_measure_tb.sv]
+set late [model_run $image]
+check "model flicker at 20 us gives 11 us" {[near $late t_valid_us 11 0.001]}
+check "10% of a 10 us rise comes at 1.008 us" {[near $late t_sml10_us 1.0084 0.001]}
+check "50% of a 10 us rise comes at 6.532 us" {[near $late t_sml50_us 6.532 0.001]}
+check "the rise ends at 959.2 nA" {[near $late sml_final_na 959.24 0.01]}
+check "model valid high after the latch reads 1" {[near $late valid 1 0]}
+set early [model_run $image +glitch=12 +glitch_end=13]
+check "model flicker at 12 us gives 7 us" {[near $early t_valid_us 7 0.001]}
+set ramp [model_run $image +shape=ramp]
+check "a ramp crosses 10% at 3.2 us and 50% at 16 us" {[near $ramp t_sml10_us 3.2 0.001] && [near $ramp t_sml50_us 16 0.001]}
+set wrong [model_run $image +row=5]
+check "a word that never comes right gives the whole 50 us window" {[near $wrong t_valid_us 50 0.001]}
+set low [model_run $image +valid=0]
+check "model valid low after the latch reads 0" {[near $low valid 0 0]}
+set flat [model_run $image +shape=none]
+check "a row current that never rises fails" {[dict exists $flat error] && ![dict exists $flat t_sml10_us]}
+set cut [model_run $image +end=50]
+check "a run that ends awake gives no wake-up time" {[dict exists $cut error] && ![dict exists $cut t_valid_us]}
+
 puts "tests: $passed passed, $missed known misses, $failed failed"
 exit [expr {$failed > 0}]

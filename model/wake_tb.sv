@@ -1,0 +1,83 @@
+// Model wake-up on the 3 m scene
+
+`timescale 1ns / 1ps
+
+module wake_tb;
+
+    parameter int SLEEP_CYCLES = 200;
+    localparam real DISTANCE_M = 3.0;
+    localparam real BACKGROUND_A = 1e-9;
+
+    logic clk, rst_n, sleep, boost, sb, sc, valid, miss, done;
+    logic [7:0] win, code;
+
+    jesrange_channel_model #(
+        .SLEEP_CYCLES(SLEEP_CYCLES)
+    ) channel (
+        .clk(clk),
+        .rst_n(rst_n),
+        .win(win),
+        .sleep(sleep),
+        .boost(boost),
+        .sb(sb),
+        .sc(sc),
+        .code(code),
+        .valid(valid),
+        .miss(miss)
+    );
+
+    wake_measure #(
+        .RIGHT_BIT(3)
+    ) measure (
+        .sleep(sleep),
+        .win(win),
+        .valid(valid),
+        .sml(channel.analog.sml[3]),
+        .done(done)
+    );
+
+    `include "scene_drive.svh"
+
+    // Run the 1 MHz clock, first rising edge at 0.5 us
+    initial begin
+        clk = 1'b0;
+        #500;
+        forever begin
+            clk = 1'b1;
+            #500;
+            clk = 1'b0;
+            #500;
+        end
+    end
+
+    // Release reset
+    // The transistor bench's reset crosses mid-supply a few ns after the edge at 2.5 us.
+    initial begin
+        rst_n = 1'b0;
+        #2505;
+        rst_n = 1'b1;
+    end
+
+    // Light the scene and show the bars in the first sleep
+    initial begin
+        #2000;
+        $display("wake_tb: lighting the background");
+        ramp_light(DISTANCE_M, BACKGROUND_A);
+        #(210000 - $realtime);
+        $display("wake_tb: showing the %0.1f m scene", DISTANCE_M);
+        ramp_pattern(DISTANCE_M, BACKGROUND_A);
+    end
+
+    // Stop once the measure has printed
+    // A measure that never finishes is a failed run, not a missing line.
+    initial begin
+        wait (done === 1'b1);
+        $finish;
+    end
+
+    initial begin
+        #((SLEEP_CYCLES + 400) * 1000.0);
+        $fatal(1, "wake_tb: no wake-up measured by %0.1f us", $realtime * 1e-3);
+    end
+
+endmodule
