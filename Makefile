@@ -144,3 +144,13 @@ record_distance record_sleep: $(MODEL_SOURCES) model/record.tcl model/record_tb.
 record_still: $(MODEL_SOURCES) model/record.tcl model/record_tb.sv model/scene_drive.svh
 	$(TCLSH) model/record.tcl still $(RECORDS)/still.txt -params $(PARAMS) \
 	  -adapt_shift $(ADAPT_SHIFT) -adapt_share $(ADAPT_SHARE)
+
+# Sequencer bench around the channel model
+.PHONY: logic_bench
+
+$(LOGIC)/jesrange_logic_bench.vvp: $(MODEL_SOURCES) tests/logic/jesrange_logic_bench.sv
+	mkdir -p $(LOGIC)
+	$(IVERILOG) -g2012 -I model -o $@ $(MODEL_SOURCES) tests/logic/jesrange_logic_bench.sv
+
+logic_bench: $(LOGIC)/jesrange_logic_bench.vvp
+	$(VVP) -n $< +params=$(PARAMS) +adapt_share=$(ADAPT_SHARE) +adapt_shift=$(ADAPT_SHIFT)
