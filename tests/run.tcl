@@ -262,5 +262,219 @@ check "a row slice without the device fails" {$status != 0 && $text eq ""}
 lassign [wta_input missing.spice] status text
 check "a missing netlist fails" {$status != 0}
 
+# Load the model bench as a library
+set argv0 library
+source [file join $root scripts model_bench.tcl]
+set ut_27 [expr {$boltzmann * 300.15 / $charge}]
+
+# Write a table as wrdata does, from columns of equal length
+proc write_table {name names columns} {
+    global scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts $handle [join $names " "]
+    for {set i 0} {$i < [llength [lindex $columns 0]]} {incr i} {
+        set row {}
+        foreach column $columns {
+            lappend row [lindex $column $i]
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+    return $path
+}
+
+# Return 1 when a script raises an error
+proc fails {script} {
+    return [catch {uplevel 1 $script}]
+}
+
+# Run the loop deck and measure its step against the still pixel
+proc loop_step {name a amplitude end} {
+    global root scratch step_time step_edge step_fractions
+    set table [file join $scratch $name.txt]
+    file delete $table
+    measure model_loop.sp $name [list @a@ $a @amplitude@ $amplitude @end@ $end @table@ $table]
+    set data [read_table $table]
+    return [step_response [column $data time] [column $data v(stepped)] [column $data v(still)] \
+        $step_time $step_edge $step_fractions]
+}
+
+# Check the loop's step response on its closed forms
+puts "tests: receptor loop response"
+set omega 2e5
+check "a damping of 1 reaches 50% at 1.678 / omega" {abs([loop_crossing 4e5 1e5 0.5] * $omega - 1.6783) < 1e-3}
+check "a fast input pole leaves the amplifier pole, 50% at ln 2 / b" {abs([loop_crossing 1e9 1e5 0.5] * 1e5 - log(2)) < 1e-3}
+check "a damping of 0.5 crosses 90% before its peak" {[loop_crossing 1e5 1e5 0.9] < acos(-1) / (1e5 * sqrt(0.75))}
+
+# Check the step measure and the loop fit on a simulated second-order step
+puts "tests: receptor step measure and fit"
+set input_pole [expr {1.05e-9 / ($ut_27 * 100e-15)}]
+set rising [loop_step loop_rising $input_pole 0.05 530u]
+check "a 50 mV step reads 50 mV" {abs([dict get $rising amplitude] - 0.05) < 0.2e-3}
+check "its 50% time matches the closed form" {abs([dict get $rising 0.5] / [loop_crossing $input_pole 1e5 0.5] - 1) < 0.01}
+set falling [loop_step loop_falling $input_pole -0.05 530u]
+check "a falling step reads -50 mV" {abs([dict get $falling amplitude] + 0.05) < 0.2e-3}
+check "a falling step has the same 10% time" {abs([dict get $falling 0.1] / [dict get $rising 0.1] - 1) < 0.01}
+set fitted [fit_loop $ut_27 [list 1e-9 [dict remove $rising amplitude]] 1.1]
+check "the fit finds 100 fF on the input" {abs([dict get $fitted c_in] / 100e-15 - 1) < 0.03}
+check "the fit finds an amplifier pole of 1e5 per second" {abs([dict get $fitted amp_pole] / 1e5 - 1) < 0.03}
+check "a step cut short fails" {[fails {loop_step loop_cut $input_pole 0.05 360u}]}
+check "a step that has not settled fails" {[fails {loop_step loop_slow 2e3 0.05 530u}]}
+check "a negative step time fails the fit" {[fails {fit_loop $ut_27 {1e-9 {0.1 -1e-6 0.5 1e-5}} 1.1}]}
+
+# Check the table reader on bad input
+puts "tests: table reader"
+check "a missing table fails" {[fails {read_table [file join $scratch no_such_table.txt]}]}
+set garbled [write_table garbled.txt {time v(a)} {{0 1e-6} {0.5 high}}]
+check "a value that is not a number fails" {[fails {read_table $garbled}]}
+set headless [write_table headless.txt {0 0.5} {{1e-6} {0.6}}]
+check "a table without vector names fails" {[fails {read_table $headless}]}
+set good [write_table good.txt {time v(a)} {{0 1e-6} {0.5 0.6}}]
+check "a missing vector fails" {[fails {column [read_table $good] v(b)}]}
+
+# Build a contrast sweep on a known slice law
+# h = ut ln((1 + c) / (1 - c)) / kappa between bright and dark outputs, and the row current
+# 8 i_0 + 8 g_s max(0, h - d)
+proc sweep_points {kappa gm dead i0 contrasts} {
+    global ut_27
+    set points {}
+    foreach contrast $contrasts {
+        set swing [expr {$ut_27 * log((1.0 + $contrast) / (1.0 - $contrast)) / $kappa}]
+        set current [expr {8 * $i0 + 8 * $gm * max(0.0, $swing - $dead)}]
+        set bright [expr {0.9 + $swing / 2}]
+        set dark [expr {0.9 - $swing / 2}]
+        lappend points [list $contrast $bright $dark $bright $dark $bright $dark $bright $dark $current]
+    }
+    return $points
+}
+
+puts "tests: slice fit"
+set contrasts {0 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6}
+set slice [fit_slice $ut_27 [sweep_points 0.7 20e-6 5e-3 6e-9 $contrasts]]
+check "the slice fit finds 20 uA/V" {abs([dict get $slice slice_gm] / 20e-6 - 1) < 1e-6}
+check "the slice fit finds a dead zone of 5 mV" {abs([dict get $slice slice_dead] - 5e-3) < 1e-8}
+check "the slice fit finds 6 nA at zero contrast" {abs([dict get $slice slice_i0] - 6e-9) < 1e-15}
+check "the slice fit finds kappa 0.7" {abs([dict get $slice kappa] - 0.7) < 1e-6}
+set reversed [fit_slice $ut_27 [lreverse [sweep_points 0.7 20e-6 5e-3 6e-9 $contrasts]]]
+check "the slice fit ignores the order of the sweep" {abs([dict get $reversed slice_gm] / 20e-6 - 1) < 1e-6}
+check "a sweep without zero contrast fails" {[fails {fit_slice $ut_27 [sweep_points 0.7 20e-6 5e-3 6e-9 {0.1 0.3 0.6}]}]}
+set points [sweep_points 0.7 20e-6 5e-3 6e-9 $contrasts]
+lset points 3 9 garbled
+check "a garbled sweep point fails" {[fails {fit_slice $ut_27 $points}]}
+check "a current that falls with contrast fails" {[fails {fit_slice $ut_27 [sweep_points 0.7 -20e-6 5e-3 6e-9 $contrasts]}]}
+
+# Build a wake-up on a known grid: sleep from 10 to 210 us, then a current that
+# starts after a delay and rises with a time constant
+proc wake_table {name delay tau final {end 260e-6}} {
+    set times {}
+    set sleep {}
+    set current {}
+    for {set i 0} {$i <= [expr {round($end / 20e-9)}]} {incr i} {
+        set t [expr {$i * 20e-9}]
+        lappend times $t
+        lappend sleep [expr {$t > 10e-6 && $t < 210e-6 ? 1.8 : 0.0}]
+        set running [expr {$t - 210e-6 - $delay}]
+        lappend current [expr {$running > 0 ? $final * (1.0 - exp(-$running / $tau)) : 0.0}]
+    }
+    return [read_table [write_table $name {time v(sleep) current} [list $times $sleep $current]]]
+}
+
+puts "tests: restart and row current measures"
+set restart [wake_table restart.txt 2e-6 1e-6 1e-6]
+set t [restart_time [column $restart time] [column $restart v(sleep)] [column $restart current] 1.8 0.5]
+check "a restart 2 us late with 1 us to rise reads 2.69 us" {abs($t - (2e-6 + log(2) * 1e-6)) < 0.03e-6}
+set unsettled [wake_table unsettled.txt 2e-6 20e-6 1e-6]
+check "a current still rising at the end fails" {[fails {restart_time [column $unsettled time] [column $unsettled v(sleep)] [column $unsettled current] 1.8 0.5}]}
+set dark [wake_table dark.txt 2e-6 1e-6 0.0]
+check "a restart with no current fails" {[fails {restart_time [column $dark time] [column $dark v(sleep)] [column $dark current] 1.8 0.5}]}
+
+set row [wake_table row.txt 1e-6 5e-6 1e-6]
+set times_of_row [sml_times [column $row time] [column $row v(sleep)] [column $row current] 1.8 32e-6]
+set reached [expr {1.0 - exp(-31.0 / 5.0)}]
+check "the row reaches 10% at 1 + 5 ln(1 / (1 - 0.1 r)) us" {abs([dict get $times_of_row t_sml10_us] - (1.0 - 5.0 * log(1.0 - 0.1 * $reached))) < 0.03}
+check "the row reaches 50% at 1 + 5 ln(1 / (1 - 0.5 r)) us" {abs([dict get $times_of_row t_sml50_us] - (1.0 - 5.0 * log(1.0 - 0.5 * $reached))) < 0.03}
+check "the row's final current reads 1000 nA" {abs([dict get $times_of_row sml_final_na] - 1e3 * $reached) < 0.5}
+check "the wake-up is the fall of sleep at 210 us" {abs([dict get $times_of_row t_wake_us] - 210) < 0.03}
+set short [wake_table short.txt 1e-6 5e-6 1e-6 230e-6]
+check "a run that ends before the end of WAKE fails" {[fails {sml_times [column $short time] [column $short v(sleep)] [column $short current] 1.8 32e-6}]}
+
+# Build the winner-take-all record: ramps and steps as in its deck, with cell A winning at a
+# lead of lead_a, cell B at lead_b, and the steps answered after delay_a and delay_b
+proc wta_table {name lead_a lead_b delay_a delay_b} {
+    set times {}
+    set win_a {}
+    set win_b {}
+    set current_a {}
+    set current_b {}
+    set row 0.5e-6
+    for {set i 0} {$i <= 10000} {incr i} {
+        set t [expr {$i * 0.1e-6}]
+        if {$t < 400e-6} {
+            set a [expr {$row * (0.8 + 0.45 * $t / 400e-6)}]
+            set b $row
+            set a_wins [expr {$a > $b * (1 + $lead_a)}]
+            set b_wins [expr {!$a_wins}]
+        } elseif {$t < 800e-6} {
+            set a $row
+            set b [expr {$row * (0.8 + 0.45 * ($t - 400e-6) / 400e-6)}]
+            set b_wins [expr {$b > $a * (1 + $lead_b)}]
+            set a_wins [expr {!$b_wins}]
+        } else {
+            set b $row
+            set a [expr {$t >= 900e-6 && $t < 950e-6 ? 2 * $row : 0.5 * $row}]
+            set a_wins [expr {$t >= 900e-6 + $delay_a && $t < 950e-6 + $delay_b}]
+            set b_wins [expr {!$a_wins}]
+        }
+        lappend times $t
+        lappend win_a [expr {$a_wins ? 1.8 : 0.0}]
+        lappend win_b [expr {$b_wins ? 1.8 : 0.0}]
+        lappend current_a $a
+        lappend current_b $b
+    }
+    set table [read_table [write_table $name {time v(win_a) v(win_b) i(va) i(vb)} \
+        [list $times $win_a $win_b $current_a $current_b]]]
+    return [wta_figures [column $table time] [column $table v(win_a)] [column $table v(win_b)] \
+        [column $table i(va)] [column $table i(vb)] 1.8 \
+        {{0 400e-6} {400.5e-6 800e-6} {900e-6 950e-6} {950e-6 1000e-6}}]
+}
+
+puts "tests: winner-take-all measure"
+set first [wta_table wta_first.txt 0.03 0.05 1e-6 2e-6]
+check "the larger lead, cell B's 5%, is the resolution" {abs([dict get $first wta_res] - 0.05) < 0.002}
+check "the longer step, cell B's 2 us, is the delay" {abs([dict get $first wta_delay] - 2e-6) < 0.1e-6}
+set second [wta_table wta_second.txt 0.05 0.03 2e-6 1e-6]
+check "the larger lead, cell A's 5%, is the resolution" {abs([dict get $second wta_res] - 0.05) < 0.002}
+check "the longer step, cell A's 2 us, is the delay" {abs([dict get $second wta_delay] - 2e-6) < 0.1e-6}
+check "a cell that never wins fails" {[fails {wta_table wta_never.txt 0.03 0.5 1e-6 2e-6}]}
+
+# Check the parameter file and the figures of a run
+puts "tests: parameters and figures"
+set values [dict create ut 0.0259 kappa 0.7 c_in 1e-13 amp_pole 1e5 gain 20 t_restart 2e-6 \
+    slice_gm 3e-5 slice_dead 0 slice_i0 6e-9 wta_res 0.02 wta_delay 1e-7]
+set parameters [file join $scratch params.txt]
+write_parameters $parameters tt $values
+set handle [open $parameters]
+set text [read $handle]
+close $handle
+check "the parameter file says where it came from" {[string match "# *model bench*" [lindex [split $text "\n"] 0]]}
+check "the parameter file holds c_in" {[regexp -line {^c_in\s+1e-13$} $text]}
+check "a parameter that was not fitted fails" {[fails {write_parameters $parameters tt [dict remove $values wta_delay]}]}
+set figures [figures_of "progress: no figure\nt_valid_us = 12.5\nvalid = 1\nbroken = twelve"]
+check "figures are read by name" {[dict get $figures t_valid_us] == 12.5 && [dict get $figures valid] == 1}
+check "a figure that is not a number is left out" {![dict exists $figures broken]}
+
+# Check the wake deck's assembly for the sign-off netlist
+puts "tests: wake deck assembly"
+set replacements [list {$ROOT/build/rtl/jesrange_seq.vvp} /run/jesrange_seq.vvp {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)]
+set lines [expand_deck [file join $root benches wake.sp] {row_slice bias_gen} $replacements]
+set text [join $lines "\n"]
+check "the drawn row slice comes from the netlist" {![string match "*circuits/row_slice.spice*" $text]}
+check "the analog top stays included" {[string match "*.include $root/circuits/jesrange.spice*" $text]}
+check "the sequencer runs from the bench folder" {[string match "*/run/jesrange_seq.vvp*" $text] && ![string match {*$ROOT*} $text]}
+set lines [expand_deck [file join $root benches wake.sp] {} $replacements]
+check "a netlist without the row slice keeps its file" {[string match "*circuits/row_slice.spice*" [join $lines "\n"]]}
+check "a missing include fails" {[fails {expand_deck [file join $root tests cases model_missing_include.sp] {} $replacements}]}
+
 puts "tests: $passed passed, $missed known misses, $failed failed"
 exit [expr {$failed > 0}]

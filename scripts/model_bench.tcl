@@ -1,0 +1,783 @@
+#!/usr/bin/env tclsh
+# Model bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set boltzmann 1.380649e-23
+set charge 1.602176634e-19
+
+# Receptor step levels and the share of each step
+set step_levels {0.1e-9 1e-9 5e-9}
+set step_ratio 1.1
+set step_edge 10e-9
+set step_time 330e-6
+set step_fractions {0.1 0.5 0.9}
+
+# Read a table written by wrdata with vector names
+proc read_table {path} {
+    if {![file exists $path]} {
+        error "no table $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        error "$path has no header of vector names"
+    }
+    set columns [lrepeat [llength $names] {}]
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "$path has a short row: $line"
+        }
+        set index 0
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$path has a value that is not a number: $value"
+            }
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+    if {[llength [lindex $columns 0]] < 2} {
+        error "$path holds fewer than two points"
+    }
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table $name $column
+    }
+    return $table
+}
+
+proc column {table name} {
+    if {![dict exists $table $name]} {
+        error "no vector $name in the table"
+    }
+    return [dict get $table $name]
+}
+
+# Interpolate a waveform at one time
+proc value_at {times values t} {
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t is outside the run"
+    }
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time $times value $values {
+        if {$time >= $t} {
+            if {$time == $previous_time} {
+                return $value
+            }
+            return [expr {$previous_value + ($value - $previous_value) * ($t - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [lindex $values end]
+}
+
+# Average a waveform over a window, weighted by time
+proc mean_between {times values start stop} {
+    set area 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $start && $previous_time < $stop} {
+            set left [expr {max($previous_time, $start)}]
+            set right [expr {min($time, $stop)}]
+            set area [expr {$area + 0.5 * ($value + $previous_value) * ($right - $left)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$stop <= $start || $previous_time < $stop} {
+        error "the window $start to $stop is outside the run"
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Find the first time after start at which a waveform passes a level, in the given direction
+proc first_crossing {times values start level {direction rise}} {
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time < $start} {
+            set previous_time $time
+            set previous_value $value
+            continue
+        }
+        set beyond [expr {$direction eq "rise" ? $value >= $level : $value <= $level}]
+        if {$beyond} {
+            if {$previous_time eq "" || $previous_time < $start || $value == $previous_value} {
+                return $time
+            }
+            return [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "the waveform never reaches $level after $start"
+}
+
+# Measure a step as the difference between a stepped and a still output
+# Returns the amplitude and the times to each fraction of it, from the middle of the edge.
+proc step_response {times stepped still step_time edge fractions} {
+    set difference {}
+    foreach a $stepped b $still {
+        lappend difference [expr {$a - $b}]
+    }
+    set end [lindex $times end]
+    if {$end < $step_time + 50e-6} {
+        error "the run ends too soon after the step"
+    }
+    set base [value_at $times $difference [expr {$step_time - 0.1e-6}]]
+    set final [mean_between $times $difference [expr {$end - 5e-6}] $end]
+    set earlier [mean_between $times $difference [expr {$end - 25e-6}] [expr {$end - 20e-6}]]
+    set amplitude [expr {$final - $base}]
+    if {$amplitude == 0.0} {
+        error "the output does not step"
+    }
+    if {abs($final - $earlier) > 0.02 * abs($amplitude)} {
+        error "the step has not settled by the end of the run"
+    }
+    set result [dict create amplitude $amplitude]
+    set direction [expr {$amplitude > 0 ? "rise" : "fall"}]
+    foreach fraction $fractions {
+        set crossing [first_crossing $times $difference $step_time [expr {$base + $fraction * $amplitude}] $direction]
+        dict set result $fraction [expr {$crossing - $step_time - $edge / 2}]
+    }
+    return $result
+}
+
+# Normalized step response of the receptor loop, a b / (s^2 + a s + a b)
+proc loop_response {a b t} {
+    set omega [expr {sqrt($a * $b)}]
+    set damping [expr {$a / (2.0 * $omega)}]
+    if {abs($damping - 1.0) < 1e-6} {
+        return [expr {1.0 - (1.0 + $omega * $t) * exp(-$omega * $t)}]
+    }
+    if {$damping < 1.0} {
+        set decay [expr {$damping * $omega}]
+        set ringing [expr {$omega * sqrt(1.0 - $damping * $damping)}]
+        return [expr {1.0 - exp(-$decay * $t) * (cos($ringing * $t) + $decay / $ringing * sin($ringing * $t))}]
+    }
+    set root [expr {sqrt($damping * $damping - 1.0)}]
+    set slow [expr {$omega * ($damping - $root)}]
+    set fast [expr {$omega * ($damping + $root)}]
+    return [expr {1.0 - ($fast * exp(-$slow * $t) - $slow * exp(-$fast * $t)) / ($fast - $slow)}]
+}
+
+# First time at which the loop's step response reaches a fraction of its final value
+proc loop_crossing {a b fraction} {
+    set omega [expr {sqrt($a * $b)}]
+    set damping [expr {$a / (2.0 * $omega)}]
+    set slowest [expr {$damping > 1.0 ? $omega * ($damping - sqrt($damping * $damping - 1.0)) : $omega}]
+    set increment [expr {0.02 / $slowest}]
+    set low 0.0
+    set high $increment
+    while {[loop_response $a $b $high] < $fraction} {
+        set low $high
+        set high [expr {$high + $increment}]
+        if {$high > 1e4 * $increment} {
+            error "the loop never reaches $fraction"
+        }
+    }
+    for {set round 0} {$round < 40} {incr round} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[loop_response $a $b $middle] < $fraction} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Sum of squared log errors of the loop's times against the measured ones
+# The input pole is taken at the mean current of a step, half way between the two levels.
+proc loop_error {input_capacitance amplifier_pole ut steps ratio} {
+    set error 0.0
+    foreach {current times} $steps {
+        set input_pole [expr {0.5 * (1.0 + $ratio) * $current / ($ut * $input_capacitance)}]
+        dict for {fraction measured} $times {
+            set modelled [loop_crossing $input_pole $amplifier_pole $fraction]
+            set error [expr {$error + pow(log($modelled / $measured), 2)}]
+        }
+    }
+    return $error
+}
+
+# Fit the input capacitance and the amplifier pole to the step times
+# steps holds pairs of a current and a dictionary of fraction and time.
+proc fit_loop {ut steps ratio} {
+    foreach {current times} $steps {
+        dict for {fraction measured} $times {
+            if {$measured <= 0} {
+                error "step time $measured at $current A is not positive"
+            }
+        }
+    }
+
+    # Search a coarse grid in log space
+    set best ""
+    for {set i 0} {$i <= 24} {incr i} {
+        set capacitance [expr {1e-15 * pow(10, 3.0 * $i / 24)}]
+        for {set j 0} {$j <= 30} {incr j} {
+            set pole [expr {1e3 * pow(10, 5.0 * $j / 30)}]
+            set error [loop_error $capacitance $pole $ut $steps $ratio]
+            if {$best eq "" || $error < $best} {
+                set best $error
+                set capacitance_log [expr {log10($capacitance)}]
+                set pole_log [expr {log10($pole)}]
+            }
+        }
+    }
+
+    # Refine by a pattern search that halves its step
+    set size 0.125
+    while {$size > 1e-4} {
+        set moved 0
+        foreach {dc dp} {1 0 -1 0 0 1 0 -1} {
+            set trial_c [expr {$capacitance_log + $dc * $size}]
+            set trial_p [expr {$pole_log + $dp * $size}]
+            set error [loop_error [expr {pow(10, $trial_c)}] [expr {pow(10, $trial_p)}] $ut $steps $ratio]
+            if {$error < $best} {
+                set best $error
+                set capacitance_log $trial_c
+                set pole_log $trial_p
+                set moved 1
+            }
+        }
+        if {!$moved} {
+            set size [expr {$size / 2}]
+        }
+    }
+
+    # Report the worst time error of the fit
+    set capacitance [expr {pow(10, $capacitance_log)}]
+    set pole [expr {pow(10, $pole_log)}]
+    set worst 0.0
+    foreach {current times} $steps {
+        set input_pole [expr {0.5 * (1.0 + $ratio) * $current / ($ut * $capacitance)}]
+        dict for {fraction measured} $times {
+            set modelled [loop_crossing $input_pole $pole $fraction]
+            set worst [expr {max($worst, abs($modelled / $measured - 1.0))}]
+        }
+    }
+    return [dict create c_in $capacitance amp_pole $pole worst_pct [expr {100.0 * $worst}]]
+}
+
+# Straight line through points by least squares
+proc line_fit {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "a line needs at least two points"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$count * $sxx - $sx * $sx}]
+    if {$spread <= 0} {
+        error "the points of a line need two different x values"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
+    return [list $slope [expr {($sy - $slope * $sx) / $count}]]
+}
+
+# Half-Laplacian of every slice of a row, edge slices taking their one neighbour twice
+proc half_laplacians {outputs} {
+    set count [llength $outputs]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        set left [lindex $outputs [expr {$i == 0 ? 1 : $i - 1}]]
+        set right [lindex $outputs [expr {$i == $count - 1 ? $count - 2 : $i + 1}]]
+        lappend result [expr {0.5 * ($left + $right) - [lindex $outputs $i]}]
+    }
+    return $result
+}
+
+# Fit the slice law and kappa to the contrast sweep
+# Each point is the contrast, the eight outputs and the row current. The row current is
+# 8 i_0 + sum of g_s max(0, |h| - d), so a line through the points above the dead zone gives
+# g_s from its slope and d where it meets the zero-contrast current. A point counts as above
+# the dead zone once it carries a tenth of the sweep's span over the zero-contrast current.
+proc fit_slice {ut points} {
+    set contrasts {}
+    set heights {}
+    set currents {}
+    set logs {}
+    set swings {}
+    foreach point $points {
+        if {[llength $point] != 10} {
+            error "a sweep point needs a contrast, eight outputs and a current"
+        }
+        foreach value $point {
+            if {![string is double -strict $value]} {
+                error "a sweep point holds $value"
+            }
+        }
+        set contrast [lindex $point 0]
+        set outputs [lrange $point 1 8]
+        set total 0.0
+        foreach h [half_laplacians $outputs] {
+            set total [expr {$total + abs($h)}]
+        }
+        lappend contrasts $contrast
+        lappend heights [expr {$total / 8}]
+        lappend currents [lindex $point 9]
+        if {$contrast > 0} {
+            set bright [expr {([lindex $outputs 0] + [lindex $outputs 2] + [lindex $outputs 4] + [lindex $outputs 6]) / 4}]
+            set dark [expr {([lindex $outputs 1] + [lindex $outputs 3] + [lindex $outputs 5] + [lindex $outputs 7]) / 4}]
+            lappend logs [expr {log((1.0 + $contrast) / (1.0 - $contrast))}]
+            lappend swings [expr {$bright - $dark}]
+        }
+    }
+    set zero [lsearch -exact -real $contrasts 0.0]
+    if {$zero < 0} {
+        error "the sweep has no point at zero contrast"
+    }
+    set zero_current [lindex $currents $zero]
+
+    # Fit the line through the points above the dead zone
+    set threshold [expr {$zero_current + 0.1 * ([tcl::mathfunc::max {*}$currents] - $zero_current)}]
+    set xs {}
+    set ys {}
+    foreach h $heights i $currents {
+        if {$i > $threshold} {
+            lappend xs $h
+            lappend ys $i
+        }
+    }
+    lassign [line_fit $xs $ys] slope intercept
+    if {$slope <= 0} {
+        error "the row current does not grow with contrast"
+    }
+    set dead [expr {($zero_current - $intercept) / $slope}]
+
+    # Take kappa from the output swing against the log of the photocurrent ratio
+    set sum_product 0.0
+    set sum_square 0.0
+    foreach l $logs s $swings {
+        set sum_product [expr {$sum_product + $l * $s}]
+        set sum_square [expr {$sum_square + $l * $l}]
+    }
+    if {$sum_product <= 0} {
+        error "the bright outputs do not sit above the dark ones"
+    }
+    return [dict create slice_gm [expr {$slope / 8}] slice_dead [expr {max(0.0, $dead)}] \
+        slice_i0 [expr {$zero_current / 8}] kappa [expr {$ut * $sum_square / $sum_product}] \
+        dead_fitted $dead]
+}
+
+# Find the first fall of sleep, the wake-up
+proc wake_time {times sleep supply} {
+    set asleep [first_crossing $times $sleep [lindex $times 0] [expr {$supply / 2}] rise]
+    return [first_crossing $times $sleep $asleep [expr {$supply / 2}] fall]
+}
+
+# Time from the fall of sleep until a current reaches a fraction of its final value
+proc restart_time {times sleep current supply fraction} {
+    set wake [wake_time $times $sleep $supply]
+    set end [lindex $times end]
+    set final [mean_between $times $current [expr {$end - 2e-6}] $end]
+    set earlier [mean_between $times $current [expr {$end - 12e-6}] [expr {$end - 10e-6}]]
+    if {$final <= 0} {
+        error "the slices carry no current at the end of the run"
+    }
+    if {abs($final - $earlier) > 0.05 * $final} {
+        error "the slice current has not settled by the end of the run"
+    }
+    return [expr {[first_crossing $times $current $wake [expr {$fraction * $final}]] - $wake}]
+}
+
+# Resolution and delay of the winner-take-all pair
+# The word is one-hot for a cell once its bit is above half the supply and the other's below.
+# phases holds the windows of the ramp of A, the ramp of B, the step to A and the step to B.
+proc wta_figures {times win_a win_b current_a current_b supply phases} {
+    set half [expr {$supply / 2}]
+    set a_only {}
+    set b_only {}
+    foreach a $win_a b $win_b {
+        lappend a_only [expr {$a > $half && $b < $half}]
+        lappend b_only [expr {$b > $half && $a < $half}]
+    }
+    set found {}
+    foreach word [list $a_only $b_only $a_only $b_only] phase $phases {
+        lassign $phase start stop
+        set t [first_crossing $times $word $start 0.5]
+        if {$t >= $stop} {
+            error "no cell won between [expr {1e6 * $start}] and [expr {1e6 * $stop}] us"
+        }
+        lappend found $t
+    }
+
+    # Read the lead at which each ramp makes its cell win
+    set t [lindex $found 0]
+    set lead_a [expr {[value_at $times $current_a $t] / [value_at $times $current_b $t] - 1.0}]
+    set t [lindex $found 1]
+    set lead_b [expr {[value_at $times $current_b $t] / [value_at $times $current_a $t] - 1.0}]
+
+    # Time each step to the new one-hot word
+    set delay_a [expr {[lindex $found 2] - [lindex $phases 2 0]}]
+    set delay_b [expr {[lindex $found 3] - [lindex $phases 3 0]}]
+    return [dict create wta_res [expr {max($lead_a, $lead_b)}] wta_delay [expr {max($delay_a, $delay_b)}] \
+        lead_a $lead_a lead_b $lead_b delay_a $delay_a delay_b $delay_b]
+}
+
+# Times at which the sharp row's current reaches 10% and 50% of its value at the end of WAKE
+proc sml_times {times sleep current supply wake_length} {
+    set wake [wake_time $times $sleep $supply]
+    set final [value_at $times $current [expr {$wake + $wake_length}]]
+    if {$final <= 0} {
+        error "the row carries no current at the end of WAKE"
+    }
+    return [dict create \
+        t_sml10_us [expr {1e6 * ([first_crossing $times $current $wake [expr {0.1 * $final}]] - $wake)}] \
+        t_sml50_us [expr {1e6 * ([first_crossing $times $current $wake [expr {0.5 * $final}]] - $wake)}] \
+        sml_final_na [expr {1e9 * $final}] t_wake_us [expr {1e6 * $wake}]]
+}
+
+# Collect the figures a run printed, name = number
+proc figures_of {text} {
+    set figures [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Write the parameters in the model's format
+proc write_parameters {path corner values} {
+    set names {ut kappa c_in amp_pole gain t_restart slice_gm slice_dead slice_i0 wta_res wta_delay}
+    set handle [open $path w]
+    puts $handle "# jesrange model parameters at $corner, fitted by the model bench"
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            close $handle
+            error "parameter $name was not fitted"
+        }
+        puts $handle [format "%-11s %.6g" $name [dict get $values $name]]
+    }
+    close $handle
+}
+
+# Expand a deck's includes for the sign-off netlist
+# Bench files are read in place, a circuit file is dropped when the netlist holds all its cells,
+# and every other include keeps its line with the paths filled in.
+proc expand_deck {path cells replacements} {
+    global root
+    set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set result {}
+    foreach line $lines {
+        set line [string map $replacements $line]
+        if {![regexp -nocase {^\s*\.include\s+(\S+)} $line -> included]} {
+            lappend result $line
+            continue
+        }
+        if {![file exists $included]} {
+            error "$path includes $included, which does not exist"
+        }
+        set included [file normalize $included]
+        if {[string match [file join $root benches]/* $included]} {
+            lappend result "* from [file tail $included]"
+            lappend result {*}[expand_deck $included $cells $replacements]
+        } elseif {[string match [file join $root circuits]/* $included]} {
+            set handle [open $included]
+            set defined [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} [read $handle]]
+            close $handle
+            set missing 0
+            foreach {whole name} $defined {
+                if {[lsearch -exact $cells [string tolower $name]] < 0} {
+                    set missing 1
+                }
+            }
+            if {$missing} {
+                lappend result ".include $included"
+            } else {
+                lappend result "* [file tail $included] comes from the sign-off netlist"
+            }
+        } else {
+            lappend result ".include $included"
+        }
+    }
+    return $result
+}
+
+# Cells that a netlist defines
+proc netlist_cells {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set cells {}
+    foreach {whole name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $text] {
+        lappend cells [string tolower $name]
+    }
+    return $cells
+}
+
+if {$argv0 eq "library" || [info script] ne $argv0} {
+    return
+}
+
+# Stop the bench with a reason
+proc fail {message} {
+    puts "model: FAILED, $message"
+    exit 1
+}
+
+proc progress {message} {
+    puts "model: $message"
+    flush stdout
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set directory $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set corner $env(SIGNOFF_CORNER)
+set supply $env(SIGNOFF_VDD)
+set logic_supply [expr {[info exists env(SIGNOFF_VDDD)] && $env(SIGNOFF_VDDD) ne "" ? $env(SIGNOFF_VDDD) : $supply}]
+set ut [expr {$boltzmann * ($env(SIGNOFF_TEMP) + 273.15) / $charge}]
+foreach path [list $header $netlist] {
+    if {![file exists $path]} {
+        fail "$path does not exist"
+    }
+}
+file mkdir $directory
+cd $directory
+
+# Set up ngspice as sign-off does, one thread a run
+set handle [open .spiceinit w]
+puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+close $handle
+
+# Run one deck in the bench folder, failing on any error
+proc run_deck {name text} {
+    global directory
+    set handle [open [file join $directory $name.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    progress "running $name"
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    set handle [open [file join $directory $name.log]]
+    set log [read $handle]
+    close $handle
+    if {$status} {
+        fail "$name: ngspice stopped ($message), see $name.log"
+    }
+    foreach pattern {{(?i)^\s*error} {(?i)simulation\(s\) aborted} {(?i)timestep too small} {(?i)no such vector} {(?i)could not find}} {
+        if {[regexp -line $pattern $log match]} {
+            fail "$name: ngspice reported '[string trim $match]', see $name.log"
+        }
+    }
+    return $log
+}
+
+proc fill_deck {name values} {
+    global root header netlist
+    set handle [open [file join $root benches model $name.sp]]
+    set text [read $handle]
+    close $handle
+    return [string map [concat [list {$SIGNOFF_HEADER} $header {$SIGNOFF_NETLIST} $netlist {$ROOT} $root] $values] $text]
+}
+
+# Find the winner-take-all input device in the netlist
+set status [catch {exec tclsh [file join $root scripts wta_input.tcl] $netlist wta_input.control} message]
+if {$status} {
+    fail "no winner-take-all input: $message"
+}
+set handle [open wta_input.control]
+set text [read $handle]
+close $handle
+if {![regexp {@m\.xrowa\.(\S+)\[id\]} $text -> wta_input]} {
+    fail "wta_input.control names no device"
+}
+progress "row current on $wta_input"
+
+# Fit the receptor loop to the steps
+if {[catch {
+    run_deck receptor_steps [fill_deck receptor_steps {}]
+    set table [read_table receptor_steps.txt]
+    set times [column $table time]
+    set steps {}
+    set gains {}
+    foreach current $step_levels pair {{1 2} {3 4} {5 6}} {
+        lassign $pair still stepped
+        set response [step_response $times [column $table xrow.vo$stepped] [column $table xrow.vo$still] \
+            $step_time $step_edge $step_fractions]
+        set amplitude [dict get $response amplitude]
+        set gain [expr {$amplitude / ($ut * log($step_ratio))}]
+        lappend gains $gain
+        set level [format %g [expr {$current * 1e9}]]
+        puts [format "step_%snA_mv = %.4g" [string map {. p} $level] [expr {1e3 * $amplitude}]]
+        set times_of_step [dict remove $response amplitude]
+        foreach fraction $step_fractions {
+            puts [format "step_%snA_t%d_us = %.4g" [string map {. p} $level] [expr {round(100 * $fraction)}] \
+                [expr {1e6 * [dict get $times_of_step $fraction]}]]
+        }
+        lappend steps $current $times_of_step
+    }
+    set fitted [fit_loop $ut $steps $step_ratio]
+    dict set fitted ut $ut
+    dict set fitted gain [expr {([lindex $gains 0] + [lindex $gains 1] + [lindex $gains 2]) / 3}]
+    set vo_rest [mean_between $times [column $table xrow.vo3] [expr {[lindex $times end] - 5e-6}] [lindex $times end]]
+    puts [format "receptor_fit_worst_pct = %.3g" [dict get $fitted worst_pct]]
+} message]} {
+    fail "receptor fit: $message"
+}
+
+# Fit the slice law and kappa to the contrast sweep
+if {[catch {
+    set log [run_deck slice_sweep [fill_deck slice_sweep [list @row_current@ "@m.xrow.$wta_input\[id\]"]]]
+    set points {}
+    foreach line [split $log "\n"] {
+        if {[regexp {^sweep_point\s+(.*)$} [string trim $line] -> values]} {
+            lappend points [regexp -all -inline {\S+} $values]
+        }
+    }
+    if {[llength $points] != 9} {
+        error "the sweep gave [llength $points] of its 9 points"
+    }
+    set slice [fit_slice $ut $points]
+    foreach name {slice_gm slice_dead slice_i0 kappa} {
+        dict set fitted $name [dict get $slice $name]
+    }
+} message]} {
+    fail "slice fit: $message"
+}
+
+# Time the restart of the slices after sleep
+# t_restart runs from the fall of sleep until two slices with the sharp row's half-Laplacian,
+# one of each sign, give half their awake current. The model holds every slice off for
+# t_restart and then lets it conduct at once, which matches this half-way point to first order.
+if {[catch {
+    set argv0 library
+    source [file join $root scripts scene.tcl]
+    set half_laplacian [expr {[dict get $fitted gain] * $ut * log([pixel_current 4 1 3.0] / [pixel_current 4 2 3.0])}]
+    run_deck restart [fill_deck restart [list @vo_rest@ $vo_rest @half_laplacian@ $half_laplacian]]
+    set table [read_table restart.txt]
+    dict set fitted t_restart [restart_time [column $table time] [column $table v(sleep)] \
+        [column $table slice_current] $supply 0.5]
+} message]} {
+    fail "restart: $message"
+}
+
+# Fit the winner-take-all resolution and delay
+if {[catch {
+    run_deck wta_step [fill_deck wta_step {}]
+    set table [read_table wta_step.txt]
+    set wta [wta_figures [column $table time] [column $table v(win_a)] [column $table v(win_b)] \
+        [column $table i(va)] [column $table i(vb)] $supply \
+        {{0 400e-6} {400.5e-6 800e-6} {900.005e-6 950e-6} {950.005e-6 1000e-6}}]
+    dict set fitted wta_res [dict get $wta wta_res]
+    dict set fitted wta_delay [dict get $wta wta_delay]
+} message]} {
+    fail "winner-take-all fit: $message"
+}
+
+# Write the parameters and print them
+if {[catch {write_parameters [file join $directory params.txt] $corner $fitted} message]} {
+    fail $message
+}
+foreach name {ut kappa c_in amp_pole gain t_restart slice_gm slice_dead slice_i0 wta_res wta_delay} {
+    puts [format "%s = %.6g" $name [dict get $fitted $name]]
+}
+
+# Run the transistor channel on the same wake-up
+progress "building the sequencer for co-simulation"
+if {[catch {exec iverilog -g2012 -o jesrange_seq.vvp [file join $root rtl jesrange_seq.sv] > sequencer_build.log 2>@1} message]} {
+    fail "the sequencer does not build ($message)"
+}
+if {[catch {
+    set replacements [list {$ROOT/build/rtl/jesrange_seq.vvp} [file join $directory jesrange_seq.vvp] \
+        {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)]
+    set lines [expand_deck [file join $root benches wake.sp] [netlist_cells $netlist] $replacements]
+    set deck [list [lindex $lines 0] "" ".include $header" ".include $netlist"]
+    set row_current "@m.xtop.xrow4.$wta_input\[id\]"
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\s*save\s} $line]} {
+            append line " $row_current"
+        }
+        lappend deck $line
+        if {[regexp {^\s*tran\s} $line]} {
+            lappend deck "let row4_current = $row_current" "set wr_singlescale" "set wr_vecnames" \
+                "wrdata wake_row4.txt v(sleep) row4_current"
+        }
+    }
+    set log [run_deck wake [join $deck "\n"]]
+} message]} {
+    fail "transistor wake-up: $message"
+}
+set transistor [figures_of $log]
+if {[catch {
+    set table [read_table wake_row4.txt]
+    set transistor [dict merge $transistor [sml_times [column $table time] [column $table v(sleep)] \
+        [column $table row4_current] $logic_supply 32e-6]]
+} message]} {
+    fail "transistor row current: $message"
+}
+foreach name {t_valid_us t_sml10_us t_sml50_us} {
+    if {![dict exists $transistor $name]} {
+        fail "the transistor wake-up printed no $name"
+    }
+}
+
+# Build and run the model's wake-up
+set model_files [lsort [glob -nocomplain [file join $root model *.sv]]]
+if {[lsearch -glob $model_files */wake_tb.sv] < 0} {
+    fail "model/wake_tb.sv does not exist"
+}
+set packages {}
+set modules {}
+foreach path $model_files {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^\s*package\s} $text]} {
+        lappend packages $path
+    } else {
+        lappend modules $path
+    }
+}
+progress "building the model"
+if {[catch {exec iverilog -g2012 -s wake_tb -o wake_tb.vvp {*}$packages {*}$modules \
+        [file join $root rtl jesrange_seq.sv] > model_build.log 2>@1} message]} {
+    fail "the model does not build ($message), see model_build.log"
+}
+progress "running the model's wake-up"
+if {[catch {exec vvp -n wake_tb.vvp +params=[file join $directory params.txt] > model_wake.log 2>@1} message]} {
+    fail "the model's wake-up stopped ($message), see model_wake.log"
+}
+set handle [open model_wake.log]
+set model [figures_of [read $handle]]
+close $handle
+foreach name {t_valid_us t_sml10_us t_sml50_us sml_final_na valid} {
+    if {![dict exists $model $name]} {
+        fail "the model's wake-up printed no $name"
+    }
+}
+
+# Compare the two wake-ups
+foreach name {t_valid_us t_sml10_us t_sml50_us sml_final_na} {
+    puts [format "model_%s = %.4g" $name [dict get $model $name]]
+    puts [format "transistor_%s = %.4g" $name [dict get $transistor $name]]
+}
+puts "model_valid = [dict get $model valid]"
+if {[dict exists $transistor valid]} {
+    puts "transistor_valid = [dict get $transistor valid]"
+}
+set reference [dict get $transistor t_valid_us]
+if {$reference <= 0} {
+    fail "the transistor wake time is not positive"
+}
+puts [format "wake_error_pct = %.4g" [expr {100.0 * ([dict get $model t_valid_us] - $reference) / $reference}]]
