@@ -726,10 +726,14 @@ if {[catch {
 } message]} {
     fail "transistor row current: $message"
 }
-foreach name {t_valid_us t_sml10_us t_sml50_us} {
+foreach name {t_valid_us t_sml10_us t_sml50_us sml_final_na} {
     if {![dict exists $transistor $name]} {
         fail "the transistor wake-up printed no $name"
     }
+    puts [format "transistor_%s = %.4g" $name [dict get $transistor $name]]
+}
+if {[dict exists $transistor valid]} {
+    puts "transistor_valid = [dict get $transistor valid]"
 }
 
 # Build and run the model's wake-up
@@ -750,7 +754,7 @@ foreach path $model_files {
     }
 }
 progress "building the model"
-if {[catch {exec iverilog -g2012 -s wake_tb -o wake_tb.vvp {*}$packages {*}$modules \
+if {[catch {exec iverilog -g2012 -s wake_tb -I [file join $root model] -o wake_tb.vvp {*}$packages {*}$modules \
         [file join $root rtl jesrange_seq.sv] > model_build.log 2>@1} message]} {
     fail "the model does not build ($message), see model_build.log"
 }
@@ -770,12 +774,8 @@ foreach name {t_valid_us t_sml10_us t_sml50_us sml_final_na valid} {
 # Compare the two wake-ups
 foreach name {t_valid_us t_sml10_us t_sml50_us sml_final_na} {
     puts [format "model_%s = %.4g" $name [dict get $model $name]]
-    puts [format "transistor_%s = %.4g" $name [dict get $transistor $name]]
 }
 puts "model_valid = [dict get $model valid]"
-if {[dict exists $transistor valid]} {
-    puts "transistor_valid = [dict get $transistor valid]"
-}
 set reference [dict get $transistor t_valid_us]
 if {$reference <= 0} {
     fail "the transistor wake time is not positive"
