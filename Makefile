@@ -118,3 +118,37 @@ $(LOGIC)/%.vvp: rtl/jesrange_seq.sv tests/logic/%.sv
 
 flow:
 	$(TCLSH) flow/run.tcl
+
+# Datasheet plots
+# gnuplot reads its plot size from sim/datasheet/gnuplot, which ngspice cannot set itself.
+DATASHEET_PLOTS := step wake supply
+DISTANCE_RECORD := build/records/code_distance.txt
+
+.PHONY: datasheet gnuplot
+
+gnuplot:
+	@command -v gnuplot >/dev/null 2>&1 || { \
+	  if [ "$$(id -u)" = 0 ]; then \
+	    echo "make: installing gnuplot-nox"; \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox || \
+	    { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }; \
+	  else \
+	    echo "make datasheet: gnuplot is missing and only root can install it (apt-get install -y gnuplot-nox)" >&2; \
+	    exit 1; \
+	  fi; }
+	@command -v gnuplot >/dev/null 2>&1 || { echo "make datasheet: gnuplot-nox did not install" >&2; exit 1; }
+
+datasheet: gnuplot all picture
+	@for plot in $(DATASHEET_PLOTS); do \
+	  echo "make datasheet: plot_$$plot at tt"; \
+	  XDG_CONFIG_HOME=$(CURDIR)/sim/datasheet $(SIGNOFF) sim sim/datasheet.toml plot_$$plot --corner tt \
+	    --out build/datasheet/plot_$$plot || exit 1; \
+	  png=build/datasheet/plot_$$plot/spec/plot_$$plot/tt/$$plot.png; \
+	  [ -s $$png ] || { echo "make datasheet: plot_$$plot drew no $$png" >&2; exit 1; }; \
+	  cp $$png doc/$$plot.png; \
+	done
+	@[ -s $(DISTANCE_RECORD) ] || { \
+	  echo "make datasheet: $(DISTANCE_RECORD) is missing; run make record_distance first" >&2; exit 1; }
+	$(TCLSH) scripts/plot_table.tcl $(DISTANCE_RECORD) build/datasheet/code_distance/code_distance.png \
+	  -title "Code against distance, real-number model" -xlabel "distance (m)" -ylabel "code" -name code
+	cp build/datasheet/code_distance/code_distance.png doc/code_distance.png

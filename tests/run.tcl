@@ -262,5 +262,64 @@ check "a row slice without the device fails" {$status != 0 && $text eq ""}
 lassign [wta_input missing.spice] status text
 check "a missing netlist fails" {$status != 0}
 
+# Check the table plot on a known table, a garbled one and bad calls
+puts "tests: table plot"
+proc plot_table {table png args} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts plot_table.tcl] $table $png {*}$args 2>@1} output]
+    set read_back [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^plot_table: ngspice (\w+) = (\S+)$} $line -> key value]} {
+            dict set read_back $key $value
+        }
+    }
+    return [list $status $read_back $output]
+}
+
+proc png_size {png} {
+    if {![file exists $png]} {
+        return {0 0}
+    }
+    set handle [open $png rb]
+    set header [read $handle 24]
+    close $handle
+    if {[string range $header 1 3] ne "PNG" || ![binary scan $header @16II width height]} {
+        return {0 0}
+    }
+    return [list $width $height]
+}
+
+check "gnuplot is installed for the table plot" {[auto_execok gnuplot] ne ""}
+set labels {-title "Code against distance" -xlabel "distance (m)" -ylabel "code" -name code}
+set good_png [file join $scratch table_code.png]
+file delete $good_png
+lassign [plot_table [file join $root tests cases table_code.txt] $good_png {*}$labels] status read_back
+check "the code table plots" {$status == 0}
+check "ngspice reads 8 rows" {[near $read_back points 8 0]}
+check "distance runs from 1.5 to 5 m" {[near $read_back x_first 1.5 1e-9] && [near $read_back x_last 5.0 1e-9]}
+check "code runs from 3 to 10" {[near $read_back y_first 3 1e-9] && [near $read_back y_last 10 1e-9]}
+check "the plot is 640 by 400" {[png_size $good_png] eq {640 400}}
+
+set bad_png [file join $scratch table_bad.png]
+file delete $bad_png
+lassign [plot_table [file join $root tests cases table_garbled.txt] $bad_png {*}$labels] status read_back output
+check "a garbled table fails at its line" {$status != 0 && [string match "*line 6*" $output]}
+check "a garbled table draws nothing" {![file exists $bad_png]}
+lassign [plot_table [file join $scratch missing_table.txt] $bad_png {*}$labels] status
+check "a missing table fails" {$status != 0}
+
+set handle [open [file join $scratch table_wide.txt] w]
+puts $handle "1.5 3\n2.0 4 5"
+close $handle
+lassign [plot_table [file join $scratch table_wide.txt] $bad_png {*}$labels] status
+check "a row of three columns fails" {$status != 0}
+set handle [open [file join $scratch table_empty.txt] w]
+puts $handle "# distance (m)   code"
+close $handle
+lassign [plot_table [file join $scratch table_empty.txt] $bad_png {*}$labels] status
+check "a table of comments only fails" {$status != 0}
+lassign [plot_table [file join $root tests cases table_code.txt] $bad_png -title "Code" -name code] status
+check "a plot without axis names fails" {$status != 0}
+
 puts "tests: $passed passed, $missed known misses, $failed failed"
 exit [expr {$failed > 0}]
