@@ -84,7 +84,7 @@ offset200: all
 	$(SIGNOFF) sim $(CONFIG) row_offset --corner tt --samples 200 -j 2 --out build/offset200
 
 # Run the project's own tests
-tests: all
+tests: all gnuplot
 	$(TCLSH) tests/run.tcl
 
 # Run the sign-off on every configuration
@@ -154,3 +154,37 @@ $(LOGIC)/jesrange_logic_bench.vvp: $(MODEL_SOURCES) tests/logic/jesrange_logic_b
 
 logic_bench: $(LOGIC)/jesrange_logic_bench.vvp
 	$(VVP) -n $< +params=$(PARAMS) +adapt_share=$(ADAPT_SHARE) +adapt_shift=$(ADAPT_SHIFT)
+
+# Datasheet plots
+# gnuplot reads its plot size from sim/datasheet/gnuplot, which ngspice cannot set itself.
+DATASHEET_PLOTS := step wake supply
+DISTANCE_RECORD := build/records/distance.txt
+
+.PHONY: datasheet gnuplot
+
+gnuplot:
+	@command -v gnuplot >/dev/null 2>&1 || { \
+	  if [ "$$(id -u)" = 0 ]; then \
+	    echo "make: installing gnuplot-nox"; \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox || \
+	    { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }; \
+	  else \
+	    echo "make datasheet: gnuplot is missing and only root can install it (apt-get install -y gnuplot-nox)" >&2; \
+	    exit 1; \
+	  fi; }
+	@command -v gnuplot >/dev/null 2>&1 || { echo "make datasheet: gnuplot-nox did not install" >&2; exit 1; }
+
+datasheet: gnuplot all picture record_distance
+	@for plot in $(DATASHEET_PLOTS); do \
+	  echo "make datasheet: plot_$$plot at tt"; \
+	  XDG_CONFIG_HOME=$(CURDIR)/sim/datasheet $(SIGNOFF) sim sim/datasheet.toml plot_$$plot --corner tt \
+	    --out build/datasheet/plot_$$plot || exit 1; \
+	  png=build/datasheet/plot_$$plot/spec/plot_$$plot/tt/$$plot.png; \
+	  [ -s $$png ] || { echo "make datasheet: plot_$$plot drew no $$png" >&2; exit 1; }; \
+	  cp $$png doc/$$plot.png; \
+	done
+	@[ -s $(DISTANCE_RECORD) ] || { \
+	  echo "make datasheet: $(DISTANCE_RECORD) is missing; make record_distance did not write it" >&2; exit 1; }
+	$(TCLSH) scripts/plot_table.tcl $(DISTANCE_RECORD) build/datasheet/code_distance/code_distance.png \
+	  -title "Code against distance, real-number model" -xlabel "distance (m)" -ylabel "code" -name code
+	cp build/datasheet/code_distance/code_distance.png doc/code_distance.png
