@@ -188,3 +188,13 @@ datasheet: gnuplot all picture record_distance
 	$(TCLSH) scripts/plot_table.tcl $(DISTANCE_RECORD) build/datasheet/code_distance/code_distance.png \
 	  -title "Code against distance, real-number model" -xlabel "distance (m)" -ylabel "code" -name code
 	cp build/datasheet/code_distance/code_distance.png doc/code_distance.png
+
+# Transistor points for the long records: the wake-up after a 1 ms SLEEP at tt
+.PHONY: record_points
+
+build/rtl/jesrange_seq_1ms.vvp: rtl/jesrange_seq.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -P jesrange_seq.SLEEP_CYCLES=1000 -o $@ $<
+
+record_points: all build/rtl/jesrange_seq_1ms.vvp
+	$(SIGNOFF) sim sim/records.toml wake_1ms --corner tt --out build/records/wake_1ms

@@ -131,25 +131,27 @@ check "a wake that never comes gives no code" {![dict exists $none code]}
 
 # Check the wake time on known words, flicker after and before the right word
 puts "tests: wake measure"
-set late [measure measure_wake.sp wake_late {@glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 1.8 @end@ 64u}]
+set late [measure measure_wake.sp wake_late {@rise@ 17u @rise_edge@ 17.01u @glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 1.8 @end@ 64u}]
 check "flicker at 20 us gives 11 us" {[near $late t_valid_us 11 0.05]}
 check "valid at 42 us gives 32 us" {[near $late t_code_us 32 0.05]}
 check "valid high after the latch reads 1" {[near $late valid 1 0]}
-set early [measure measure_wake.sp wake_early {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ 3 @valid_high@ 1.8 @end@ 64u}]
+set early [measure measure_wake.sp wake_early {@rise@ 17u @rise_edge@ 17.01u @glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ 3 @valid_high@ 1.8 @end@ 64u}]
 check "flicker at 12 us gives 7 us" {[near $early t_valid_us 7 0.05]}
 check "a settled word says so" {[near $early settled 1 0]}
-set wrong [measure measure_wake.sp wake_wrong {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ 4 @valid_high@ 1.8 @end@ 64u}]
+set wrong [measure measure_wake.sp wake_wrong {@rise@ 17u @rise_edge@ 17.01u @glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ 4 @valid_high@ 1.8 @end@ 64u}]
 check "a word that never comes right is not settled" {[near $wrong settled 0 0] && [dict get $wrong t_valid_us] > 49}
-set garbled [measure measure_wake.sp wake_garbled {@glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ three @valid_high@ 1.8 @end@ 64u}]
+set garbled [measure measure_wake.sp wake_garbled {@rise@ 17u @rise_edge@ 17.01u @glitch@ 12u @glitch_edge@ 12.01u @glitch_end@ 13u @glitch_end_edge@ 13.01u @right@ three @valid_high@ 1.8 @end@ 64u}]
 check "a garbled expected row gives no time" {![dict exists $garbled t_valid_us]}
-set unflagged [measure measure_wake.sp wake_missed {@glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 0 @end@ 64u}]
+set unflagged [measure measure_wake.sp wake_missed {@rise@ 17u @rise_edge@ 17.01u @glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 0 @end@ 64u}]
 check "valid low after the latch reads 0" {[near $unflagged valid 0 0]}
 check "a flag that never rises gives the run length" {[near $unflagged t_code_us 54 0.05]}
-set open [measure measure_wake.sp wake_open {@glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 1.8 @end@ 50u}]
+set open [measure measure_wake.sp wake_open {@rise@ 17u @rise_edge@ 17.01u @glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 1.8 @end@ 50u}]
 check "a run that ends awake still times the word" {[near $open t_valid_us 11 0.05] && [near $open settled 1 0]}
 check "a run that ends awake still reads valid" {[near $open valid 1 0]}
-set cut [measure measure_wake.sp wake_cut {@glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 1.8 @end@ 40u}]
+set cut [measure measure_wake.sp wake_cut {@rise@ 17u @rise_edge@ 17.01u @glitch@ 20u @glitch_edge@ 20.01u @glitch_end@ 21u @glitch_end_edge@ 21.01u @right@ 3 @valid_high@ 1.8 @end@ 40u}]
 check "a run that ends before the latch gives no valid" {![dict exists $cut valid]}
+set ready [measure measure_wake.sp wake_ready {@rise@ 2u @rise_edge@ 2.01u @glitch@ 62u @glitch_edge@ 62.01u @glitch_end@ 63u @glitch_end_edge@ 63.01u @right@ 3 @valid_high@ 1.8 @end@ 64u}]
+check "a word right before the wake gives 0 us" {[near $ready t_valid_us 0 0.01] && [near $ready settled 1 0]}
 
 # Check the held-value measure, the worst output in both orders and with its sign
 puts "tests: held-value measure"

@@ -4,8 +4,8 @@ Wake measure on a known word
 Vddd vddd 0 1.8
 Vsleep sleep 0 pwl(0 0 5u 0 5.01u 1.8 10u 1.8 10.01u 0 60u 0 60.01u 1.8)
 
-* Row 4 rises at 17 us; row 6 flickers once; valid rises at 42 us, or stays low
-Vwin3 win3 0 pwl(0 0 17u 0 17.01u 1.8)
+* Row 4 rises at 17 us or before the sleep; row 6 flickers once; valid rises at 42 us, or stays low
+Vwin3 win3 0 pwl(0 0 @rise@ 0 @rise_edge@ 1.8)
 Vwin5 win5 0 pwl(0 0 @glitch@ 0 @glitch_edge@ 1.8 @glitch_end@ 1.8 @glitch_end_edge@ 0)
 Vwin0 win0 0 0
 Vwin1 win1 0 0
