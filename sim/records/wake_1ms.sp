@@ -21,5 +21,6 @@ let t_after = t_wake + 2u
 meas tran win3_before find v(win3) at=$&t_before
 meas tran win3_after find v(win3) at=$&t_after
 meas tran win2_after find v(win2) at=$&t_after
+write wake_1ms.raw v(sleep) v(win3) v(win2) v(valid)
 .endc
 .end
