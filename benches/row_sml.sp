@@ -52,7 +52,7 @@ X6 v5 v6 v7 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
 X7 v6 v7 v6 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
 
 * Clamps and summer
-Xclamp bus1 bus2 vref1 vref2 copy1 copy2 vtp vtn vfp vfn vdda 0 bus_clamp
+Xclamp bus1 bus2 vref1 vref2 copy1 copy2 vtp vtn vfp vfn 0 vdda vdda 0 bus_clamp
 Xsummer copy1 copy2 iout vref1 vref2 vfp vfn vdda 0 row_summer
 
 * Winner-take-all input

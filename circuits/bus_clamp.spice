@@ -1,6 +1,6 @@
 * Bus clamps of one row
 
-.subckt bus_clamp bus1 bus2 vref1 vref2 copy1 copy2 vtp vtn vfp vfn vdda vssa
+.subckt bus_clamp bus1 bus2 vref1 vref2 copy1 copy2 vtp vtn vfp vfn sleep sleep_n vdda vssa
 
 * Bus1 amplifier
 * 2/4: one unit of the vtp line, 0.1 uA
@@ -52,5 +52,12 @@ Xfloor2 bus2 vfn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.
 Xcc2 gate2 null2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 0.35/100: about 100 kohm, moves the zero of the floor gm into the left half-plane
 Xrz2 null2 bus2 vssa sky130_fd_pr__res_high_po w=0.35 l=100
+
+* Sleep switches
+* Pull both bus device gates to their off rails in sleep. The amplifiers lose their tails then,
+* and floating gates pass a current from vdda through bus2, the rectifiers and bus1 to vssa.
+* 0.42/0.15: minimum, each pulls only a gate node
+Xsleep1 gate1 sleep vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xsleep2 gate2 sleep_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends bus_clamp

@@ -32,7 +32,7 @@ Xslice7 vo6 vo7 vo8 bus1 bus2 vtail vrp vrn vdda vssa focus_slice
 Xslice8 vo7 vo8 vo7 bus1 bus2 vtail vrp vrn vdda vssa focus_slice
 
 * Bus clamps and summer
-Xclamp bus1 bus2 vref1 vref2 copy1 copy2 vtp vtn vfp vfn vdda vssa bus_clamp
+Xclamp bus1 bus2 vref1 vref2 copy1 copy2 vtp vtn vfp vfn sleep sleep_n vdda vssa bus_clamp
 Xsummer copy1 copy2 sml vref1 vref2 vfp vfn vdda vssa row_summer
 
 * Winner-take-all cell

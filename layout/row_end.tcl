@@ -29,6 +29,7 @@ namespace eval row_end {
             {M6 nfet_01v8 0.42 1 vssa compare compare_n}
             {M8 nfet_01v8 1 0.15 vssa compare_n win}
             {M9 nfet_01v8 1 0.15 win sleep vssa}
+            {sleep1 nfet_01v8 0.42 0.15 gate1 sleep vssa}
             {sleep_n nfet_01v8 0.42 0.15 vssa sleep sleep_n}
             {foot_switch nfet_01v8 1 0.15 vssa sleep_n vfoot}
         }
@@ -68,6 +69,8 @@ namespace eval row_end {
             {M4_b pfet_01v8_lvt 1 2 compare mirror vdda}
             {M3_b pfet_01v8_lvt 1 2 vdda mirror mirror}
             {M_dummy2 pfet_01v8_lvt 1 2 mirror mirror mirror}
+            gap
+            {sleep2 pfet_01v8 0.42 0.15 vdda sleep_n gate2}
         }
     }
 
@@ -76,11 +79,11 @@ namespace eval row_end {
     variable channels {
         {{vtp vtn vref2 bus2 vdda vbn_wta bus1 vssa vfp vref1 vfoot vload sleep vfn} {copy1 copy2}}
         {{gate1 vfn} {vssa sml} {tail2 turn mirror} {copy1 vc} {sum} {turned}}
-        {{vtn vref2 turn vc} {sml} {load1 gate1 load2 win} {vssa} {gate2 compare sleep_n} {tail2 compare_n} {vfoot}}
+        {{vtn vref2 turn vc} {sml} {load1 load2 win} {vssa} {gate2 compare sleep_n} {tail2 compare_n} {gate1 vfoot}}
         {{vref2 vbn_wta sleep} {bus2 compare} {load1 compare_n} {sleep_n} {vdda} {tail1 copy1 stack} {gate1 win} {bus1}}
         {{vtp bus1 compare sleep} {vref1 compare_n} {vfp} {sum copy2 vload} {vdda} {drain} {turn} {sml}}
-        {{sum vref1 sleep} {bus2 gate2 mirror} {vdda} {copy2} {load2 compare}}
-        {{gate2 mirror} {load2}}
+        {{sum vref1 sleep} {bus2 mirror} {vdda} {copy2} {load2 compare} {gate2}}
+        {{gate2 mirror} {load2 sleep_n}}
     }
 
     # Vertical line of every net that leaves its channel
