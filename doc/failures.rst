@@ -214,6 +214,93 @@ the extraction against 1.76 uA on the schematic, so the same offsets weigh
 more. The row is met with little margin. Larger receptor devices or in-pixel
 trim would widen it.
 
+Bus clamps conducting in sleep
+------------------------------
+
+At the crossing ss_low_rc (ss, 1.62 V, 0 C, low resistors and capacitors)
+the channel drew 1.46 uA in sleep, against 0.55 uA at cold_slow with typical
+resistors and capacitors (``supply`` with the short SLEEP, extracted slice,
+``make crossings``). The bias generator's own devices carried about 110 nA at
+both. In every row the bus1 device of the clamp sank 168 nA, against 38 nA at
+cold_slow. The clamp amplifiers lose their tails in sleep (vtp goes to vdda
+and vtn to ground), so the gates of both bus devices floated on their Miller
+capacitors near their awake values (gate1 at 0.63 V). A current then ran from
+vdda through the bus2 device into bus2, through the slice rectifiers, which
+the held vrn and vrp lines keep biased, into bus1 and down the bus1 device.
+
+Each clamp now has a minimum nfet that pulls gate1 to vssa in sleep and a
+minimum pfet that pulls gate2 to vdda, driven by the sleep_n that the row
+already makes for its foot switch. The figures below come from ``signoff
+sim`` runs of the extracted slice, with the bias generator and the kit
+buffers as schematic, before and after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+     - Bench
+   * - sleep supply current (uA)
+     - ss_low_rc
+     - 1.46
+     - 0.219
+     - ``supply``
+   * - sleep supply current (uA)
+     - fast
+     - 0.803
+     - 0.457
+     - ``supply``
+   * - active supply current (uA)
+     - ss_low_rc
+     - 38.7
+     - 39.3
+     - ``supply``
+   * - active supply current (uA)
+     - fast
+     - 43.0
+     - 43.4
+     - ``supply``
+   * - receptor step on 1 nA (mV)
+     - tt
+     - 49.3
+     - 49.3
+     - ``step``
+   * - wake-up to a valid winner (us)
+     - tt
+     - 14.0
+     - 14.4
+     - ``wake``
+   * - wake-up to a valid winner (us)
+     - slow
+     - 14.9
+     - 15.3
+     - ``wake``
+   * - receptor outputs at the latch after the full SLEEP (mV)
+     - tt
+     - -16.6
+     - -19.1
+     - ``wake_held``
+   * - retention through 200 us of sleep (mV)
+     - fast
+     - 29.1
+     - 27.2
+     - ``retention``
+
+The buses now float in sleep (bus1 near 0.87 V and bus2 near 1.27 V at
+ss_low_rc), and the clamps start from their off rails once the bias lines
+return, about 8 us after the fall of sleep. Both buses are within 1 mV of
+their final values 24 us after the fall of sleep, as before, but bus2 dips
+further on the way (0.52 V against 0.91 V at 16 us, settling at 0.98 V). The
+winner is valid about 0.4 us later, and the receptor outputs at the latch
+move 2.5 mV further from their held values at tt, a row that was already
+open. The active figures rose because their average starts 16 us after the
+fall of sleep, while the clamps still settle. From 20 to 28 us after the
+fall of sleep the supply current at ss_low_rc is within 0.15 uA of its value
+before the change. The clamp loop keeps its phase margin of 69.1 degrees at
+tt (``clamp_loop``, schematic).
+
 Open failures
 -------------
 
