@@ -95,7 +95,7 @@ Results
    * - active and sleep supply current (uA)
      - 38.7, 0.55
      - 40.3, 0.76
-     - 38.7, 1.46
+     - 38.7, 1.46 (39.3, 0.219 after the fix)
      - 41.6, 0.65
    * - code and row of the 3 m scene (6 and 4)
      - 6, 4
@@ -112,10 +112,16 @@ clock edge by 200 ns (see the design failures), and the 3 m scene and the
 supply bench were run again at the crossings with that change. The table
 holds the second runs.
 
-The sleep current at ss_low_rc is 1.46 uA, above the 1 uA that the
-specification sets at the fast corner alone. Its cause has not been found,
-so it is listed in ``signoff/pending``. Every other figure stays within its
-limit at every crossing.
+The sleep current at ss_low_rc was 1.46 uA, above the 1 uA that the
+specification sets at the fast corner alone. In sleep the bus clamps lost
+their tails, their output gates floated, and a path ran from VDDA through the
+bus2 clamp device, the slices' rectifiers and the bus1 clamp device to ground
+(168 nA a row at ss_low_rc, 38 nA at cold_slow). Each clamp now turns its
+output devices off in sleep (see the design failures, "Bus clamps conducting
+in sleep"). ``supply`` at ss_low_rc, rerun alone on the extracted slice after
+the fix, gives 0.219 uA asleep and 39.3 uA awake. The other figures in the
+table come from the runs before the fix. Every figure stays within its limit
+at every crossing.
 
 Row offset with 200 samples
 ---------------------------
