@@ -15,12 +15,5 @@ tran 50n 1250u 0 250n
 let right_bit = 3
 .include $ROOT/benches/wake.control
 
-* Read the winner word around the wake
-let t_before = t_wake - 0.5u
-let t_after = t_wake + 2u
-meas tran win3_before find v(win3) at=$&t_before
-meas tran win3_after find v(win3) at=$&t_after
-meas tran win2_after find v(win2) at=$&t_after
-write wake_1ms.raw v(sleep) v(win3) v(win2) v(valid)
 .endc
 .end
