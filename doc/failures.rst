@@ -315,7 +315,12 @@ Receptor outputs float up in sleep
     attempts were made: masters that drive vbp through sleep (vo 409 mV low),
     floating master nodes for vrn and vrp (lines leak 0.37 to 0.82 V), and
     the row's load node parked low in sleep (mid-sleep rise cut to 0.16 V,
-    vo still 22 mV high). A row power-down that holds vo is needed. The wake
+    vo still 22 mV high). A fourth attempt kept every receptor running
+    through sleep, with the row's load and foot switches on and the vbp and
+    vcas passes closed. The outputs then moved by at most 11.3 mV
+    (``wake_held``, schematic, tt), still above 10 mV, and the sleep current
+    rose to 1.09 uA at the fast corner (``supply``, schematic) against 1 uA,
+    so it was not taken. A row power-down that holds vo is needed. The wake
     row of the specification is met, because the winner settles long before
     the latch.
 
