@@ -25,6 +25,7 @@ module jesrange_model (
 
     // Fitted parameters
     real ut, kappa, c_in, amp_pole, gain, t_restart, slice_gm, slice_dead, slice_i0, wta_res, wta_delay;
+    real float_rise, float_time, restart_share, restart_time, surge_current, surge_time, surge_decay;
 
     // ADAPT options
     real adapt_shift, adapt_share;
@@ -41,6 +42,9 @@ module jesrange_model (
     real decay_dt;
     logic decay_asleep;
 
+    // Rise of every output since the fall asleep
+    real lift;
+
     // Row currents and winner
     real sml [0:ROWS-1];
     logic [7:0] word, candidate;
@@ -52,12 +56,14 @@ module jesrange_model (
     task automatic read_params;
         string path, line, name, text, extra, missing;
         int handle, count, number, hash, index;
-        bit [10:0] given;
+        bit [17:0] given;
         real value;
-        string names [0:10];
+        string names [0:17];
 
         names = '{"ut", "kappa", "c_in", "amp_pole", "gain", "t_restart",
-                  "slice_gm", "slice_dead", "slice_i0", "wta_res", "wta_delay"};
+                  "slice_gm", "slice_dead", "slice_i0", "wta_res", "wta_delay",
+                  "float_rise", "float_time", "restart_share", "restart_time",
+                  "surge_current", "surge_time", "surge_decay"};
         if (!$value$plusargs("params=%s", path))
             path = "model/params_tt.txt";
         handle = $fopen(path, "r");
@@ -97,8 +103,10 @@ module jesrange_model (
                 $fatal(1, "jesrange_model: %s line %0d gives %s twice", path, number, name);
             given[index] = 1'b1;
 
-            // Only the dead zone, the zero-contrast current and the resolution may be zero
-            if (value < 0.0 || (value == 0.0 && index != 7 && index != 8 && index != 9))
+            // Only the dead zone, the zero-contrast current, the resolution, the float, the restart
+            // step and the surge may be zero, and a share is at most 1
+            if (value < 0.0 || (value == 0.0 && index != 7 && index != 8 && index != 9 && index != 11 && index != 13 && index != 15)
+                    || (index == 13 && value > 1.0))
                 $fatal(1, "jesrange_model: %s line %0d: %s = %g is out of range", path, number, name, value);
 
             case (index)
@@ -113,6 +121,13 @@ module jesrange_model (
                 8:  slice_i0 = value;
                 9:  wta_res = value;
                 10: wta_delay = value;
+                11: float_rise = value;
+                12: float_time = value;
+                13: restart_share = value;
+                14: restart_time = value;
+                15: surge_current = value;
+                16: surge_time = value;
+                17: surge_decay = value;
             endcase
         end
         $fclose(handle);
@@ -137,16 +152,24 @@ module jesrange_model (
 
     // Advance every receptor to the present time
     // The input node relaxes towards the light exactly, and the amplifier integrates it, so the
-    // loop is s^2 + a s + a b with a = I / (ut c_in). In sleep the amplifier is cut and vo holds,
-    // while the pd node still follows the light through the feedback device with C_in U_T / (kappa I).
+    // loop is s^2 + a s + a b with a = I / (ut c_in). In sleep the amplifier is cut, vo floats up
+    // towards float_rise with float_time, and the pd node follows both the light, through the
+    // feedback device with C_in U_T / (kappa I), and the float, through C2.
     // ln and exp cost most of the run time in Icarus, so both are kept until the light or the step changes.
     task advance;
-        real dt, current, rate, target;
+        real dt, current, rate, target, rise;
         logic new_step;
         dt = ($realtime - t_last) * 1e-9;
         t_last = $realtime;
         if (dt <= 0.0 || resetting)
             return;
+
+        // Float every output while asleep
+        rise = 0.0;
+        if (asleep) begin
+            rise = (float_rise - lift) * (1.0 - $exp(-dt / float_time));
+            lift += rise;
+        end
 
         new_step = dt != decay_dt || asleep != decay_asleep;
         decay_dt = dt;
@@ -159,6 +182,7 @@ module jesrange_model (
                 rate = asleep ? kappa * current / (ut * c_in) : current / (ut * c_in);
                 decay[pixel] = $exp(-rate * dt);
             end
+            vo[pixel] += rise;
             target = light[pixel] - adapted[pixel];
             node[pixel] += (1.0 - decay[pixel]) * (target - vo[pixel] - node[pixel]);
             if (!asleep)
@@ -179,22 +203,31 @@ module jesrange_model (
     endtask
 
     // Sum the rows and pick the winner
-    // No slice conducts in sleep or before t_restart has passed since the fall of sleep.
+    // No row conducts in sleep or before t_restart has passed since the fall of sleep, while the
+    // slice tails and the row ends come back. A row then passes restart_share of its slice current
+    // at once and the rest with restart_time, as the rectifier lines that were kicked at wake-up
+    // return from their masters. Every row also carries the same decaying surge from surge_time on,
+    // as the slice tails come back and the slice outputs settle.
     task update_rows;
         int first, base, left, right;
-        real next, laplacian;
+        real next, laplacian, awake, share, surge;
         logic [7:0] leader;
         logic conducting;
 
-        conducting = !asleep && ($realtime - t_wake) * 1e-9 >= t_restart;
+        awake = ($realtime - t_wake) * 1e-9;
+        conducting = !asleep && awake >= t_restart;
+        share = !conducting ? 0.0 : awake - t_restart > 30.0 * restart_time ? 1.0
+              : 1.0 - (1.0 - restart_share) * $exp(-(awake - t_restart) / restart_time);
+        surge = asleep || awake < surge_time || awake - surge_time > 30.0 * surge_decay ? 0.0
+              : surge_current * $exp(-(awake - surge_time) / surge_decay);
 
         // Sum the slices, edge pixels take their one neighbour twice
         // Every output sits at its adapted level in RESET, so each row carries its zero-contrast current.
         first = 0;
         for (int row = 0; row < ROWS; row++) begin
-            sml[row] = 0.0;
+            sml[row] = surge;
             if (conducting && resetting)
-                sml[row] = COLUMNS * slice_i0;
+                sml[row] += share * COLUMNS * slice_i0;
             else if (conducting)
                 for (int column = 0; column < COLUMNS; column++) begin
                     base = row * COLUMNS;
@@ -203,7 +236,7 @@ module jesrange_model (
                     laplacian = (vo[base + left] + vo[base + right]) / 2.0 - vo[base + column];
                     if (laplacian < 0.0)
                         laplacian = -laplacian;
-                    sml[row] += slice_gm * (laplacian > slice_dead ? laplacian - slice_dead : 0.0) + slice_i0;
+                    sml[row] += share * (slice_gm * (laplacian > slice_dead ? laplacian - slice_dead : 0.0) + slice_i0);
                 end
             if (sml[row] > sml[first])
                 first = row;
@@ -232,6 +265,7 @@ module jesrange_model (
     always @(sleep) begin
         advance();
         asleep = sleep === 1'b1;
+        lift = 0.0;
         if (sleep) begin
             candidate = '0;
             word = '0;
@@ -267,6 +301,7 @@ module jesrange_model (
             seen[pixel] = -1.0;
         end
         decay_dt = -1.0;
+        lift = 0.0;
         foreach (sml[row])
             sml[row] = 0.0;
         word = '0;

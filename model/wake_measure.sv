@@ -22,8 +22,8 @@ module wake_measure #(
 
     realtime t_wake, t_close, t_right;
     real samples [0:SAMPLES];
-    real t_valid_us, t_sml10_us, t_sml50_us, sml_final_na;
-    logic sampled, flagged, valid_flag;
+    real t_valid_us, t_sml10_us, t_sml50_us, sml_final_na, window_us;
+    logic sampled, flagged, valid_flag, closed;
     event woke;
 
     // Interpolate the first crossing of a fraction of the final current
@@ -61,6 +61,22 @@ module wake_measure #(
         sampled = 1'b1;
     end
 
+    // Close the awake window early on request
+    // A transistor run that stops before the next sleep judges the word only up to its last
+    // sample, so +window_us gives the same window here. Without it the window ends at the next sleep.
+    initial begin
+        closed = 1'b0;
+        if (!$value$plusargs("window_us=%f", window_us))
+            window_us = -1.0;
+        else if (window_us * 1e3 < FLAG_NS)
+            $fatal(1, "wake_measure: a window of %0.1f us ends before the flag is read", window_us);
+        @woke;
+        if (window_us > 0.0) begin
+            #(window_us * 1e3);
+            closed = 1'b1;
+        end
+    end
+
     // Read the flag after the latch
     initial begin
         flagged = 1'b0;
@@ -76,8 +92,8 @@ module wake_measure #(
         @woke;
         t_right = win === 8'(1) << RIGHT_BIT ? t_wake : -1.0;
         forever begin
-            @(win or sleep);
-            if (sleep === 1'b1)
+            @(win or sleep or closed);
+            if (sleep === 1'b1 || closed)
                 break;
             if (win !== 8'(1) << RIGHT_BIT)
                 t_right = -1.0;
@@ -85,7 +101,7 @@ module wake_measure #(
                 t_right = $realtime;
         end
         t_close = $realtime;
-        $display("wake_measure: asleep again at %0.3f us", t_close * 1e-3);
+        $display("wake_measure: window closed at %0.3f us", t_close * 1e-3);
         t_valid_us = ((t_right < 0.0 ? t_close : t_right) - t_wake) * 1e-3;
 
         // Check the current before timing it

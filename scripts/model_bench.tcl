@@ -12,6 +12,16 @@ set step_edge 10e-9
 set step_time 330e-6
 set step_fractions {0.1 0.5 0.9}
 
+# Parameters of the model, in the order of its files
+set parameter_names {ut kappa c_in amp_pole gain t_restart slice_gm slice_dead slice_i0 wta_res wta_delay
+    float_rise float_time restart_share restart_time surge_current surge_time surge_decay}
+
+# ADAPT share of the extracted slice, from the still-object run through ADAPT
+set adapt_share 0.055
+
+# Lines that every row shares, as the row slice names its ports
+set shared_lines {sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda vssa}
+
 # Read a table written by wrdata with vector names
 proc read_table {path} {
     if {![file exists $path]} {
@@ -377,19 +387,130 @@ proc wake_time {times sleep supply} {
     return [first_crossing $times $sleep $asleep [expr {$supply / 2}] fall]
 }
 
-# Time from the fall of sleep until a current reaches a fraction of its final value
-proc restart_time {times sleep current supply fraction} {
+# Mean of several waveforms on one time scale
+proc mean_columns {columns} {
+    set result {}
+    set count [llength $columns]
+    for {set k 0} {$k < [llength [lindex $columns 0]]} {incr k} {
+        set total 0.0
+        foreach column $columns {
+            set total [expr {$total + [lindex $column $k]}]
+        }
+        lappend result [expr {$total / $count}]
+    }
+    return $result
+}
+
+# Fit the float of the outputs in sleep to a rise of float_rise (1 - exp(-t / float_time))
+# level is the mean output of a row. The time constant is where the rise reaches 1 - 1/e of its
+# value at wake-up, and float_rise is that value brought to a sleep of unlimited length.
+proc float_fit {times sleep level supply} {
+    set asleep [first_crossing $times $sleep [lindex $times 0] [expr {$supply / 2}] rise]
+    set wake [first_crossing $times $sleep $asleep [expr {$supply / 2}] fall]
+    if {$asleep - [lindex $times 0] < 2e-6} {
+        error "the run is asleep within 2 us of its start"
+    }
+    set rest [mean_between $times $level [expr {$asleep - 2e-6}] [expr {$asleep - 0.1e-6}]]
+    set lift [expr {[value_at $times $level [expr {$wake - 0.1e-6}]] - $rest}]
+    if {$lift <= 0.0} {
+        error "the outputs do not float up in sleep ([format %.3g $lift] V)"
+    }
+    set crossing [first_crossing $times $level $asleep [expr {$rest + (1.0 - exp(-1.0)) * $lift}]]
+    set time [expr {$crossing - $asleep}]
+    set length [expr {$wake - $asleep}]
+    return [dict create float_rise [expr {$lift / (1.0 - exp(-$length / $time))}] float_time $time lift $lift]
+}
+
+# Row current of the slice law on eight outputs
+proc row_law {outputs gm dead i0} {
+    set total 0.0
+    foreach h [half_laplacians $outputs] {
+        set total [expr {$total + $gm * max(0.0, abs($h) - $dead) + $i0}]
+    }
+    return $total
+}
+
+# Share of the slice law that a row passes after wake-up
+# Samples the ratio of the measured row current to the law on the measured outputs every 0.25 us
+# through WAKE and fits a share that is zero before t_restart and 1 - (1 - s) exp(-(t - t_restart) /
+# restart_time) after it. t_restart and restart_time are searched on a grid of 0.1 us and of 0.05
+# decade, and the step s that each pair leaves is found by linear least squares within 0 to 1.
+proc restart_fit {times sleep current outputs supply gm dead i0 wake_length} {
     set wake [wake_time $times $sleep $supply]
-    set end [lindex $times end]
-    set final [mean_between $times $current [expr {$end - 2e-6}] $end]
-    set earlier [mean_between $times $current [expr {$end - 12e-6}] [expr {$end - 10e-6}]]
-    if {$final <= 0} {
-        error "the slices carry no current at the end of the run"
+    set samples {}
+    set ratios {}
+    for {set k 0} {$k * 0.25e-6 <= $wake_length + 1e-12} {incr k} {
+        set t [expr {$wake + $k * 0.25e-6}]
+        set levels {}
+        foreach output $outputs {
+            lappend levels [value_at $times $output $t]
+        }
+        set law [row_law $levels $gm $dead $i0]
+        if {$law <= 0.0} {
+            error "the slice law gives no current at [format %.3g [expr {1e6 * ($t - $wake)}]] us"
+        }
+        lappend samples [expr {$t - $wake}]
+        lappend ratios [expr {[value_at $times $current $t] / $law}]
     }
-    if {abs($final - $earlier) > 0.05 * $final} {
-        error "the slice current has not settled by the end of the run"
+    if {[lindex $ratios end] < 0.5} {
+        error "the row passes only [format %.2f [lindex $ratios end]] of its slice law at the end of WAKE"
     }
-    return [expr {[first_crossing $times $current $wake [expr {$fraction * $final}]] - $wake}]
+    set best ""
+    for {set j 0} {$j <= 60} {incr j} {
+        set tau [expr {1e-7 * pow(10, 3.0 * $j / 60)}]
+        for {set i 0} {$i * 0.1e-6 <= $wake_length} {incr i} {
+            set delay [expr {$i * 0.1e-6}]
+
+            # Find the best step for this pair
+            set product 0.0
+            set square 0.0
+            foreach t $samples r $ratios {
+                if {$t >= $delay} {
+                    set left [expr {exp(-($t - $delay) / $tau)}]
+                    set product [expr {$product + $left * ($r - 1.0 + $left)}]
+                    set square [expr {$square + $left * $left}]
+                }
+            }
+            set step [expr {$square > 0.0 ? min(1.0, max(0.0, $product / $square)) : 0.0}]
+
+            set error 0.0
+            foreach t $samples r $ratios {
+                set modelled [expr {$t < $delay ? 0.0 : 1.0 - (1.0 - $step) * exp(-($t - $delay) / $tau)}]
+                set error [expr {$error + ($r - $modelled) * ($r - $modelled)}]
+            }
+            if {$best eq "" || $error < $best} {
+                set best $error
+                set fit [dict create t_restart $delay restart_share $step restart_time $tau]
+            }
+        }
+    }
+    dict set fit rms [expr {sqrt($best / [llength $samples])}]
+    return $fit
+}
+
+# Surge of a row without contrast before its restart
+# The peak of the row current between wake-up and t_restart gives surge_current and surge_time,
+# and the charge from the peak to t_restart over the peak gives surge_decay. The search starts
+# 0.5 us after the fall of sleep, because the edge itself couples a spike of a few ns into the
+# row current, which the model leaves out.
+proc surge_fit {times sleep current supply restart} {
+    set wake [wake_time $times $sleep $supply]
+    set stop [expr {$wake + $restart}]
+    set peak 0.0
+    foreach time $times value $current {
+        if {$time >= $wake + 0.5e-6 && $time <= $stop && $value > $peak} {
+            set peak $value
+            set peak_time $time
+        }
+    }
+    if {$peak <= 0.0} {
+        error "the row carries no current before its restart"
+    }
+    set charge [expr {$stop > $peak_time ? [mean_between $times $current $peak_time $stop] * ($stop - $peak_time) : 0.0}]
+    if {$charge <= 0.0} {
+        error "the surge peaks at the restart itself"
+    }
+    return [dict create surge_current $peak surge_time [expr {$peak_time - $wake}] surge_decay [expr {$charge / $peak}]]
 }
 
 # Resolution and delay of the winner-take-all pair
@@ -439,6 +560,15 @@ proc sml_times {times sleep current supply wake_length} {
         sml_final_na [expr {1e9 * $final}] t_wake_us [expr {1e6 * $wake}]]
 }
 
+# Time from the fall of sleep to the next rise, or to the end of a run that stops awake
+proc awake_window {times sleep supply} {
+    set wake [wake_time $times $sleep $supply]
+    if {[catch {first_crossing $times $sleep $wake [expr {$supply / 2}] rise} close]} {
+        set close [lindex $times end]
+    }
+    return [expr {$close - $wake}]
+}
+
 # Collect the figures a run printed, name = number
 proc figures_of {text} {
     set figures [dict create]
@@ -452,9 +582,10 @@ proc figures_of {text} {
 
 # Write the parameters in the model's format
 proc write_parameters {path corner values} {
-    set names {ut kappa c_in amp_pole gain t_restart slice_gm slice_dead slice_i0 wta_res wta_delay}
+    global parameter_names
+    set names $parameter_names
     set handle [open $path w]
-    puts $handle "# jesrange model parameters at $corner, fitted by the model bench"
+    puts $handle "# jesrange model parameters at $corner, generated by the model bench (scripts/model_bench.tcl)"
     foreach name $names {
         if {![dict exists $values $name]} {
             close $handle
@@ -519,6 +650,54 @@ proc netlist_cells {path} {
         lappend cells [string tolower $name]
     }
     return $cells
+}
+
+# Read a SPICE number with an optional scale letter
+proc spice_number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(f|p|n|u|m)?$} $text -> mantissa scale]} {
+        error "$text is not a number"
+    }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0}
+    return [expr {$mantissa * [dict get $scales [string tolower $scale]]}]
+}
+
+# Write the track capacitance of one row between its shared lines as a subcircuit
+# Only capacitors of the row slice whose two nets are both shared lines are kept, because a
+# load row has no pixels of its own. A schematic row slice has none, so its subcircuit is empty.
+proc write_tracks {netlist path lines} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\s*\.subckt\s+row_slice\s+([^\n]*)$} $text -> ports]} {
+        error "$netlist defines no row_slice"
+    }
+    set ports [string tolower [regexp -all -inline {\S+} $ports]]
+    foreach line $lines {
+        if {[lsearch -exact $ports $line] < 0} {
+            error "the row slice has no port $line"
+        }
+    }
+    set start [string first [string tolower ".subckt row_slice"] [string tolower $text]]
+    set body [string range $text $start [string first ".ends" [string tolower $text] $start]]
+    set total 0.0
+    set handle [open $path w]
+    puts $handle "* Track capacitance of one row between its shared lines, from $netlist\n"
+    puts $handle ".subckt row_tracks [join $lines { }]"
+    set count 0
+    foreach {whole name first second value} [regexp -all -inline -nocase -line \
+            {^\s*(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $body] {
+        set first [string tolower $first]
+        set second [string tolower $second]
+        if {[lsearch -exact $lines $first] < 0 || [lsearch -exact $lines $second] < 0 || $first eq $second} {
+            continue
+        }
+        set value [spice_number $value]
+        puts $handle "Ctrack[incr count] $first $second $value"
+        set total [expr {$total + $value}]
+    }
+    puts $handle ".ends row_tracks"
+    close $handle
+    return [list $count $total]
 }
 
 if {$argv0 eq "library" || [info script] ne $argv0} {
@@ -630,7 +809,6 @@ if {[catch {
     set fitted [fit_loop $ut $steps $step_ratio]
     dict set fitted ut $ut
     dict set fitted gain [expr {([lindex $gains 0] + [lindex $gains 1] + [lindex $gains 2]) / 3}]
-    set vo_rest [mean_between $times [column $table xrow.vo3] [expr {[lindex $times end] - 5e-6}] [lindex $times end]]
     puts [format "receptor_fit_worst_pct = %.3g" [dict get $fitted worst_pct]]
 } message]} {
     fail "receptor fit: $message"
@@ -656,20 +834,53 @@ if {[catch {
     fail "slice fit: $message"
 }
 
-# Time the restart of the slices after sleep
-# t_restart runs from the fall of sleep until two slices with the sharp row's half-Laplacian,
-# one of each sign, give half their awake current. The model holds every slice off for
-# t_restart and then lets it conduct at once, which matches this half-way point to first order.
+# Fit the float in sleep and the restart of the row from a row wake-up
+# The sharp row of the 3 m scene and a row without contrast sleep through the full SLEEP with the
+# lumped loads of the other six rows, their slices and row ends included, and their track capacitance.
 if {[catch {
     set argv0 library
     source [file join $root scripts scene.tcl]
-    set half_laplacian [expr {[dict get $fitted gain] * $ut * log([pixel_current 4 1 3.0] / [pixel_current 4 2 3.0])}]
-    run_deck restart [fill_deck restart [list @vo_rest@ $vo_rest @half_laplacian@ $half_laplacian]]
-    set table [read_table restart.txt]
-    dict set fitted t_restart [restart_time [column $table time] [column $table v(sleep)] \
-        [column $table slice_current] $supply 0.5]
+    lassign [write_tracks $netlist [file join $directory row_tracks.spice] $shared_lines] count total
+    progress [format "track load of a row: %d capacitors, %.3g pF" $count [expr {1e12 * $total}]]
+    set values [list @tracks@ [file join $directory row_tracks.spice] \
+        @sharp_current@ "@m.xsharp.$wta_input\[id\]" @flat_current@ "@m.xflat.$wta_input\[id\]"]
+    for {set column 1} {$column <= 8} {incr column} {
+        lappend values @pattern$column@ [pixel_current 4 $column 3.0]
+    }
+    run_deck row_wake [fill_deck row_wake $values]
+    set table [read_table row_wake.txt]
+    set times [column $table time]
+    set sleep [column $table v(sleep)]
+
+    # Take the float from the flat row's mean output
+    set flat {}
+    for {set column 1} {$column <= 8} {incr column} {
+        lappend flat [column $table xflat.vo$column]
+    }
+    set float [float_fit $times $sleep [mean_columns $flat] $supply]
+    dict set fitted float_rise [dict get $float float_rise]
+    dict set fitted float_time [dict get $float float_time]
+    puts [format "float_mv = %.4g" [expr {1e3 * [dict get $float lift]}]]
+
+    # Take the restart from the sharp row against its slice law
+    set sharp {}
+    for {set column 1} {$column <= 8} {incr column} {
+        lappend sharp [column $table xsharp.vo$column]
+    }
+    set restart [restart_fit $times $sleep [column $table sharp_current] $sharp $supply \
+        [dict get $fitted slice_gm] [dict get $fitted slice_dead] [dict get $fitted slice_i0] 32e-6]
+    dict set fitted t_restart [dict get $restart t_restart]
+    dict set fitted restart_share [dict get $restart restart_share]
+    dict set fitted restart_time [dict get $restart restart_time]
+    puts [format "restart_fit_rms = %.3g" [dict get $restart rms]]
+
+    # Take the surge from the row without contrast
+    set surge [surge_fit $times $sleep [column $table flat_current] $supply [dict get $restart t_restart]]
+    foreach name {surge_current surge_time surge_decay} {
+        dict set fitted $name [dict get $surge $name]
+    }
 } message]} {
-    fail "restart: $message"
+    fail "row wake-up: $message"
 }
 
 # Fit the winner-take-all resolution and delay
@@ -689,7 +900,7 @@ if {[catch {
 if {[catch {write_parameters [file join $directory params.txt] $corner $fitted} message]} {
     fail $message
 }
-foreach name {ut kappa c_in amp_pole gain t_restart slice_gm slice_dead slice_i0 wta_res wta_delay} {
+foreach name $parameter_names {
     puts [format "%s = %.6g" $name [dict get $fitted $name]]
 }
 
@@ -723,6 +934,7 @@ if {[catch {
     set table [read_table wake_row4.txt]
     set transistor [dict merge $transistor [sml_times [column $table time] [column $table v(sleep)] \
         [column $table row4_current] $logic_supply 32e-6]]
+    set window [awake_window [column $table time] [column $table v(sleep)] $logic_supply]
 } message]} {
     fail "transistor row current: $message"
 }
@@ -759,7 +971,11 @@ if {[catch {exec iverilog -g2012 -s wake_tb -I [file join $root model] -o wake_t
     fail "the model does not build ($message), see model_build.log"
 }
 progress "running the model's wake-up"
-if {[catch {exec vvp -n wake_tb.vvp +params=[file join $directory params.txt] > model_wake.log 2>@1} message]} {
+# Judge the model's word over the transistor run's awake window, with the circuit's ADAPT share,
+# because the first frame adapts 34 us after wake-up, inside that window.
+set options [list +params=[file join $directory params.txt] +window_us=[format %.4f [expr {1e6 * $window}]] \
+    +adapt_share=$adapt_share]
+if {[catch {exec vvp -n wake_tb.vvp {*}$options > model_wake.log 2>@1} message]} {
     fail "the model's wake-up stopped ($message), see model_wake.log"
 }
 set handle [open model_wake.log]

@@ -312,6 +312,8 @@ check "known file reads ut, kappa and c_in" {[near $known ut 0.025 1e-9] && [nea
 check "known file reads the loop" {[relative $known amp_pole 1e5 1e-6] && [near $known gain 24 1e-9] && [relative $known t_restart 3e-6 1e-6]}
 check "known file reads the slice" {[relative $known slice_gm 4e-6 1e-6] && [near $known slice_dead 0 0] && [relative $known slice_i0 6e-9 1e-6]}
 check "known file reads the winner-take-all" {[near $known wta_res 0.1 1e-9] && [relative $known wta_delay 7e-7 1e-6]}
+check "known file reads the float and the row restart" {[near $known float_rise 0.1 1e-9] && [relative $known float_time 2e-5 1e-6] && [near $known restart_share 0.2 1e-9] && [relative $known restart_time 1e-6 1e-6]}
+check "known file reads the surge" {[relative $known surge_current 1e-7 1e-6] && [relative $known surge_time 5e-7 1e-6] && [relative $known surge_decay 1e-6 1e-6]}
 check "ADAPT options default to no shift and a full share" {[near $known adapt_shift 0 0] && [near $known adapt_share 1 0]}
 set options [model_run $image +params=tests/cases/params_known.txt +adapt_shift=-2e-3 +adapt_share=0.06]
 check "ADAPT options read -2 mV and 6%" {[relative $options adapt_shift -2e-3 1e-6] && [relative $options adapt_share 0.06 1e-6]}
@@ -325,6 +327,7 @@ foreach {case label} {
     params_missing.txt "a missing name fails"
     params_twice.txt "a name given twice fails"
     params_negative.txt "a negative capacitance fails"
+    params_share.txt "a restart share above 1 fails"
 } {
     set bad [model_run $image +params=tests/cases/$case]
     check $label {[dict exists $bad error] && ![dict exists $bad ut]}
@@ -335,6 +338,11 @@ check "an ADAPT share above 1 fails" {[dict exists $bad error] && ![dict exists 
 # Check the rows on one lit pixel of known light
 # e nA on a 1 nA background gives vo = gain ut = 0.6 V, so the centre slice sees 0.6 V and its
 # neighbours 0.3 V each: 4.8 uA at 4 uA/V, plus 48 nA of zero-contrast current in every row.
+# The row restarts 3 us after wake-up and then passes 1 - 0.8 exp(-t / 1 us) of that, read on the
+# model's tick 0.974 us after the delay (69.8%, 3.384 uA). Every row carries a surge of
+# 100 nA exp(-(t - 0.5 us) / 1 us) from 0.5 us after wake-up, 22.9 nA on the tick at 1.974 us.
+# Every output floats up 0.1 (1 - exp(-t / 20 us)) in sleep, 99.4 mV after 102 us, which the rows
+# see only as the lit pixel's faster loop brings its float back first, about 2 nA at 40 us.
 puts "tests: model rows"
 set image [build_model model_rows model_rows_tb rtl/jesrange_seq.sv model/jesrange_model.sv tests/cases/model_rows_tb.sv]
 set middle [model_run $image +params=tests/cases/params_known.txt]
@@ -343,12 +351,14 @@ check "its row carries 4.848 uA" {[near $middle settled_row2_ua 4.848 0.001]}
 check "a dark row carries its 48 nA" {[near $middle settled_row5_ua 0.048 1e-6]}
 check "row 2 wins" {[near $middle settled_win 2 0]}
 check "no row conducts and no bit is set in sleep" {[near $middle asleep_row2_ua 0 0] && [near $middle asleep_win 0 0]}
-check "no row conducts within the restart delay" {[near $middle restart_row2_ua 0 0] && [near $middle restart_win 0 0]}
-check "row 2 wins again after the restart delay" {[near $middle awake_row2_ua 4.848 0.001] && [near $middle awake_win 2 0]}
+check "within the restart delay every row carries the same surge, 22.9 nA, and none wins" {[near $middle restart_row2_ua 0.0229 0.0002] && [near $middle restart_row5_ua 0.0229 0.0002] && [near $middle restart_win 0 0]}
+check "row 2 passes 70% of its current one restart_time after the delay" {[near $middle recovering_row2_ua 3.384 0.01]}
+check "row 2 wins again after the restart" {[near $middle awake_row2_ua 4.848 0.005] && [near $middle awake_win 2 0]}
 set edge [model_run $image +params=tests/cases/params_known.txt +column=1]
 check "an edge pixel takes its neighbour twice, 3.648 uA" {[near $edge settled_row2_ua 3.648 0.001]}
 set dimmed [model_run $image +params=tests/cases/params_known.txt +dim=1]
-check "vo holds through sleep" {[near $dimmed asleep_vo_mv 600 0.01]}
+check "vo floats up 99.4 mV through 102 us of sleep" {[near $dimmed asleep_vo_mv 699.4 0.5]}
+check "the float leaves the rows alone once they restart" {[near $middle awake_row5_ua 0.048 1e-6]}
 check "the pd node follows a dimmed pixel with 1 us, -520 mV after 2 us" {[near $dimmed early_node_mv -520 10]}
 check "the dimmed pixel is seen at once on wake-up" {[dict exists $dimmed restart_vo_mv] && [dict get $dimmed restart_vo_mv] < 590 && [dict get $dimmed restart_vo_mv] > 400}
 
@@ -373,6 +383,14 @@ set flat [model_run $image +shape=none]
 check "a row current that never rises fails" {[dict exists $flat error] && ![dict exists $flat t_sml10_us]}
 set cut [model_run $image +end=50]
 check "a run that ends awake gives no wake-up time" {[dict exists $cut error] && ![dict exists $cut t_valid_us]}
+set windowed [model_run $image +glitch=52 +glitch_end=53 +window_us=40]
+check "a flicker after a 40 us window is not seen, 7 us" {[near $windowed t_valid_us 7 0.001]}
+set unwindowed [model_run $image +glitch=52 +glitch_end=53]
+check "the same flicker without a window gives 43 us" {[near $unwindowed t_valid_us 43 0.001]}
+set wrong_windowed [model_run $image +row=5 +window_us=40]
+check "a word that never comes right gives the whole 40 us window" {[near $wrong_windowed t_valid_us 40 0.001]}
+set brief [model_run $image +window_us=30]
+check "a window that ends before the flag is read fails" {[dict exists $brief error] && ![dict exists $brief t_valid_us]}
 # Load the model bench as a library
 set argv0 library
 source [file join $root scripts model_bench.tcl]
@@ -491,15 +509,110 @@ proc wake_table {name delay tau final {end 260e-6}} {
     return [read_table [write_table $name {time v(sleep) current} [list $times $sleep $current]]]
 }
 
-puts "tests: restart and row current measures"
-set restart [wake_table restart.txt 2e-6 1e-6 1e-6]
-set t [restart_time [column $restart time] [column $restart v(sleep)] [column $restart current] 1.8 0.5]
-check "a restart 2 us late with 1 us to rise reads 2.69 us" {abs($t - (2e-6 + log(2) * 1e-6)) < 0.03e-6}
-set unsettled [wake_table unsettled.txt 2e-6 20e-6 1e-6]
-check "a current still rising at the end fails" {[fails {restart_time [column $unsettled time] [column $unsettled v(sleep)] [column $unsettled current] 1.8 0.5}]}
-set dark [wake_table dark.txt 2e-6 1e-6 0.0]
-check "a restart with no current fails" {[fails {restart_time [column $dark time] [column $dark v(sleep)] [column $dark current] 1.8 0.5}]}
+# Sleep on a 0.1 us grid from 9.95 to 210 us, falling through half the supply exactly at 210 us
+proc edge_sleep {i} {
+    return [expr {$i == 2100 ? 0.9 : ($i >= 100 && $i < 2100 ? 1.8 : 0.0)}]
+}
 
+# Build a row wake-up on a 0.1 us grid: sleep from 10 to 210 us, fixed bars of +-h on the
+# outputs, and a row current of the slice law times a restart share
+proc restart_table {name delay step tau h} {
+    global law_gm law_dead law_i0
+    set times {}
+    set sleep {}
+    set current {}
+    set law [row_law [list [expr {0.9 + $h}] 0.9 [expr {0.9 + $h}] 0.9 [expr {0.9 + $h}] 0.9 [expr {0.9 + $h}] 0.9] \
+        $law_gm $law_dead $law_i0]
+    for {set i 0} {$i <= 2600} {incr i} {
+        lappend times [expr {$i * 0.1e-6}]
+        lappend sleep [edge_sleep $i]
+        set running [expr {($i - 2100) * 0.1e-6 - $delay}]
+        lappend current [expr {$running < -1e-12 ? 0.0 : $law * (1.0 - (1.0 - $step) * exp(-max(0.0, $running) / $tau))}]
+    }
+    set columns [list $times $sleep $current]
+    set names {time v(sleep) current}
+    for {set column 1} {$column <= 8} {incr column} {
+        lappend names vo$column
+        lappend columns [lrepeat [llength $times] [expr {$column % 2 ? 0.9 + $h : 0.9}]]
+    }
+    return [read_table [write_table $name $names $columns]]
+}
+
+proc fit_restart_table {table} {
+    global law_gm law_dead law_i0
+    set outputs {}
+    for {set column 1} {$column <= 8} {incr column} {
+        lappend outputs [column $table vo$column]
+    }
+    return [restart_fit [column $table time] [column $table v(sleep)] [column $table current] $outputs 1.8 \
+        $law_gm $law_dead $law_i0 32e-6]
+}
+
+puts "tests: row restart fit"
+set law_gm 4e-6
+set law_dead 1e-3
+set law_i0 6e-9
+check "bars of 30 mV give 8 x (4 uA/V x 29 mV + 6 nA) = 976 nA" {abs([row_law {0.93 0.9 0.93 0.9 0.93 0.9 0.93 0.9} $law_gm $law_dead $law_i0] - 976e-9) < 1e-12}
+set fit [fit_restart_table [restart_table restart_a.txt 4e-6 0.3 6e-6 0.03]]
+check "a restart at 4 us with a 30% step and 6 us reads back" {abs([dict get $fit t_restart] - 4e-6) < 0.11e-6 && abs([dict get $fit restart_share] - 0.3) < 0.03 && abs([dict get $fit restart_time] / 6e-6 - 1) < 0.1}
+set fit [fit_restart_table [restart_table restart_b.txt 9e-6 0.6 3e-6 0.03]]
+check "a restart at 9 us with a 60% step and 3 us reads back" {abs([dict get $fit t_restart] - 9e-6) < 0.11e-6 && abs([dict get $fit restart_share] - 0.6) < 0.03 && abs([dict get $fit restart_time] / 3e-6 - 1) < 0.1}
+check "a row that passes a tenth of its law at the latch fails" {[fails {fit_restart_table [restart_table restart_c.txt 30e-6 0.1 50e-6 0.03]}]}
+
+# Build a float in sleep: rest 0.9 V, sleep from 10 to 210 us, rising as rise (1 - exp(-t / tau))
+proc float_table {name rise tau} {
+    set times {}
+    set sleep {}
+    set level {}
+    for {set i 0} {$i <= 2600} {incr i} {
+        lappend times [expr {$i * 0.1e-6}]
+        lappend sleep [edge_sleep $i]
+        lappend level [expr {$i > 100 && $i < 2100 ? 0.9 + $rise * (1.0 - exp(-($i - 100) * 0.1e-6 / $tau)) : 0.9}]
+    }
+    set table [read_table [write_table $name {time v(sleep) level} [list $times $sleep $level]]]
+    return [float_fit [column $table time] [column $table v(sleep)] [column $table level] 1.8]
+}
+
+# Build a surge on a row without contrast: sleep from 10 to 210 us, a pulse of peak A from 8 us
+# after wake-up decaying with tau, and a spike of 200 nA on the edge itself
+proc surge_table {name peak tau} {
+    set times {}
+    set sleep {}
+    set current {}
+    for {set i 0} {$i <= 2600} {incr i} {
+        lappend times [expr {$i * 0.1e-6}]
+        lappend sleep [edge_sleep $i]
+        set running [expr {($i - 2180) * 0.1e-6}]
+        lappend current [expr {$i == 2101 ? 200e-9 : ($i < 2180 ? 0.0 : $peak * exp(-$running / $tau))}]
+    }
+    set table [read_table [write_table $name {time v(sleep) current} [list $times $sleep $current]]]
+    return [surge_fit [column $table time] [column $table v(sleep)] [column $table current] 1.8 13e-6]
+}
+
+puts "tests: surge fit"
+set surge [surge_table surge_a.txt 150e-9 1e-6]
+check "a surge of 150 nA at 8 us with 1 us reads back past the edge spike" {abs([dict get $surge surge_current] - 150e-9) < 1e-12 && abs([dict get $surge surge_time] - 8e-6) < 0.01e-6 && abs([dict get $surge surge_decay] / 1e-6 - 1) < 0.02}
+set surge [surge_table surge_b.txt 40e-9 0.4e-6]
+check "a surge of 40 nA with 0.4 us reads back" {abs([dict get $surge surge_current] - 40e-9) < 1e-12 && abs([dict get $surge surge_decay] / 0.4e-6 - 1) < 0.05}
+check "a row with no current before its restart fails" {[fails {surge_table surge_c.txt 0.0 1e-6}]}
+
+puts "tests: float fit"
+set float [float_table float_a.txt 0.25 8e-6]
+check "a float of 250 mV with 8 us reads back" {abs([dict get $float float_rise] - 0.25) < 2e-3 && abs([dict get $float float_time] / 8e-6 - 1) < 0.02}
+set float [float_table float_b.txt 0.4 40e-6]
+check "a float of 400 mV with 40 us, not settled at wake-up, reads back" {abs([dict get $float float_rise] - 0.4) < 4e-3 && abs([dict get $float float_time] / 40e-6 - 1) < 0.02}
+check "outputs that fall in sleep fail" {[fails {float_table float_c.txt -0.1 8e-6}]}
+check "the mean of two waveforms" {[mean_columns {{1 2 3} {3 4 -3}}] eq {2.0 3.0 0.0}}
+
+puts "tests: track load"
+set counted [write_tracks [file join $root tests cases tracks_row.spice] [file join $scratch tracks.spice] {sleep vtp vtn vtail vdda vssa}]
+check "two track capacitors of 68 fF between shared lines" {[lindex $counted 0] == 2 && abs([lindex $counted 1] - 68e-15) < 1e-20}
+check "a netlist without a row slice fails" {[fails {write_tracks [file join $root tests cases scene_3m0.spice] [file join $scratch tracks.spice] {vtp}}]}
+check "21f reads as 2.1e-14" {abs([spice_number 21f] - 2.1e-14) < 1e-27 && [spice_number 4.7e-14] == 4.7e-14}
+check "a garbled capacitor value fails" {[fails {spice_number 21ff}]}
+check "a line that the row slice lacks fails" {[fails {write_tracks [file join $root tests cases tracks_row.spice] [file join $scratch tracks.spice] {vtp vbp}}]}
+
+puts "tests: row current measures"
 set row [wake_table row.txt 1e-6 5e-6 1e-6]
 set times_of_row [sml_times [column $row time] [column $row v(sleep)] [column $row current] 1.8 32e-6]
 set reached [expr {1.0 - exp(-31.0 / 5.0)}]
@@ -507,6 +620,7 @@ check "the row reaches 10% at 1 + 5 ln(1 / (1 - 0.1 r)) us" {abs([dict get $time
 check "the row reaches 50% at 1 + 5 ln(1 / (1 - 0.5 r)) us" {abs([dict get $times_of_row t_sml50_us] - (1.0 - 5.0 * log(1.0 - 0.5 * $reached))) < 0.03}
 check "the row's final current reads 1000 nA" {abs([dict get $times_of_row sml_final_na] - 1e3 * $reached) < 0.5}
 check "the wake-up is the fall of sleep at 210 us" {abs([dict get $times_of_row t_wake_us] - 210) < 0.03}
+check "a run that stops awake 50 us after wake-up has a 50 us window" {abs([awake_window [column $row time] [column $row v(sleep)] 1.8] - 50e-6) < 0.03e-6}
 set short [wake_table short.txt 1e-6 5e-6 1e-6 230e-6]
 check "a run that ends before the end of WAKE fails" {[fails {sml_times [column $short time] [column $short v(sleep)] [column $short current] 1.8 32e-6}]}
 
@@ -562,7 +676,8 @@ check "a cell that never wins fails" {[fails {wta_table wta_never.txt 0.03 0.5 1
 # Check the parameter file and the figures of a run
 puts "tests: parameters and figures"
 set values [dict create ut 0.0259 kappa 0.7 c_in 1e-13 amp_pole 1e5 gain 20 t_restart 2e-6 \
-    slice_gm 3e-5 slice_dead 0 slice_i0 6e-9 wta_res 0.02 wta_delay 1e-7]
+    slice_gm 3e-5 slice_dead 0 slice_i0 6e-9 wta_res 0.02 wta_delay 1e-7 float_rise 0.25 float_time 1e-5 \
+    restart_share 0.2 restart_time 9e-6 surge_current 1.8e-7 surge_time 8e-6 surge_decay 7e-7]
 set parameters [file join $scratch params.txt]
 write_parameters $parameters tt $values
 set handle [open $parameters]

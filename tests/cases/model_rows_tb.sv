@@ -44,7 +44,8 @@ module model_rows_tb;
         #1000000;
         report("settled");
 
-        // Sleep, dim the pixel back if asked, then read before and after the restart delay
+        // Sleep, dim the pixel back if asked, then read before the restart delay, one restart_time
+        // after it and long after it
         // Change the light just after the edge, so the model closes its awake step first.
         sleep = 1'b1;
         #1;
@@ -58,6 +59,8 @@ module model_rows_tb;
         #2000;
         report("restart");
         #2000;
+        report("recovering");
+        #36000;
         report("awake");
         $finish;
     end

@@ -5,10 +5,12 @@ The model (`jesrange_model.sv`) describes the analog channel with the equations 
 | Block | Model |
 |---|---|
 | receptor | two-pole loop s^2 + a s + a b: the pd node relaxes towards the light with the input pole a = I/(ut c_in), and the amplifier integrates it with amp_pole b, which does not follow the light. The output settles at gain ut ln(I/I_adapted) from its adapted level. |
-| photodiode in sleep | vo holds, and the pd node follows the light with the time constant c_in ut/(kappa I), so a scene that changes in sleep is partly seen at once on wake-up |
+| photodiode in sleep | the pd node follows the light with the time constant c_in ut/(kappa I), so a scene that changes in sleep is partly seen at once on wake-up |
+| float in sleep | every output rises by float_rise (1 - exp(-t/float_time)) while the row's load and foot are cut, and the pd node follows it through C2. The loop brings the outputs back after wake-up. |
 | RESET (sb and sc high) | the receptor adapts to the present light at once |
 | ADAPT (sb high, sc low) | as ADAPT begins, the adapted level takes back a share of each output's standing error and moves the output by adapt_shift |
-| wake restart | no slice conducts until t_restart after the fall of sleep |
+| wake restart | no row conducts until t_restart after the fall of sleep, while the slice tails and the row ends come back. A row then passes restart_share of its slice current at once and the rest with restart_time, as the rectifier lines that the slices kicked at wake-up return. |
+| restart surge | every row carries surge_current exp(-(t - surge_time)/surge_decay) from surge_time after the fall of sleep, as the slice tails come back and the slice outputs settle. It is the same in every row, so it picks no winner. |
 | focus slice | i = slice_gm max(0, abs((v_l + v_r)/2 - v_c) - slice_dead) + slice_i0, summed per row, with the edge pixels taking their one neighbour twice |
 | winner-take-all | win[k] rises for the largest row once it leads the next by the fraction wta_res and the word has held for wta_delay. Every bit is low in sleep, as the sleep-gated output of the cell is. |
 
@@ -20,7 +22,7 @@ The photocurrent of each pixel is the real array `analog.iph[0:63]` in amps, ind
 
 ## Parameters
 
-The model reads a parameter file at time 0 from `+params=FILE`, or `model/params_tt.txt` without the plusarg. The file has one `name value` line per parameter in SI units, and `#` starts a comment. A missing file, a missing, unknown or repeated name, an unparsed line or a negative value stops the run with `$fatal`. Only slice_dead, slice_i0 and wta_res may be zero.
+The model reads a parameter file at time 0 from `+params=FILE`, or `model/params_tt.txt` without the plusarg. The file has one `name value` line per parameter in SI units, and `#` starts a comment. A missing file, a missing, unknown or repeated name, an unparsed line or a negative value stops the run with `$fatal`. Only slice_dead, slice_i0, wta_res, float_rise, restart_share and surge_current may be zero, and restart_share must not exceed 1.
 
 | Name | Meaning |
 |---|---|
@@ -29,19 +31,41 @@ The model reads a parameter file at time 0 from `+params=FILE`, or `model/params
 | c_in | pd node capacitance (F) |
 | amp_pole | amplifier pole b (1/s) |
 | gain | transient gain (C1 + C2)/(kappa C2) |
-| t_restart | time from the fall of sleep until the slices conduct (s) |
+| t_restart | time from the fall of sleep until a row conducts (s) |
 | slice_gm | slice transconductance (A/V) |
 | slice_dead | slice dead zone (V) |
 | slice_i0 | zero-contrast current of one slice (A) |
 | wta_res | lead over the next row that a winner needs, as a fraction |
 | wta_delay | time a new winner word must hold before it reaches win (s) |
+| float_rise | rise of every receptor output through a sleep of unlimited length (V) |
+| float_time | time constant of that rise (s) |
+| restart_share | share of its slice current that a row passes at t_restart |
+| restart_time | time constant with which a row reaches its whole slice current after t_restart (s) |
+| surge_current | peak of the restart surge of every row (A) |
+| surge_time | time from the fall of sleep to that peak (s) |
+| surge_decay | time constant of the surge (s) |
 
-`model/params_tt.txt` holds hand estimates from the circuit until the model bench regenerates it, and its first line says which it is. Two optional plusargs set the ADAPT behaviour:
+`model/params_tt.txt` comes from the model bench at tt, and its first line says so. Two optional plusargs set the ADAPT behaviour:
 
 | Plusarg | Default | Meaning |
 |---|---|---|
 | `+adapt_shift=VOLTS` | 0 | shift of every receptor output at each ADAPT |
 | `+adapt_share=FRACTION` | 1 | share of the standing error taken back at each ADAPT (1 adapts fully to the present light) |
+
+## Model bench
+
+The model bench (`scripts/model_bench.tcl`, run with `signoff sim signoff/jesrange.toml model --corner CORNER`) fits every parameter at one corner from block runs in `benches/model/`, writes `params.txt` into its run folder and then times the model against the transistor channel on the same wake-up. No parameter is fitted to the channel's own wake-up.
+
+| Block run | What it shows | Parameters |
+|---|---|---|
+| `receptor_steps.sp` | 10% steps on one row at 0.1, 1 and 5 nA | ut, c_in, amp_pole, gain |
+| `slice_sweep.sp` | one row's current against bar contrast, in RESET | kappa, slice_gm, slice_dead, slice_i0 |
+| `row_wake.sp` | the sharp row of the 3 m scene and a row without contrast through the full SLEEP and WAKE | float_rise, float_time, t_restart, restart_share, restart_time, surge_current, surge_time, surge_decay |
+| `wta_step.sp` | two winner-take-all cells under ramps and steps | wta_res, wta_delay |
+
+In `row_wake.sp` the other six rows are lumped loads (`row_load.spice`) that keep their own focus slices, clamps, summer and winner-take-all cell, with their slice inputs on the mean output of the row without contrast. The track capacitance between the shared lines of each load row is copied from the row slice of the sign-off netlist (`row_tracks.spice` in the run folder). Both matter, because the slices' x nodes kick the held rectifier lines at wake-up and the tracks couple the lines to each other and to sleep. Gate loads alone bring the row ends back about 6 us early. The float and the surge come from the row without contrast, its mean output and its current before the restart. The restart comes from the ratio of the sharp row's current to the slice law on its own outputs, sampled every 0.25 us through WAKE.
+
+The model's wake-up runs with the ADAPT share of the extracted slice (5.5%) and with the awake window of the transistor run, which stops 45 us after wake-up while the first frame is in ADAPT. The bench prints the six times of both wake-ups and wake_error_pct on t_valid_us.
 
 ## Wake-up run
 
@@ -49,12 +73,12 @@ The model reads a parameter file at time 0 from `+params=FILE`, or `model/params
 
 | Figure | Meaning |
 |---|---|
-| t_valid_us | last time before the next sleep at which the winner word is not that of row 4, from the fall of sleep |
+| t_valid_us | last time in the awake window at which the winner word is not that of row 4, from the fall of sleep |
 | t_sml10_us, t_sml50_us | first time after the fall of sleep at which row 4's summed slice current reaches 10% and 50% of its value at the end of WAKE |
 | sml_final_na | row 4's summed slice current at the end of WAKE (nA) |
 | valid | the valid flag after that latch |
 
-The figures come from `wake_measure.sv`, which samples the row current every 50 ns through WAKE and interpolates the crossings. It reads the valid flag 33.5 us after the fall of sleep, half a cycle after the latch, because a frame without ADAPT falls asleep again at 34 us. A row current that is still zero at the end of WAKE, or a run that ends before the next sleep, stops with `$fatal`.
+The figures come from `wake_measure.sv`, which samples the row current every 50 ns through WAKE and interpolates the crossings. It reads the valid flag 33.5 us after the fall of sleep, half a cycle after the latch, because a frame without ADAPT falls asleep again at 34 us. The awake window ends at the next sleep, or earlier with `+window_us=US` from the fall of sleep. The first frame after RESET adapts from 34.5 us after wake-up, and with the default ADAPT share of 1 every row loses its contrast there, so the word clears before the next sleep at 86 us and t_valid_us reads the whole window. `make -s model_wake` runs with these defaults. To repeat the model bench's figures, run `vvp -n build/model/wake_tb.vvp +params=FILE +window_us=44.8 +adapt_share=0.055`. A window shorter than 33.5 us, a row current that is still zero at the end of WAKE, or a run that ends before the window closes stops with `$fatal`.
 
 ## Records
 
@@ -70,4 +94,6 @@ The records are too long for the transistors. Each target writes a text file int
 
 ## Limits of the model
 
-The model has no mismatch and no noise, so a row wins on any lead above wta_res, however small its current. A still object therefore stays visible in the model long after its response would drop below the row offset of the transistors, and even a full ADAPT leaves a residue of a few tenths of a millivolt that still wins. Every receptor output holds exactly through sleep. The transistor outputs float up in sleep and return after wake-up, which the model does not show, so its wake time does not depend on the SLEEP length. RESET adapts the receptors at once, while the transistors need most of the 200 cycles. A uniform adapt_shift moves every output alike and cancels in the slices, so it changes no code in the model.
+The model has no mismatch and no noise, so a row wins on any lead above wta_res, however small its current. A still object therefore stays visible in the model long after its response would drop below the row offset of the transistors, and even a full ADAPT leaves a residue of a few tenths of a millivolt that still wins. RESET adapts the receptors at once, while the transistors need most of the 200 cycles. A uniform adapt_shift moves every output alike and cancels in the slices, so it changes no code in the model.
+
+The float in sleep is common to every output, so it cancels in the slices, and the wake time of the model hardly depends on the SLEEP length. The transistor outputs also take a kick of about 12 mV that alternates between odd and even columns when sleep rises, from the coupling of the two vo tracks, and lose it again when sleep falls. The model leaves it out. The restart parameters are fitted for a full SLEEP with every row end and rectifier line on its off rail, so a much shorter SLEEP restarts sooner in the transistors than in the model. The restart share is one law for every slice, while in the transistors the slices whose centre sits below its neighbours wait for the nfet rectifier line and the others conduct first. When the slice tails come back, the transistor rows also lose part of their contrast and then regain it more slowly than the model's loop does, so the model's sharp row reaches half its final current early at tt and slow. The model has no term for this.
