@@ -94,7 +94,9 @@ switch $record {
         for {set cycles 200} {$cycles <= 2000} {incr cycles 100} {
             set image [file join $build wake_tb_sleep$cycles.vvp]
             compile $image -P wake_tb.SLEEP_CYCLES=$cycles model/wake_measure.sv model/wake_tb.sv
-            set text [simulate $image {*}$plusargs]
+            # Close the window at 34 us, where a frame without ADAPT sleeps again, because the first
+            # frame after RESET adapts from 34.5 us and a full ADAPT share would clear every row there.
+            set text [simulate $image {*}$plusargs +window_us=34]
             if {![regexp -line {^t_valid_us = (\S+)$} $text -> t_valid]} {
                 fail "no t_valid_us from SLEEP of $cycles cycles"
             }

@@ -87,7 +87,7 @@ The records are too long for the transistors. Each target writes a text file int
 | Target | Record | Columns |
 |---|---|---|
 | `make record_distance` | the code latched at the first wake-up after the scene appears, for objects from 1.3 to 5.5 m in 5 cm steps (code 0 means no valid latch) | distance_m, code |
-| `make record_sleep` | t_valid of the wake-up run for SLEEP lengths from 200 us to 2 ms in 100 us steps | sleep_us, t_valid_us |
+| `make record_sleep` | t_valid of the wake-up run over WAKE and the latch (a 34 us window) for SLEEP lengths from 200 us to 2 ms in 100 us steps | sleep_us, t_valid_us |
 | `make record_still` | a still object at 3 m over 320 frames (about 75 ms), with ADAPT every 16 frames | frame, code, valid |
 
 `record_still` passes `ADAPT_SHIFT` (1 mV) and `ADAPT_SHARE` (5.5%, the share of the extracted slice) to the model. You can override `PARAMS`, `ADAPT_SHIFT` and `ADAPT_SHARE` on the make command line.
