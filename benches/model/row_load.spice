@@ -43,8 +43,8 @@ Xcascode_8 out_8 vcas x_8 vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 p
 Xamplifier_8 x_8 x_8 vfoot vssa sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Focus slices on the row's common output level
-* Their x nodes swing in sleep and at wake-up and kick the held rectifier lines, which gate
-* capacitance alone does not show.
+* Keep whole slices here: they kick the held rectifier lines in sleep and at wake-up, which their
+* gate capacitance alone does not show.
 Xslice_1 vo_load vo_load vo_load bus1 bus2 vtail vrp vrn vdda vssa focus_slice
 Xslice_2 vo_load vo_load vo_load bus1 bus2 vtail vrp vrn vdda vssa focus_slice
 Xslice_3 vo_load vo_load vo_load bus1 bus2 vtail vrp vrn vdda vssa focus_slice

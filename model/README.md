@@ -63,7 +63,7 @@ The model bench (`scripts/model_bench.tcl`, run with `signoff sim signoff/jesran
 | `row_wake.sp` | the sharp row of the 3 m scene and a row without contrast through the full SLEEP and WAKE | float_rise, float_time, t_restart, restart_share, restart_time, surge_current, surge_time, surge_decay |
 | `wta_step.sp` | two winner-take-all cells under ramps and steps | wta_res, wta_delay |
 
-In `row_wake.sp` the other six rows are lumped loads (`row_load.spice`) that keep their own focus slices, clamps, summer and winner-take-all cell, with their slice inputs on the mean output of the row without contrast. The track capacitance between the shared lines of each load row is copied from the row slice of the sign-off netlist (`row_tracks.spice` in the run folder). Both matter, because the slices' x nodes kick the held rectifier lines at wake-up and the tracks couple the lines to each other and to sleep. Gate loads alone bring the row ends back about 6 us early. The float and the surge come from the row without contrast, its mean output and its current before the restart. The restart comes from the ratio of the sharp row's current to the slice law on its own outputs, sampled every 0.25 us through WAKE.
+In `row_wake.sp` the other six rows are lumped loads (`row_load.spice`) that keep their own focus slices, clamps, summer and winner-take-all cell, with their slice inputs on the mean output of the row without contrast. The track capacitance between the shared lines of each load row is copied from the row slice of the sign-off netlist (`row_tracks.spice` in the run folder). Both matter, because the slices kick the held rectifier lines in sleep and at wake-up, and the tracks couple the lines to each other and to sleep. Gate loads alone bring the row ends back about 6 us early. The float and the surge come from the row without contrast, its mean output and its current before the restart. The restart comes from the ratio of the sharp row's current to the slice law on its own outputs, sampled every 0.25 us through WAKE.
 
 The model's wake-up runs with the ADAPT share of the extracted slice (5.5%) and with the awake window of the transistor run, which stops 45 us after wake-up while the first frame is in ADAPT. The bench prints the six times of both wake-ups and wake_error_pct on t_valid_us.
 
@@ -96,4 +96,4 @@ The records are too long for the transistors. Each target writes a text file int
 
 The model has no mismatch and no noise, so a row wins on any lead above wta_res, however small its current. A still object therefore stays visible in the model long after its response would drop below the row offset of the transistors, and even a full ADAPT leaves a residue of a few tenths of a millivolt that still wins. RESET adapts the receptors at once, while the transistors need most of the 200 cycles. A uniform adapt_shift moves every output alike and cancels in the slices, so it changes no code in the model.
 
-The float in sleep is common to every output, so it cancels in the slices, and the wake time of the model hardly depends on the SLEEP length. The transistor outputs also take a kick of about 12 mV that alternates between odd and even columns when sleep rises, from the coupling of the two vo tracks, and lose it again when sleep falls. The model leaves it out. The restart parameters are fitted for a full SLEEP with every row end and rectifier line on its off rail, so a much shorter SLEEP restarts sooner in the transistors than in the model. The restart share is one law for every slice, while in the transistors the slices whose centre sits below its neighbours wait for the nfet rectifier line and the others conduct first. When the slice tails come back, the transistor rows also lose part of their contrast and then regain it more slowly than the model's loop does, so the model's sharp row reaches half its final current early at tt and slow. The model has no term for this.
+The float in sleep is common to every output, so it cancels in the slices, and the wake time of the model hardly depends on the SLEEP length. The transistor outputs also take a kick of about 12 mV that alternates between odd and even columns, whose vo lines run on separate tracks, when sleep rises, and lose it again when sleep falls. The model leaves it out. The restart parameters are fitted for a full SLEEP, after which the row ends and the held rectifier lines start far from their awake values, so a much shorter SLEEP may restart sooner in the transistors than in the model. The restart share is one law for every slice, while in the transistors the two halves of the class-AB rectifier come back with their own lines (vrp and vrn). When the slice tails come back, the transistor rows also lose part of their contrast and then regain it more slowly than the model's loop does, so the model's sharp row reaches half its final current early at tt and slow. The model has no term for this.
