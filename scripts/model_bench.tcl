@@ -661,10 +661,32 @@ proc spice_number {text} {
     return [expr {$mantissa * [dict get $scales [string tolower $scale]]}]
 }
 
-# Write the track capacitance of one row between its shared lines as a subcircuit
-# Only capacitors of the row slice whose two nets are both shared lines are kept, because a
-# load row has no pixels of its own. A schematic row slice has none, so its subcircuit is empty.
-proc write_tracks {netlist path lines} {
+# Name that a net of the drawn row slice takes in one load row of the row wake-up
+# Shared lines keep their names and vssa is ground. The buses and the slice nodes go to the load
+# row's own, every pixel output to the common output level, and any other net has no counterpart.
+proc load_net {net instance lines} {
+    if {$net eq "vssa"} {
+        return 0
+    }
+    if {[lsearch -exact $lines $net] >= 0} {
+        return $net
+    }
+    if {$net eq "bus1" || $net eq "bus2"} {
+        return $instance.$net
+    }
+    if {[regexp {^xslice([1-8])_(x|mirror|tail)$} $net -> column node]} {
+        return $instance.xslice_$column.$node
+    }
+    if {[regexp {^vo[1-8]$} $net]} {
+        return vo_load
+    }
+    return ""
+}
+
+# Write the wiring capacitance of the drawn row slice onto every load row of the row wake-up
+# Each capacitor whose two nets both have a counterpart in a load row is repeated on every load
+# row instance. A schematic row slice has no wiring, so its file holds no capacitor.
+proc write_tracks {netlist path lines instances} {
     set handle [open $netlist]
     set text [read $handle]
     close $handle
@@ -679,23 +701,24 @@ proc write_tracks {netlist path lines} {
     }
     set start [string first [string tolower ".subckt row_slice"] [string tolower $text]]
     set body [string range $text $start [string first ".ends" [string tolower $text] $start]]
+    set count 0
     set total 0.0
     set handle [open $path w]
-    puts $handle "* Track capacitance of one row between its shared lines, from $netlist\n"
-    puts $handle ".subckt row_tracks [join $lines { }]"
-    set count 0
-    foreach {whole name first second value} [regexp -all -inline -nocase -line \
-            {^\s*(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $body] {
-        set first [string tolower $first]
-        set second [string tolower $second]
-        if {[lsearch -exact $lines $first] < 0 || [lsearch -exact $lines $second] < 0 || $first eq $second} {
-            continue
+    puts $handle "* Wiring capacitance of the drawn row slice on each load row, from $netlist"
+    foreach instance $instances {
+        puts $handle "\n* $instance"
+        foreach {whole name first second value} [regexp -all -inline -nocase -line \
+                {^\s*(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $body] {
+            set first [load_net [string tolower $first] $instance $lines]
+            set second [load_net [string tolower $second] $instance $lines]
+            if {$first eq "" || $second eq "" || $first eq $second} {
+                continue
+            }
+            set value [spice_number $value]
+            puts $handle "Ctrack[incr count] $first $second $value"
+            set total [expr {$total + $value}]
         }
-        set value [spice_number $value]
-        puts $handle "Ctrack[incr count] $first $second $value"
-        set total [expr {$total + $value}]
     }
-    puts $handle ".ends row_tracks"
     close $handle
     return [list $count $total]
 }
@@ -840,8 +863,10 @@ if {[catch {
 if {[catch {
     set argv0 library
     source [file join $root scripts scene.tcl]
-    lassign [write_tracks $netlist [file join $directory row_tracks.spice] $shared_lines] count total
-    progress [format "track load of a row: %d capacitors, %.3g pF" $count [expr {1e12 * $total}]]
+    set loads {xload3 xload4 xload5 xload6 xload7 xload8}
+    lassign [write_tracks $netlist [file join $directory row_tracks.spice] $shared_lines $loads] count total
+    progress [format "wiring of the load rows: %d capacitors, %.3g pF a row" $count \
+        [expr {1e12 * $total / [llength $loads]}]]
     set values [list @tracks@ [file join $directory row_tracks.spice] \
         @sharp_current@ "@m.xsharp.$wta_input\[id\]" @flat_current@ "@m.xflat.$wta_input\[id\]"]
     for {set column 1} {$column <= 8} {incr column} {

@@ -605,12 +605,19 @@ check "outputs that fall in sleep fail" {[fails {float_table float_c.txt -0.1 8e
 check "the mean of two waveforms" {[mean_columns {{1 2 3} {3 4 -3}}] eq {2.0 3.0 0.0}}
 
 puts "tests: track load"
-set counted [write_tracks [file join $root tests cases tracks_row.spice] [file join $scratch tracks.spice] {sleep vtp vtn vtail vdda vssa}]
-check "two track capacitors of 68 fF between shared lines" {[lindex $counted 0] == 2 && abs([lindex $counted 1] - 68e-15) < 1e-20}
-check "a netlist without a row slice fails" {[fails {write_tracks [file join $root tests cases scene_3m0.spice] [file join $scratch tracks.spice] {vtp}}]}
+set tracks [file join $scratch tracks.spice]
+set counted [write_tracks [file join $root tests cases tracks_row.spice] $tracks {sleep vtp vtn vtail vdda vssa} {xload3 xload4}]
+set handle [open $tracks]
+set text [read $handle]
+close $handle
+check "four wiring capacitors of 75 fF on each of two load rows" {[lindex $counted 0] == 8 && abs([lindex $counted 1] - 150e-15) < 1e-20}
+check "a slice node goes to the load row's own slice" {[regexp -line {^Ctrack\d+ xload4.xslice_3.x vtn 5e-15$} $text]}
+check "a bus goes to the load row's own bus and a pixel output to the common level" {[regexp -line {^Ctrack\d+ xload3.bus2 vo_load 2e-15$} $text]}
+check "vssa is ground, and a pixel node or a clamp node is left out" {[regexp -line {^Ctrack\d+ vtail 0 4.7e-14$} $text] && ![string match "*pd1*" $text] && ![string match "*xclamp*" $text]}
 check "21f reads as 2.1e-14" {abs([spice_number 21f] - 2.1e-14) < 1e-27 && [spice_number 4.7e-14] == 4.7e-14}
 check "a garbled capacitor value fails" {[fails {spice_number 21ff}]}
-check "a line that the row slice lacks fails" {[fails {write_tracks [file join $root tests cases tracks_row.spice] [file join $scratch tracks.spice] {vtp vbp}}]}
+check "a netlist without a row slice fails" {[fails {write_tracks [file join $root tests cases scene_3m0.spice] $tracks {vtp} {xload3}]}]}
+check "a line that the row slice lacks fails" {[fails {write_tracks [file join $root tests cases tracks_row.spice] $tracks {vtp vbp} {xload3}]}]}
 
 puts "tests: row current measures"
 set row [wake_table row.txt 1e-6 5e-6 1e-6]

@@ -5,6 +5,7 @@ Two row slices through the full SLEEP and its wake-up, with the array's loads
 .include $ROOT/circuits/bus_clamp.spice
 .include $ROOT/circuits/row_summer.spice
 .include $ROOT/benches/model/row_load.spice
+* Wiring of the load rows, which the model bench copies from the drawn row slice
 .include @tracks@
 
 * Sequencer times of the whole-channel wake-up: RESET with its boost, HOLD, SLEEP from 204.5 us
@@ -41,14 +42,6 @@ Xload5 vo_load vc_load vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wt
 Xload6 vo_load vc_load vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta sleep vdda 0 row_array_load
 Xload7 vo_load vc_load vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta sleep vdda 0 row_array_load
 Xload8 vo_load vc_load vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta sleep vdda 0 row_array_load
-
-* Track capacitance of the same six rows, taken from the row slice's own netlist
-Xtracks3 sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 row_tracks
-Xtracks4 sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 row_tracks
-Xtracks5 sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 row_tracks
-Xtracks6 sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 row_tracks
-Xtracks7 sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 row_tracks
-Xtracks8 sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 row_tracks
 
 * Common node currents I_C and wires
 Xic1 vc vbn_wta 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -63,7 +63,7 @@ The model bench (`scripts/model_bench.tcl`, run with `signoff sim signoff/jesran
 | `row_wake.sp` | the sharp row of the 3 m scene and a row without contrast through the full SLEEP and WAKE | float_rise, float_time, t_restart, restart_share, restart_time, surge_current, surge_time, surge_decay |
 | `wta_step.sp` | two winner-take-all cells under ramps and steps | wta_res, wta_delay |
 
-In `row_wake.sp` the other six rows are lumped loads (`row_load.spice`) that keep their own focus slices, clamps, summer and winner-take-all cell, with their slice inputs on the mean output of the row without contrast. The track capacitance between the shared lines of each load row is copied from the row slice of the sign-off netlist (`row_tracks.spice` in the run folder). Both matter, because the slices kick the held rectifier lines in sleep and at wake-up, and the tracks couple the lines to each other and to sleep. Gate loads alone bring the row ends back about 6 us early. The float and the surge come from the row without contrast, its mean output and its current before the restart. The restart comes from the ratio of the sharp row's current to the slice law on its own outputs, sampled every 0.25 us through WAKE.
+In `row_wake.sp` the other six rows are lumped loads (`row_load.spice`) that keep their own focus slices, clamps, summer and winner-take-all cell, with their slice inputs on the mean output of the row without contrast. The wiring capacitance of the drawn row slice in the sign-off netlist is repeated on every load row (`row_tracks.spice` in the run folder), between its shared lines, buses, slice nodes and pixel outputs, with the pixel outputs on the common level. Both matter, because the slices kick the held rectifier lines in sleep and at wake-up, and the wiring couples the lines to each other, to the buses and to sleep. Gate loads alone bring the row ends back about 6 us early. The float and the surge come from the row without contrast, its mean output and its current before the restart. The restart comes from the ratio of the sharp row's current to the slice law on its own outputs, sampled every 0.25 us through WAKE.
 
 The model's wake-up runs with the ADAPT share of the extracted slice (5.5%) and with the awake window of the transistor run, which stops 45 us after wake-up while the first frame is in ADAPT. The bench prints the six times of both wake-ups and wake_error_pct on t_valid_us.
 
