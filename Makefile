@@ -136,7 +136,7 @@ $(MODEL)/wake_tb.vvp: $(MODEL_SOURCES) model/wake_measure.sv model/wake_tb.sv mo
 	$(IVERILOG) -g2012 -I model -o $@ $(MODEL_SOURCES) model/wake_measure.sv model/wake_tb.sv
 
 model_wake: $(MODEL)/wake_tb.vvp
-	$(VVP) -n $< +params=$(PARAMS)
+	$(VVP) -n $< +params=$(PARAMS) +window_us=44.8 +adapt_share=$(ADAPT_SHARE)
 
 record_distance record_sleep: $(MODEL_SOURCES) model/record.tcl model/record_tb.sv model/wake_measure.sv model/wake_tb.sv model/scene_drive.svh
 	$(TCLSH) model/record.tcl $(@:record_%=%) $(RECORDS)/$(@:record_%=%).txt -params $(PARAMS)

@@ -78,7 +78,7 @@ The model's wake-up runs with the ADAPT share of the extracted slice (5.5%) and 
 | sml_final_na | row 4's summed slice current at the end of WAKE (nA) |
 | valid | the valid flag after that latch |
 
-The figures come from `wake_measure.sv`, which samples the row current every 50 ns through WAKE and interpolates the crossings. It reads the valid flag 33.5 us after the fall of sleep, half a cycle after the latch, because a frame without ADAPT falls asleep again at 34 us. The awake window ends at the next sleep, or earlier with `+window_us=US` from the fall of sleep. The first frame after RESET adapts from 34.5 us after wake-up, and with the default ADAPT share of 1 every row loses its contrast there, so the word clears before the next sleep at 86 us and t_valid_us reads the whole window. `make -s model_wake` runs with these defaults. To repeat the model bench's figures, run `vvp -n build/model/wake_tb.vvp +params=FILE +window_us=44.8 +adapt_share=0.055`. A window shorter than 33.5 us, a row current that is still zero at the end of WAKE, or a run that ends before the window closes stops with `$fatal`.
+The figures come from `wake_measure.sv`, which samples the row current every 50 ns through WAKE and interpolates the crossings. It reads the valid flag 33.5 us after the fall of sleep, half a cycle after the latch, because a frame without ADAPT falls asleep again at 34 us. The awake window ends at the next sleep, or earlier with `+window_us=US` from the fall of sleep. The first frame after RESET adapts from 34.5 us after wake-up, and with the default ADAPT share of 1 every row loses its contrast there, so the word clears before the next sleep at 86 us and t_valid_us reads the whole window. `make -s model_wake` runs with the model bench's window and share (`+window_us=44.8 +adapt_share=0.055`), so it repeats the bench's model figures for the parameter file it is given. A window shorter than 33.5 us, a row current that is still zero at the end of WAKE, or a run that ends before the window closes stops with `$fatal`.
 
 ## Records
 
