@@ -131,17 +131,17 @@ MODEL_SOURCES := model/jesrange_scene.sv rtl/jesrange_seq.sv model/jesrange_mode
 
 .PHONY: model_wake record_distance record_sleep record_still
 
-$(MODEL)/wake_tb.vvp: $(MODEL_SOURCES) model/wake_measure.sv model/wake_tb.sv model/scene_drive.svh
+$(MODEL)/wake_tb.vvp: $(MODEL_SOURCES) model/wake_measure.sv model/wake_tb.sv model/scene_drive.svh model/clock_drive.svh
 	mkdir -p $(MODEL)
 	$(IVERILOG) -g2012 -I model -o $@ $(MODEL_SOURCES) model/wake_measure.sv model/wake_tb.sv
 
 model_wake: $(MODEL)/wake_tb.vvp
 	$(VVP) -n $< +params=$(PARAMS) +window_us=44.8 +adapt_share=$(ADAPT_SHARE)
 
-record_distance record_sleep: $(MODEL_SOURCES) model/record.tcl model/record_tb.sv model/wake_measure.sv model/wake_tb.sv model/scene_drive.svh
+record_distance record_sleep: $(MODEL_SOURCES) model/record.tcl model/record_tb.sv model/wake_measure.sv model/wake_tb.sv model/scene_drive.svh model/clock_drive.svh
 	$(TCLSH) model/record.tcl $(@:record_%=%) $(RECORDS)/$(@:record_%=%).txt -params $(PARAMS)
 
-record_still: $(MODEL_SOURCES) model/record.tcl model/record_tb.sv model/scene_drive.svh
+record_still: $(MODEL_SOURCES) model/record.tcl model/record_tb.sv model/scene_drive.svh model/clock_drive.svh
 	$(TCLSH) model/record.tcl still $(RECORDS)/still.txt -params $(PARAMS) \
 	  -adapt_shift $(ADAPT_SHIFT) -adapt_share $(ADAPT_SHARE)
 

@@ -26,17 +26,7 @@ module record_tb;
 
     `include "scene_drive.svh"
 
-    // Run the 1 MHz clock, first rising edge at 0.5 us
-    initial begin
-        clk = 1'b0;
-        #500;
-        forever begin
-            clk = 1'b1;
-            #500;
-            clk = 1'b0;
-            #500;
-        end
-    end
+    `include "clock_drive.svh"
 
     // Start from reset in the dark, as the wake-up run does
     // Call this on a whole microsecond, so the clock meets the same phase as at time 0.

@@ -38,17 +38,7 @@ module wake_tb;
 
     `include "scene_drive.svh"
 
-    // Run the 1 MHz clock, first rising edge at 0.5 us
-    initial begin
-        clk = 1'b0;
-        #500;
-        forever begin
-            clk = 1'b1;
-            #500;
-            clk = 1'b0;
-            #500;
-        end
-    end
+    `include "clock_drive.svh"
 
     // Release reset
     // The transistor bench's reset crosses mid-supply a few ns after the edge at 2.5 us.
