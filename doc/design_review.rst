@@ -1,7 +1,7 @@
 Design review
 =============
 
-Faults found in the plan before the circuits were designed are listed below, each with the fix taken into the design and the run that covers it. Cases 1 to 7 come from the first reading of the plan, cases 8 to 11 from a second one, and cases 12 to 19 from the review of the first whole-channel design on transistors. No limit was eased for any of them.
+Faults found in the plan before the circuits were designed are listed below, each with the fix taken into the design and the run that covers it. Cases 1 to 7 come from the first reading of the plan, cases 8 to 11 from a second one, cases 12 to 19 from the review of the first whole-channel design on transistors, and case 20 from the review of the real-number model's plan. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,8 @@ Faults found in the plan before the circuits were designed are listed below, eac
      - high
      - The drawn slice is covered by a grounded metal-5 shield that is open only over each photodiode, each photodiode has its own guard rings with the p+ ring on VSSA, and no diffusion of vf or node a lies under an opening.
      - DRC and LVS of the row slice, and ``retention`` with the estimated residual photocurrent.
+   * - 20
+     - By calculation, a first-order receptor model with a time constant proportional to 1/I reaches 8% and 20% of its step 53% and 34% too early against the two-pole loop, and it has no term for the 3 to 5 us in which vtp and vtail return and no slice conducts. The model's wake-up time would then agree by chance or not at all.
+     - high
+     - The model takes the two-pole loop (input pole proportional to the light, amplifier pole fixed), the zero-contrast current, and a restart fitted from a row wake-up with the array's loads. That run showed that the row ends come back about 14 us after wake, not 3 to 5 us, because the slices kick the held vrn line and its 9 nA master restores it slowly, so the restart has a delay, a share and a time constant, and the float of vo in sleep and the restart surge are modelled too. Every parameter is fitted from block runs, none from the channel's own wake-up.
+     - The model bench (``model``) prints the model's and the transistors' t_valid and their times to 10% and 50% of the sharp row's current at every corner (``model_wake``).

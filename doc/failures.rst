@@ -301,6 +301,21 @@ fall of sleep the supply current at ss_low_rc is within 0.15 uA of its value
 before the change. The clamp loop keeps its phase margin of 69.1 degrees at
 tt (``clamp_loop``, schematic).
 
+Model waking up twice as fast as the transistors
+------------------------------------------------
+
+The first fit of the real-number model woke up in 6.6 us at tt against
+14.0 us for the transistors (about -53%, ``model``, model against the
+extracted slice). Its restart came from the slices alone with ideal bus
+holders and gate-only line loads. In the whole channel the row ends come
+back about 14 us after wake, because the slices kick the held vrn line down
+in sleep and at wake-up, and its 9 nA master needs over 30 us to restore it.
+The restart is now fitted from a row wake-up through the full SLEEP with the
+other rows as lumped loads that keep their slices, clamps, summer and
+winner-take-all cell, and with the drawn slice's track capacitance. The model
+then wakes up within 2.2, 1.7 and 4.4% of the transistors at tt, slow and
+fast (``model``, runs of the model bench before the clamp sleep switches).
+
 Open failures
 -------------
 
