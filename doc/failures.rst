@@ -316,6 +316,19 @@ winner-take-all cell, and with the drawn slice's track capacitance. The model
 then wakes up within 2.2, 1.7 and 4.4% of the transistors at tt, slow and
 fast (``model``, runs of the model bench before the clamp sleep switches).
 
+Model adapting fully at every ADAPT
+-----------------------------------
+
+The first run of the sequencer bench around the model latched code 8 instead
+of 9 for an object that moved from 5 m to 4.5 m during sleep
+(``make logic_bench``, model, typical parameters). The model took the
+present light as fully adapted at each ADAPT, so after the first frame's ADAPT
+it answered only to the change of the scene, and the row between the old and
+the new focus changed most. The receptors take back only 5 to 8% of a
+standing response in each ADAPT (``adapt_charge``, extracted slice). The
+bench now runs the model with that share (``+adapt_share=0.055``), as the
+long records do, and the case latches code 9.
+
 Open failures
 -------------
 
@@ -380,16 +393,3 @@ Focus current at zero contrast
     drains of the mirror would have to be held too, which was not tried, so
     the pair is not cascoded. The current is common to every row, and its
     spread is part of the measured row offset (``row_offset``).
-
-Model adapting fully at every ADAPT
------------------------------------
-
-The first run of the sequencer bench around the model latched code 8 instead
-of 9 for an object that moved from 5 m to 4.5 m during sleep
-(``make logic_bench``, model, typical parameters). The model took the
-present light as fully adapted at each ADAPT, so after the first frame's ADAPT
-it answered only to the change of the scene, and the row between the old and
-the new focus changed most. The receptors take back only 5 to 8% of a
-standing response in each ADAPT (``adapt_charge``, extracted slice). The
-bench now runs the model with that share (``+adapt_share=0.055``), as the
-long records do, and the case latches code 9.
