@@ -57,7 +57,7 @@ Xslice_8 vo_load vo_load vo_load bus1 bus2 vtail vrp vrn vdda vssa focus_slice
 * Row end: clamps, summer and a winner-take-all cell on the shared load node
 * The clamps let the buses float in sleep as in a real row, and their references carry the gates
 * of every row end, which set how fast the bus references and the rectifier lines come back.
-Xclamp bus1 bus2 vref1 vref2 copy1 copy2 vtp vtn vfp vfn vdda vssa bus_clamp
+Xclamp bus1 bus2 vref1 vref2 copy1 copy2 vtp vtn vfp vfn sleep sleep_n vdda vssa bus_clamp
 Xsummer copy1 copy2 sml vref1 vref2 vfp vfn vdda vssa row_summer
 Xwta sml vc_load win sleep vbn_wta vdda vssa wta_cell
 Cwin win vssa 5f
