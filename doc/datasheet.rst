@@ -240,347 +240,67 @@ Every figure below was simulated at three corners:
 Performance
 -----------
 
-The extracted columns come from the ``signoff run`` of both configurations
-under ``signoff/`` that CI made on a clean clone of commit f7857a3, with fixed
-seeds. The benches that hold a row slice simulate its extraction (Magic,
-capacitance only), with the bias generator, the kit buffers and the
-sequencer as schematic or RTL. The schematic columns come from
-``signoff sim ... --schematic`` runs of the same benches where they are
-given, and otherwise from the last schematic sign-off before the slice was
-drawn. The schematic wake, retention, held-output and 4.5 nA figures come
-from the runs that fixed the wake-up (design failures, "Held bias lines
-kicked at wake-up"). The receptor loop and the bus clamp are simulated as
-schematic blocks. The model columns are filled in from the model bench. The
-rows marked unmet are open, and the stretch rows (wake-up in 10 us,
-retention through 2 ms) gate nothing.
+The extracted and model columns come from the ``signoff run`` of both
+configurations under ``signoff/`` that CI made on a clean clone of commit
+a97a7b0, with fixed seeds. The benches that hold a row slice simulate its
+extraction (Magic, capacitance only), with the bias generator, the kit
+buffers and the sequencer as schematic or RTL. The schematic columns come
+from ``signoff sim signoff/jesrange.toml BENCH --schematic`` runs of the same
+benches on the same revision. The receptor loop and the bus clamp are
+simulated as schematic blocks. The model figures come from the model bench,
+which fits the real-number model at each corner from block runs on the
+extracted slice and runs it on the wake-up of the ``wake`` bench. The rows
+marked unmet are open, and the stretch rows (wake-up in 10 us, retention
+through 2 ms) gate nothing.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "Row", "Limit", "View", "tt", "slow", "fast", "Bench"
+   :widths: 34, 12, 10, 10, 10, 10, 14
 
-   * - Row
-     - Limit
-     - Model tt
-     - slow
-     - fast
-     - Extracted tt
-     - slow
-     - fast
-     - Schematic tt
-     - slow
-     - fast
-     - Bench
-   * - code of the 3 m scene
-     - 6
-     -
-     -
-     -
-     - 6
-     -
-     -
-     -
-     -
-     -
-     - ``scene_3m0``
-   * - row of the 1.5 m, 3 m and 4.5 m scenes
-     - 1, 4, 7
-     -
-     -
-     -
-     - 1, 4, 7
-     - 1, 4, 7
-     - 1, 4, 7
-     -
-     -
-     -
-     - ``scene_*``
-   * - row of the 3 m scene on a 4.5 nA background
-     - 4
-     -
-     -
-     -
-     - 4
-     - 4
-     - 4
-     - 4
-     - 4
-     - 4
-     - ``scene_bright``
-   * - code after a move from 5 m to 4.5 m in sleep
-     - 9
-     -
-     -
-     -
-     - 9
-     - 9
-     - 9
-     -
-     -
-     -
-     - ``scene_move``
-   * - wake-up to a valid winner, full SLEEP (us)
-     - at most 40
-     - from the model bench
-     - from the model bench
-     - from the model bench
-     - 14.0
-     - 14.9
-     - 12.6
-     - 6.68
-     - 11.2
-     - 6.08
-     - ``wake``
-   * - wake-up time of the model against the transistors (%)
-     - within 15
-     - from the model bench
-     - from the model bench
-     - from the model bench
-     -
-     -
-     -
-     -
-     -
-     -
-     - ``model``
-   * - valid flag of that frame
-     - 1
-     -
-     -
-     -
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - ``wake``
-   * - receptor step on 1 nA (mV)
-     - 20 to 60
-     -
-     -
-     -
-     - 49.3
-     - 44.6
-     - 56.6
-     - 48.3
-     - 43.9
-     - 55.4
-     - ``step``
-   * - row offset, sigma of 30 samples (%)
-     - at most 8
-     -
-     -
-     -
-     - 7.47
-     -
-     -
-     - 5.82
-     -
-     -
-     - ``row_offset``
-   * - row offset, sigma of 200 samples (%), outside CI
-     - at most 8
-     -
-     -
-     -
-     -
-     -
-     -
-     - 7.40
-     -
-     -
-     - ``make offset200``
-   * - still scene through ADAPT, row offset of its spread, worst of 30 samples (%)
-     - at most 5.5
-     -
-     -
-     -
-     - 1.90
-     -
-     -
-     -
-     -
-     -
-     - ``adapt_charge``
-   * - retention through 200 us of sleep, read at the latch (mV)
-     - within 10 at fast
-     -
-     -
-     -
-     -
-     -
-     - 29.1, unmet
-     -
-     -
-     - 6.44
-     - ``retention``
-   * - retention through 2 ms of sleep (mV, stretch)
-     - within 10 at fast
-     -
-     -
-     -
-     -
-     -
-     - 51.7, unmet
-     -
-     -
-     - 17.7
-     - ``retention_2ms``
-   * - receptor outputs at the latch after the full SLEEP (mV)
-     - within 10
-     -
-     -
-     -
-     - -16.6, unmet
-     - -15.0, unmet
-     - -10.4, unmet
-     - 17.1
-     - 18.0
-     - 25.1
-     - ``wake_held``
-   * - active supply current (uA)
-     - at most 120 at tt
-     -
-     -
-     -
-     - 40.0
-     -
-     - 43.0
-     - 45.2
-     -
-     - 46.3
-     - ``supply``
-   * - sleep supply current (uA)
-     - at most 1 at fast
-     -
-     -
-     -
-     - 0.467
-     -
-     - 0.803
-     - 0.250
-     -
-     - 0.616
-     - ``supply``
-   * - IBIAS pin, asleep and awake (V)
-     -
-     -
-     -
-     -
-     - 0.682
-     -
-     - 0.640
-     -
-     -
-     -
-     - ``supply``
-   * - start-up to every vo within 10 mV (us)
-     - at most 100
-     -
-     -
-     -
-     - 70.9
-     - 74.2
-     - 71.0
-     -
-     -
-     -
-     - ``startup``
-   * - lowest vo at 0.1 nA (V)
-     - at least 0.55
-     -
-     -
-     -
-     - 0.847
-     - 0.945
-     - 0.715
-     -
-     -
-     -
-     - ``row_op``
-   * - highest vo at 5 nA (V)
-     - at most 1.1
-     -
-     -
-     -
-     - 0.983
-     - 1.072
-     - 0.868
-     -
-     -
-     -
-     - ``row_op``
-   * - lowest slice tail voltage at 0.1 nA (V)
-     - at least 0.15
-     -
-     -
-     -
-     - 0.366
-     - 0.413
-     - 0.301
-     -
-     -
-     -
-     - ``row_op``
-   * - receptor loop phase margin, 0.1 to 5 nA (deg)
-     - at least 45
-     -
-     -
-     -
-     -
-     -
-     -
-     - 73.0
-     - 73.9
-     - 72.3
-     - ``receptor_loop``
-   * - bus clamp phase margin (deg)
-     - at least 45
-     -
-     -
-     -
-     -
-     -
-     -
-     - 69.1
-     - 74.7
-     - 68.3
-     - ``clamp_loop``
-   * - sequencer outputs unknown after reset
-     - 0
-     -
-     -
-     -
-     -
-     -
-     -
-     - 0
-     -
-     -
-     - ``logic_reset``
-   * - sequencer setup and hold slack (ns)
-     - at least 0
-     -
-     -
-     -
-     -
-     -
-     -
-     - 796.9, 0.118
-     -
-     -
-     - ``flow``
-   * - sequencer routing and DRC violations
-     - 0
-     -
-     -
-     -
-     -
-     -
-     -
-     - 0
-     -
-     -
-     - ``flow``
+   "code of the 3 m scene", "6", "extracted", "6", "", "", "``scene_3m0``"
+   "row of the 1.5 m, 3 m and 4.5 m scenes", "1, 4, 7", "extracted", "1, 4, 7", "1, 4, 7", "1, 4, 7", "``scene_*``"
+   "row of the 3 m scene on 4.5 nA", "4", "extracted", "4", "4", "4", "``scene_bright``"
+   "code after a move from 5 m to 4.5 m in sleep", "9", "extracted", "9", "9", "9", "``scene_move``"
+   "wake-up to a valid winner (us)", "at most 40", "extracted", "14.4", "15.3", "13.2", "``wake``"
+   "", "", "schematic", "6.53", "7.49", "5.92", "``wake``"
+   "", "", "model", "14.6", "15.6", "13.4", "``model``"
+   "model against transistors (%)", "within 15", "model", "+1.68", "+2.42", "+1.68", "``model``"
+   "valid flag of that frame", "1", "extracted", "1", "1", "1", "``wake``"
+   "receptor step on 1 nA (mV)", "20 to 60", "extracted", "49.3", "44.6", "56.6", "``step``"
+   "", "", "schematic", "48.3", "43.9", "55.4", "``step``"
+   "row offset, sigma of 30 samples (%)", "at most 8", "extracted", "6.75", "", "", "``row_offset``"
+   "row offset, sigma of 200 samples (%)", "at most 8", "schematic", "7.40", "", "", "``make offset200``"
+   "still scene through ADAPT, row offset of its spread (%)", "at most 5.5", "extracted", "1.92", "", "", "``adapt_charge``"
+   "retention through 200 us, read at the latch (mV)", "within 10 at fast", "extracted", "", "", "27.2, unmet", "``retention``"
+   "", "", "schematic", "", "", "7.40", "``retention``"
+   "retention through 2 ms (mV, stretch)", "within 10 at fast", "extracted", "", "", "44.9, unmet", "``retention_2ms``"
+   "receptor outputs at the latch after SLEEP (mV)", "within 10", "extracted", "-19.1, unmet", "-19.2, unmet", "-8.56", "``wake_held``"
+   "", "", "schematic", "13.6, unmet", "14.9, unmet", "19.7, unmet", "``wake_held``"
+   "active supply current (uA)", "at most 120 at tt", "extracted", "40.5", "", "43.4", "``supply``"
+   "sleep supply current (uA)", "at most 1 at fast", "extracted", "", "", "0.457", "``supply``"
+   "start-up to every vo within 10 mV (us)", "at most 100", "extracted", "70.9", "74.2", "71.0", "``startup``"
+   "lowest vo at 0.1 nA (V)", "at least 0.55", "extracted", "0.847", "0.945", "0.715", "``row_op``"
+   "highest vo at 5 nA (V)", "at most 1.1", "extracted", "0.983", "1.072", "0.868", "``row_op``"
+   "lowest slice tail voltage (V)", "at least 0.15", "extracted", "0.366", "0.413", "0.301", "``row_op``"
+   "receptor loop phase margin (deg)", "at least 45", "schematic", "73.0", "73.9", "72.3", "``receptor_loop``"
+   "bus clamp phase margin (deg)", "at least 45", "schematic", "69.1", "74.6", "68.2", "``clamp_loop``"
+   "failed checks of the sequencer bench", "0", "model", "0", "", "", "``logic_bench``"
+   "sequencer outputs unknown after reset", "0", "RTL", "0", "", "", "``logic_reset``"
+   "sequencer setup and hold slack (ns)", "at least 0", "routed", "796.9, 0.118", "", "", "``flow``"
+
+The model bench also times the sharp row's current, so that a fit that is
+right only by chance shows:
+
+.. csv-table::
+   :header: "Time from the wake (us)", "View", "tt", "slow", "fast"
+   :widths: 40, 20, 13, 13, 13
+
+   "winner valid", "model", "14.6", "15.6", "13.4"
+   "", "extracted", "14.4", "15.3", "13.2"
+   "sharp row at 10% of its final current", "model", "10.9", "11.7", "10.5"
+   "", "extracted", "9.42", "10.4", "8.68"
+   "sharp row at 50% of its final current", "model", "16.5", "17.6", "13.4"
+   "", "extracted", "20.3", "17.2", "15.9"
 
 Plots
 -----
@@ -605,7 +325,7 @@ the extracted tt column above.
    Wake-up of the whole channel (``plot_wake``, as ``wake``). The 3 m scene
    on a 1 nA background appears during the first full SLEEP. The receptor
    outputs return from floating in sleep, the winner word goes from no bit
-   to win3 (row 4) 14.0 us after the fall of sleep, and ``valid`` is
+   to win3 (row 4) 14.4 us after the fall of sleep, and ``valid`` is
    asserted at the latch 32 us after it. ``other_win`` is the highest of the
    seven other winner bits. All eight rows are extracted row slices.
 
@@ -614,14 +334,16 @@ the extracted tt column above.
    Supply current of VDDA through one frame (``plot_supply``, as
    ``supply``), with 1 nA on every pixel and the 20-cycle SLEEP of the
    channel testbenches. The current is averaged over each 1 us clock cycle.
-   It is 40.0 uA awake and 0.467 uA in sleep, and the IBIAS pin stays at
+   It is 40.5 uA awake and 0.227 uA in sleep, and the IBIAS pin stays at
    0.682 V. The current reaches its awake level about 17 us after the fall of
    sleep.
 
 .. figure:: code_distance.png
 
    Code against distance from the real-number model in 5 cm steps
-   (``make record_distance``), drawn by ``scripts/plot_table.tcl``.
+   (``make record_distance``, model, typical parameters), drawn by
+   ``scripts/plot_table.tcl``. The dip at 1.70 m is a tie between rows 1
+   and 2, where ``miss`` is asserted, and 1.30 m lies outside the range.
 
 Area
 ----
@@ -639,32 +361,48 @@ last. The array of eight slices therefore takes about 0.48 mm2 (1.73 mm by
 0.28 mm), most of it the space between rows. This is an estimate, because
 only one row slice is drawn and the array is not.
 
+Long records from the model
+---------------------------
+
+Records too long for the transistors come from the real-number model with
+the typical parameters that the model bench fitted (``model/params_tt.txt``).
+Each is compared with a few transistor points on the extracted row slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Model
+     - Transistor points
+   * - code against distance, 1.3 to 5.5 m in 5 cm steps (``make record_distance``)
+     - every distance from 1.35 to 5.5 m latches a valid code, except 1.70 m, where rows 1 and 2 tie and ``miss`` is asserted; the code changes at 1.75, 2.25, 2.75, 3.25, 3.75, 4.25 and 4.75 m; 1.30 m, outside the range, latches nothing
+     - rows 1, 4 and 7 for 1.5, 3 and 4.5 m at every corner (``scene_*``), and code 9 after a move from 5 m to 4.5 m (``scene_move``)
+   * - wake-up time against SLEEP length, 200 us to 2 ms (``make record_sleep``)
+     - 14.6 us at every length, because the float in sleep is common to every output and cancels in the slices
+     - 14.4 us after 200 us (``wake``, tt) and 14.4 us after 1 ms (``make record_points``, tt)
+   * - still object at 3 m over 320 frames, about 75 ms, ADAPT every 16 frames with the extracted slice's share of 5.5% and a 1 mV shift (``make record_still``)
+     - code 6 and ``valid`` in every frame
+     - each ADAPT takes back 3.8 to 7.6% of the standing response, and the spread of the settled level adds at most 1.92% to the row offset (``adapt_charge``, 30 samples)
+
+The model has no mismatch and no noise, so it keeps a still object visible
+longer than the transistors would, whose row offset hides a small residue.
+
 What is not done
 ----------------
 
 The following items are open, and ``make check`` ends in SIGNOFF OPEN until
 they are done.
 
-- The real-number model and the self-checking sequencer bench around it are
-  not in place, so the model columns above are not filled in and the plot of
-  code against distance is not drawn yet. Until the model's record exists,
-  ``make datasheet`` draws the other plots and then stops with a message.
-  ``make logic`` checks the sequencer alone.
-- The planted faults are not in place yet: the circuit fault that moves a
-  model figure, the second circuit fault and the logic fault.
 - The receptor outputs float in sleep between the row's load and foot cuts
-  (0.45 to 0.56 V up in mid-sleep on the schematic) and return through the
-  receptor loop. At the latch they are 10.4 to 16.6 mV off on the extracted
-  slice against the 10 mV row (17 to 25 mV on the schematic). A row
-  power-down that holds vo is needed.
-- For the same reason, retention read at the end of WAKE is 29.1 mV at the
-  fast corner on the extracted slice (6.4 mV on the schematic), against
-  10 mV.
+  and return through the receptor loop. At the latch they are up to 19.2 mV
+  off on the extracted slice against the 10 mV row (up to 19.7 mV on the
+  schematic), and retention read at the end of WAKE is 27.2 mV at the fast
+  corner on the extracted slice (7.4 mV on the schematic), against 10 mV.
+  Four power-down variants were tried, and a row power-down that holds vo
+  is needed.
 - The kit's KLayout DRC deck reports 32 ``dnwell.2`` errors, all inside the 8
   kit photodiode cells. The deck applies the general 6.3 um deep n-well
   spacing inside the kit's own photodiode cell, whose photo deep n-well the
   kit's Magic generator draws 5.3 um from its guard ring. Magic's full DRC of
   the same layout finds no error.
-- At the crossing of ss, 1.62 V and 0 C with low resistors and capacitors,
-  the sleep current is 1.46 uA (``make crossings``), against 1 uA at the fast
-  corner. Its cause is not found yet.
+- The array is not drawn. Its area is estimated from the row slice.

@@ -313,8 +313,8 @@ in sleep and at wake-up, and its 9 nA master needs over 30 us to restore it.
 The restart is now fitted from a row wake-up through the full SLEEP with the
 other rows as lumped loads that keep their slices, clamps, summer and
 winner-take-all cell, and with the drawn slice's track capacitance. The model
-then wakes up within 2.2, 1.7 and 4.4% of the transistors at tt, slow and
-fast (``model``, runs of the model bench before the clamp sleep switches).
+then wakes up 1.68, 2.42 and 1.68% later than the transistors at tt, slow
+and fast (``model``, model against the extracted slice, CI run of a97a7b0).
 
 Model adapting fully at every ADAPT
 -----------------------------------

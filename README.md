@@ -58,59 +58,84 @@ Other targets:
 | `make picture` | draws `doc/row_slice.png` from the layout |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (results in `doc/crossings.rst`) |
 | `make offset200` | runs the row offset with 200 mismatch samples at tt |
+| `make model_wake` | runs the real-number model on the wake-up of the `wake` bench (`PARAMS=FILE` picks the parameters) |
+| `make logic_bench` | runs the self-checking sequencer bench around the model |
+| `make record_distance`, `record_sleep`, `record_still` | write the model's long records into `build/records` |
+| `make record_points` | runs the transistor wake-up after a 1 ms SLEEP at tt, a point of the sleep record |
+| `make datasheet` | draws the plots of `doc/datasheet.rst` (installs gnuplot-nox as root) |
 
 ## Results
 
-Every figure in the extracted columns comes from the `signoff run` of both
-configurations in `signoff/` that `.ci/run` made on a clean clone of commit
-f7857a3, with fixed seeds. Later commits change only documents. The benches that hold a row slice simulate
-its extraction (Magic, capacitance only) in the columns headed extracted,
-with the bias generator, the kit buffers and the sequencer as schematic or
-RTL. The schematic columns come from `signoff sim ... --schematic` runs of the
-same benches on this revision where they are given, and otherwise from the
-last schematic sign-off before the slice was drawn, which the design
-failures describe. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
-high res and cap) and fast (ff, 1.98 V, 70 C, low res and cap).
+Every figure in the extracted and model columns comes from the `signoff run`
+of both configurations in `signoff/` that `.ci/run` made on a clean clone of
+commit a97a7b0, with fixed seeds. Later commits change only documents, plots and the reasons in `signoff/pending`. The
+benches that hold a row slice simulate its extraction (Magic, capacitance
+only) in the columns headed extracted, with the bias generator, the kit
+buffers and the sequencer as schematic or RTL. The schematic columns come
+from `signoff sim signoff/jesrange.toml BENCH --schematic` runs of the same
+benches on the same revision, where they are given. The corners are tt
+(1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V,
+70 C, low res and cap).
 
 | Row | Limit | Extracted tt | slow | fast | Schematic tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|---|---|
 | code of the 3 m scene | 6 | 6 | | | | | | `scene_3m0` |
 | row of the 1.5 m, 3 m and 4.5 m scenes | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | | | | `scene_*` |
-| row of the 3 m scene on a 4.5 nA background | 4 | 4 | 4 | 4 | 4 | 4 | 4 | `scene_bright` |
+| row of the 3 m scene on a 4.5 nA background | 4 | 4 | 4 | 4 | | | | `scene_bright` |
 | code after a move from 5 m to 4.5 m in sleep | 9 | 9 | 9 | 9 | | | | `scene_move` |
-| wake-up to a valid winner, full SLEEP (us) | at most 40 | 14.0 | 14.9 | 12.6 | 6.68 | 11.2 | 6.08 | `wake` |
+| wake-up to a valid winner, full SLEEP (us) | at most 40 | 14.4 | 15.3 | 13.2 | 6.53 | 7.49 | 5.92 | `wake` |
 | valid flag of that frame | 1 | 1 | 1 | 1 | 1 | 1 | 1 | `wake` |
+| wake-up of the model against the transistors (%) | within 15 | +1.68 | +2.42 | +1.68 | | | | `model` |
 | receptor step on 1 nA (mV) | 20 to 60 | 49.3 | 44.6 | 56.6 | 48.3 | 43.9 | 55.4 | `step` |
-| row offset, sigma of 30 samples (%) | at most 8 | 7.47 | | | 5.82 | | | `row_offset` |
+| row offset, sigma of 30 samples (%) | at most 8 | 6.75 | | | | | | `row_offset` |
 | row offset, sigma of 200 samples (%), outside CI | at most 8 | | | | 7.40 | | | `make offset200` |
-| still scene through ADAPT, row offset of its spread, worst of 30 samples (%) | at most 5.5 | 1.90 | | | | | | `adapt_charge` |
-| retention through 200 us of sleep, read at the latch (mV) | within 10 at fast | | | 29.1, unmet | | | 6.44 | `retention` |
-| retention through 2 ms of sleep (mV, stretch) | within 10 at fast | | | 51.7, unmet | | | 17.7 | `retention_2ms` |
-| receptor outputs at the latch after the full SLEEP (mV) | within 10 | -16.6, unmet | -15.0, unmet | -10.4, unmet | 17.1 | 18.0 | 25.1 | `wake_held` |
-| active supply current (uA) | at most 120 at tt | 40.0 | | 43.0 | 45.2 | | 46.3 | `supply` |
-| sleep supply current (uA) | at most 1 at fast | 0.467 | | 0.803 | 0.250 | | 0.616 | `supply` |
+| still scene through ADAPT, row offset of its spread, worst of 30 samples (%) | at most 5.5 | 1.92 | | | | | | `adapt_charge` |
+| retention through 200 us of sleep, read at the latch (mV) | within 10 at fast | | | 27.2, unmet | | | 7.40 | `retention` |
+| retention through 2 ms of sleep (mV, stretch) | within 10 at fast | | | 44.9, unmet | | | | `retention_2ms` |
+| receptor outputs at the latch after the full SLEEP (mV) | within 10 | -19.1, unmet | -19.2, unmet | -8.56 | 13.6, unmet | 14.9, unmet | 19.7, unmet | `wake_held` |
+| active supply current (uA) | at most 120 at tt | 40.5 | | 43.4 | | | | `supply` |
+| sleep supply current (uA) | at most 1 at fast | | | 0.457 | | | | `supply` |
 | IBIAS pin, asleep and awake (V) | | 0.682 | | 0.640 | | | | `supply` |
 | start-up to every vo within 10 mV (us) | at most 100 | 70.9 | 74.2 | 71.0 | | | | `startup` |
 | lowest vo at 0.1 nA (V) | at least 0.55 | 0.847 | 0.945 | 0.715 | | | | `row_op` |
 | highest vo at 5 nA (V) | at most 1.1 | 0.983 | 1.072 | 0.868 | | | | `row_op` |
 | lowest slice tail voltage at 0.1 nA (V) | at least 0.15 | 0.366 | 0.413 | 0.301 | | | | `row_op` |
 | receptor loop phase margin, 0.1 to 5 nA (deg) | at least 45 | | | | 73.0 | 73.9 | 72.3 | `receptor_loop` |
-| bus clamp phase margin (deg) | at least 45 | | | | 69.1 | 74.7 | 68.3 | `clamp_loop` |
+| bus clamp phase margin (deg) | at least 45 | | | | 69.1 | 74.6 | 68.2 | `clamp_loop` |
+| failed checks of the sequencer bench around the model (model) | 0 | 0 | | | | | | `logic_bench` |
 | sequencer outputs unknown after reset | 0 | | | | 0 | | | `logic_reset` |
 | sequencer setup and hold slack (ns) | at least 0 | | | | 796.9, 0.118 | | | `flow` |
 | sequencer routing and DRC violations | 0 | | | | 0 | | | `flow` |
 
 The receptor loop and the bus clamp are simulated as schematic blocks, so
-their figures stand for the schematic. The schematic wake, retention,
-held-output and 4.5 nA figures come from the runs that fixed the wake-up
-(the design failures, "Held bias lines kicked at wake-up"), and the supply
-figures of the schematic from the same runs with the 20-cycle SLEEP. The
-200-sample row offset ran on the schematic before the slice was drawn. A
-whole-channel run on the extraction takes about 2 to 2.5 minutes of CPU. The whole of CI took 23 minutes on 8 cores on a clean clone of the revision whose figures these are.
+their figures stand for the schematic. The 200-sample row offset ran on the
+schematic before the slice was drawn. A whole-channel run on the extraction
+takes about 2 to 2.5 minutes of CPU, and the model bench about 6 minutes a
+corner. The whole of CI took 17 minutes on 8 cores on a clean clone of
+the revision whose figures these are.
+
+The model bench prints both wake-ups at each corner (model against the
+extracted slice, same run):
+
+| Figure (us) | Model tt | Transistors tt | Model slow | Transistors slow | Model fast | Transistors fast |
+|---|---|---|---|---|---|---|
+| winner valid, t_valid | 14.6 | 14.4 | 15.6 | 15.3 | 13.4 | 13.2 |
+| sharp row at 10% of its final current | 10.9 | 9.42 | 11.7 | 10.4 | 10.5 | 8.68 |
+| sharp row at 50% of its final current | 16.5 | 20.3 | 17.6 | 17.2 | 13.4 | 15.9 |
 
 The rows marked unmet stand in `signoff/pending` with their reason, and
 `make check` ends in SIGNOFF OPEN. The stretch rows (wake-up in 10 us,
 retention through 2 ms) are printed and gate nothing.
+
+The datasheet (`doc/datasheet.rst`) gives the pins, the operating
+conditions, the plots of the step, the wake-up, the supply current and the
+code against distance, and the model's long records. Over 1.3 to 5.5 m in
+5 cm steps the model latches the expected code at every distance from 1.35 m
+except 1.70 m, where rows 1 and 2 tie. Its wake-up time is 14.6 us for every
+SLEEP from 200 us to 2 ms, against 14.4 us on the transistors after both
+200 us and 1 ms (`make record_points`, extracted, tt). A still object at 3 m
+stays latched for 320 frames with ADAPT every 16 frames, which the model,
+having no mismatch, shows more kindly than the transistors would.
 
 ## Layout
 
@@ -154,7 +179,8 @@ vbp and vcas masters keep running through sleep as diodes on their own
 nodes, so nothing is dumped on the held lines when their pass switches close
 at wake-up. IBIAS stays in its master, so the pin voltage does not move. Each
 row cuts its receptor branches with one switch above the loads and one below
-the amplifiers, and the other lines go to their off rail. The receptor
+the amplifiers, the bus clamps turn their output devices off, and the other
+lines go to their off rail. The receptor
 outputs float while the branches are cut and have not fully returned when the
 code is latched (see the results), which is open.
 
@@ -187,12 +213,66 @@ object on one pixel, and the spread of the settled level between pixels is
 held to its own row. ADAPT runs every 16 frames, which sets how long a still
 object stays visible (a decay of roughly 70 to 80 ms at 5.5% a cycle).
 
+## Real-number model
+
+`model/jesrange_model.sv` describes the channel by the equations of its
+blocks, and `model/README.md` gives them with their parameters. Each
+receptor is a two-pole loop whose input pole follows the light and whose
+amplifier pole does not, with its transient gain, the pd node that follows
+the light in sleep and the float of the outputs while the row is cut. The
+rows restart after a fitted delay, with a share of their slice current at
+once and the rest with a time constant, and carry a common surge as the
+slices come back. Each focus slice has its dead zone and zero-contrast
+current, and the winner-take-all its resolution and delay. The sequencer is
+the RTL itself.
+
+The model bench (`model`, `scripts/model_bench.tcl`) fits every parameter at
+the corner it is given from block runs in `benches/model/` (receptor steps
+at 0.1, 1 and 5 nA, one row's current against bar contrast, a row wake-up
+through the full SLEEP with the other rows as lumped loads, and two
+winner-take-all cells). It then runs the model and the transistor channel on
+the same wake-up and prints both wake times, their error and the times at
+which the sharp row reaches 10% and 50% of its final current. No parameter is
+fitted to the channel's own wake-up.
+
+### Sequencer bench
+
+`tests/logic/jesrange_logic_bench.sv` (`make logic_bench`, the `logic_bench`
+row) runs the sequencer around the model with the typical parameters and
+the ADAPT share of the extracted slice. It checks the code and flags for
+every distance from 1.5 to 5 m, no object, two objects (the nearer one on
+five columns), an object that moves from 5 m to 4.5 m during sleep, a
+winner word that changes 4 to 7 cycles before the latch (valid only with
+at least 6 cycles to go, the 4 stable cycles and the 2 of the
+synchroniser), and reset in each of the 8 states. It prints `failures`.
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy
+of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `layout_open_vo` | a receptor output segment left out of the layout script | LVS of the row slice |
+| `hold_bp_phase` | the vbp hold pass gated by `sleep` instead of `sleep_n`, so the receptor loads float while awake | the `op_vo_high` row |
+| `load_unit_length` | the eight vbp master units typed 2/1.6 for 2/16, so every receptor amplifier runs at a tenth of its current | the `startup` row |
+| `settle_count` | the latch accepts a winner word one cycle short of its settling count | the `logic_bench` row |
+
+`hold_bp_phase` moves the model's receptor figures. Under it the model bench
+at tt measured the 1 nA step at 22.6 mV instead of 50.1 mV and its 50% time at
+3.2 us instead of 15.0 us, with the worst error of the loop fit at 130%
+instead of 35%, and then stopped in the row wake-up run
+(`signoff sim signoff/jesrange.toml model --corner tt` on a patched copy).
+Under `load_unit_length` the bench stops at the receptor fit, because the
+1 nA step has not settled by the end of its run.
+
 ## What is not done
 
-Everything that is not met or not built yet is listed in `signoff/pending`
-with its reason, and `make check` prints it. The open items are the
-real-number model and the sequencer bench around it, the planted faults in
-the circuits and the logic, the receptor outputs that float in sleep (the
-retention row at the end of WAKE and the project's own held-output row), and
-the kit's KLayout deck, which flags the kit's own photodiode cell. `make
-check` ends in SIGNOFF OPEN until they are done.
+Everything that is not met is listed in `signoff/pending` with its reason,
+and `make check` prints it. The receptor outputs float in sleep between the
+row's load and foot cuts, so the retention row read at the end of WAKE and
+the project's own held-output row are unmet on the extracted slice. Four
+attempts are recorded in the design failures (`doc/failures.rst`), and a row power-down that holds
+vo is needed. The kit's KLayout deck flags the kit's own photodiode cell
+(`dnwell.2`), which Magic's rules accept. `make check` ends in SIGNOFF OPEN
+until these are done.
