@@ -398,8 +398,7 @@ they are done.
   off on the extracted slice against the 10 mV row (up to 19.7 mV on the
   schematic), and retention read at the end of WAKE is 27.2 mV at the fast
   corner on the extracted slice (7.4 mV on the schematic), against 10 mV.
-  Four power-down variants were tried, and a row power-down that holds vo
-  is needed.
+  Five variants were tried, and a row power-down that holds vo is needed.
 - The kit's KLayout DRC deck reports 32 ``dnwell.2`` errors, all inside the 8
   kit photodiode cells. The deck applies the general 6.3 um deep n-well
   spacing inside the kit's own photodiode cell, whose photo deep n-well the

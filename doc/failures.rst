@@ -348,7 +348,13 @@ Receptor outputs float up in sleep
     vcas passes closed. The outputs then moved by at most 11.3 mV
     (``wake_held``, schematic, tt), still above 10 mV, and the sleep current
     rose to 1.09 uA at the fast corner (``supply``, schematic) against 1 uA,
-    so it was not taken. A row power-down that holds vo is needed. The wake
+    so it was not taken. A fifth attempt doubled every receptor's amplifier
+    current (four vbp master units instead of eight, the cascode and
+    rectifier masters kept at 9 nA) so that the loop brings vo back faster.
+    The held outputs improved to 10.0 mV at tt on the schematic
+    (``wake_held``), still not within 10 mV, and the highest vo at 5 nA rose
+    to 1.106 V at the slow corner (``row_op``, schematic) against 1.1 V, so
+    it was not taken either. A row power-down that holds vo is needed. The wake
     row of the specification is met, because the winner settles long before
     the latch.
 

@@ -271,7 +271,7 @@ Under `load_unit_length` the bench stops at the receptor fit, because the
 Everything that is not met is listed in `signoff/pending` with its reason,
 and `make check` prints it. The receptor outputs float in sleep between the
 row's load and foot cuts, so the retention row read at the end of WAKE and
-the project's own held-output row are unmet on the extracted slice. Four
+the project's own held-output row are unmet on the extracted slice. Five
 attempts are recorded in the design failures (`doc/failures.rst`), and a row power-down that holds
 vo is needed. The kit's KLayout deck flags the kit's own photodiode cell
 (`dnwell.2`), which Magic's rules accept. `make check` ends in SIGNOFF OPEN
