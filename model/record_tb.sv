@@ -11,18 +11,7 @@ module record_tb;
     string record;
     int frames;
 
-    jesrange_channel_model channel (
-        .clk(clk),
-        .rst_n(rst_n),
-        .win(win),
-        .sleep(sleep),
-        .boost(boost),
-        .sb(sb),
-        .sc(sc),
-        .code(code),
-        .valid(valid),
-        .miss(miss)
-    );
+    jesrange_channel_model channel (.*);
 
     `include "scene_drive.svh"
 

@@ -13,18 +13,7 @@ module wake_tb;
 
     jesrange_channel_model #(
         .SLEEP_CYCLES(SLEEP_CYCLES)
-    ) channel (
-        .clk(clk),
-        .rst_n(rst_n),
-        .win(win),
-        .sleep(sleep),
-        .boost(boost),
-        .sb(sb),
-        .sc(sc),
-        .code(code),
-        .valid(valid),
-        .miss(miss)
-    );
+    ) channel (.*);
 
     wake_measure #(
         .RIGHT_BIT(3)
