@@ -314,7 +314,7 @@ The restart is now fitted from a row wake-up through the full SLEEP with the
 other rows as lumped loads that keep their slices, clamps, summer and
 winner-take-all cell, and with the drawn slice's track capacitance. The model
 then wakes up 1.68, 2.42 and 1.68% later than the transistors at tt, slow
-and fast (``model``, model against the extracted slice, CI run of a97a7b0).
+and fast (``model``, model against the extracted slice, CI run of 654da2f).
 
 Model adapting fully at every ADAPT
 -----------------------------------
