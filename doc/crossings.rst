@@ -133,4 +133,5 @@ the 30 samples of the sign-off gave 5.82%. The uniform-light offset has a
 sigma of 3.22%, and the sharp row carries 1.53 to 2.02 uA (sigma 0.098 uA).
 On the extracted slice, the 30 samples of the sign-off give 7.47%, with a
 sharp row of 1.60 uA at the nominal point against 1.76 uA on the schematic.
-The 200-sample run was not repeated on the extraction.
+The 200-sample run was not repeated on the extraction. After the bus clamps'
+sleep switches the 30 samples of the sign-off give 6.75% (CI run of 654da2f).

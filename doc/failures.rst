@@ -212,7 +212,8 @@ the sign-off, against 5.82% for the same samples on the schematic, and the
 200 samples on the schematic give 7.40%. The sharp row carries 1.60 uA on
 the extraction against 1.76 uA on the schematic, so the same offsets weigh
 more. The row is met with little margin. Larger receptor devices or in-pixel
-trim would widen it.
+trim would widen it. With the bus clamps' sleep switches the CI run of 654da2f
+gives 6.75%.
 
 Bus clamps conducting in sleep
 ------------------------------
