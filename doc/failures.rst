@@ -302,6 +302,18 @@ fall of sleep the supply current at ss_low_rc is within 0.15 uA of its value
 before the change. The clamp loop keeps its phase margin of 69.1 degrees at
 tt (``clamp_loop``, schematic).
 
+Wake measure closing its window at once
+---------------------------------------
+
+The first transistor point after a 1 ms SLEEP printed a wake-up time of
+-1205 us (``make record_points``, extracted, tt). The measure found the next
+sleep by the first sample past t_wake with ``sleep`` high, and after a long
+run t_wake is rounded so that samples on the falling edge itself lie past
+it, which closed the awake window at once. The measure now looks for the
+next sleep from 100 ns after the wake, counts a word that is already right at
+the wake as valid at once, and has a test for it. The point then read
+14.4 us.
+
 Model waking up twice as fast as the transistors
 ------------------------------------------------
 

@@ -35,6 +35,8 @@ Xsharp pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 win vc sleep sb sb_n sc vbp vcas vtail vr
 Xflat flat1 flat2 flat3 flat4 flat5 flat6 flat7 flat8 win_flat vc_flat sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda 0 row_slice
 
 * Loads of the other six rows, their slices on the flat row's mean output, their cells on one node
+* The mean level is a bench stimulus for the lumped rows, whose own receptors are only loads here,
+* so it stands for receptor outputs of the array, not for a part of the channel.
 Bvo vo_load 0 v=(v(xflat.vo1)+v(xflat.vo2)+v(xflat.vo3)+v(xflat.vo4)+v(xflat.vo5)+v(xflat.vo6)+v(xflat.vo7)+v(xflat.vo8))/8
 Xload3 vo_load vc_load vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta sleep vdda 0 row_array_load
 Xload4 vo_load vc_load vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta sleep vdda 0 row_array_load
