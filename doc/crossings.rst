@@ -134,4 +134,4 @@ sigma of 3.22%, and the sharp row carries 1.53 to 2.02 uA (sigma 0.098 uA).
 On the extracted slice, the 30 samples of the sign-off give 7.47%, with a
 sharp row of 1.60 uA at the nominal point against 1.76 uA on the schematic.
 The 200-sample run was not repeated on the extraction. After the bus clamps'
-sleep switches the 30 samples of the sign-off give 6.75% (CI run of 654da2f).
+sleep switches the 30 samples of the sign-off give 6.75% (CI run of f1ea4e4).

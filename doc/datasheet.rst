@@ -242,7 +242,7 @@ Performance
 
 The extracted and model columns come from the ``signoff run`` of both
 configurations under ``signoff/`` that CI made on a clean clone of commit
-654da2f, with fixed seeds. The benches that hold a row slice simulate its
+f1ea4e4, with fixed seeds. The benches that hold a row slice simulate its
 extraction (Magic, capacitance only), with the bias generator, the kit
 buffers and the sequencer as schematic or RTL. The schematic columns come
 from ``signoff sim signoff/jesrange.toml BENCH --schematic`` runs of the same

@@ -70,7 +70,7 @@ Faults found in the plan before the circuits were designed are listed below, eac
    * - 12
      - With the full 200-cycle SLEEP the held bias lines are kicked when ``sleep`` falls, because the masters' own nodes leave their values in sleep and dump charge on the lines when the pass switches close. Every receptor output was 97 to 111 mV below its held value at the latch (3 m scene, schematic, fast and tt).
      - high
-     - The vbp and vcas masters run through sleep as diodes on their own nodes and IBIAS stays in its master, so the lines come back within 0.7 mV. The receptor outputs still float in sleep and are 13.6 to 19.7 mV off at the latch on the schematic and up to 19.2 mV on the extracted slice (CI run of 654da2f), against the project's own 10 mV row, which stays on the pending list with the retention row (see the design failures).
+     - The vbp and vcas masters run through sleep as diodes on their own nodes and IBIAS stays in its master, so the lines come back within 0.7 mV. The receptor outputs still float in sleep and are 13.6 to 19.7 mV off at the latch on the schematic and up to 19.2 mV on the extracted slice (CI run of f1ea4e4), against the project's own 10 mV row, which stays on the pending list with the retention row (see the design failures).
      - ``wake_held`` prints each held line and the worst receptor output of rows 3 to 5 at the latch at every corner (``wake_held_vo``). ``retention`` is read at the end of WAKE with the other seven rows' gates on the bias lines (27.2 mV at fast on the extracted slice, unmet).
    * - 13
      - Every ADAPT leaves the switch's net charge on vf and takes back only a share of the standing error, so a still scene settles away from its adapted level, and the spread of that level between pixels is a row offset that no single-frame bench shows.

@@ -212,7 +212,7 @@ the sign-off, against 5.82% for the same samples on the schematic, and the
 200 samples on the schematic give 7.40%. The sharp row carries 1.60 uA on
 the extraction against 1.76 uA on the schematic, so the same offsets weigh
 more. The row is met with little margin. Larger receptor devices or in-pixel
-trim would widen it. With the bus clamps' sleep switches the CI run of 654da2f
+trim would widen it. With the bus clamps' sleep switches the CI run of f1ea4e4
 gives 6.75%.
 
 Bus clamps conducting in sleep
@@ -327,7 +327,7 @@ The restart is now fitted from a row wake-up through the full SLEEP with the
 other rows as lumped loads that keep their slices, clamps, summer and
 winner-take-all cell, and with the drawn slice's track capacitance. The model
 then wakes up 1.68, 2.42 and 1.68% later than the transistors at tt, slow
-and fast (``model``, model against the extracted slice, CI run of 654da2f).
+and fast (``model``, model against the extracted slice, CI run of f1ea4e4).
 
 Model adapting fully at every ADAPT
 -----------------------------------

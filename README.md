@@ -68,7 +68,7 @@ Other targets:
 
 Every figure in the extracted and model columns comes from the `signoff run`
 of both configurations in `signoff/` that `.ci/run` made on a clean clone of
-commit 654da2f, with fixed seeds. Later commits change only documents. The
+commit f1ea4e4, with fixed seeds. Later commits change only documents. The
 benches that hold a row slice simulate its extraction (Magic, capacitance
 only) in the columns headed extracted, with the bias generator, the kit
 buffers and the sequencer as schematic or RTL. The schematic columns come
@@ -111,7 +111,7 @@ The receptor loop and the bus clamp are simulated as schematic blocks, so
 their figures stand for the schematic. The 200-sample row offset ran on the
 schematic before the slice was drawn. A whole-channel run on the extraction
 takes about 2 to 2.5 minutes of CPU, and the model bench about 6 minutes a
-corner. The whole of CI took 20 minutes on 8 cores on a clean clone of
+corner. The whole of CI took 18 minutes on 8 cores on a clean clone of
 the revision whose figures these are.
 
 The model bench prints both wake-ups at each corner (model against the
