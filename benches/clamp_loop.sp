@@ -46,14 +46,14 @@ R6 high v6 100k
 R7 low v7 100k
 
 * Row of slices
-X0 v1 v0 v1 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
-X1 v0 v1 v2 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
-X2 v1 v2 v3 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
-X3 v2 v3 v4 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
-X4 v3 v4 v5 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
-X5 v4 v5 v6 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
-X6 v5 v6 v7 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
-X7 v6 v7 v6 bus1 bus2 vtail vrp vrn vdda 0 focus_slice
+X0 v1 v0 v1 bus1 bus2 vtail vrp vrn vdda vdda 0 focus_slice
+X1 v0 v1 v2 bus1 bus2 vtail vrp vrn vdda vdda 0 focus_slice
+X2 v1 v2 v3 bus1 bus2 vtail vrp vrn vdda vdda 0 focus_slice
+X3 v2 v3 v4 bus1 bus2 vtail vrp vrn vdda vdda 0 focus_slice
+X4 v3 v4 v5 bus1 bus2 vtail vrp vrn vdda vdda 0 focus_slice
+X5 v4 v5 v6 bus1 bus2 vtail vrp vrn vdda vdda 0 focus_slice
+X6 v5 v6 v7 bus1 bus2 vtail vrp vrn vdda vdda 0 focus_slice
+X7 v6 v7 v6 bus1 bus2 vtail vrp vrn vdda vdda 0 focus_slice
 
 * Clamps and summer
 Xclamp bus1 bus2 vref1 vref2 copy1 copy2 vtp vtn vfp vfn 0 vdda vdda 0 bus_clamp

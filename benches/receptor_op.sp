@@ -26,7 +26,7 @@ Rsb_n sb_n_drive sb_n 1k
 Vsc sc_drive 0 {vdd}
 Rsc sc_drive sc 1k
 
-Xdut pd vo sb sb_n sc vbp vcas vdda 0 vdda 0 receptor
+Xdut pd vo sb sb_n sc vbp vcas 0 vdda vdda 0 receptor
 
 * four focus-slice input gates
 * 2/2: the slice's input size

@@ -1,6 +1,6 @@
 * Focus slice
 
-.subckt focus_slice vl vc vr bus1 bus2 vtail vrp vrn vdda vssa
+.subckt focus_slice vl vc vr bus1 bus2 vtail vrp vrn awake vdda vssa
 
 * Neighbour and centre inputs
 * Use lvt inputs: nfet_01v8 at 2/2 leaves the tail only 60 mV at the fast corner with 0.55 V inputs.
@@ -14,7 +14,10 @@ Xcentre_b mirror vc tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.5
 
 * Tail
 * 8/2: wide for a low saturation voltage under 0.55 V inputs
-Xtail tail vtail vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Cut the tail at its drain in sleep, so the held vtail line sees no source move
+* 1/0.5: a drop of millivolts at 0.4 uA
+Xtail_cut tail awake tail_drain vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail tail_drain vtail vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Mirror load
 * 8/2: wide so the diode sits near the rest of x, area for matching

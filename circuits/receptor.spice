@@ -1,6 +1,6 @@
 * adaptive photoreceptor
 
-.subckt receptor pd vo sb sb_n sc vbp vcas vload vfoot vdda vssa
+.subckt receptor pd vo sb sb_n sc vbp vcas asleep awake vdda vssa
 
 * photodiode
 * One 3 x 3 um kit unit, the device and size that Magic extracts from the drawn unit.
@@ -13,12 +13,20 @@ Xdiode vssa pd sky130_fd_pr__model__parasitic__diode_ps2dn area=9
 Xfeedback_1 vdda vf feedback_mid vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfeedback_2 feedback_mid vf pd vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1/9: long for matching, keeps vo high
-Xamplifier x pd vfoot vssa sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xamplifier x pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/2: long for output resistance
-Xcascode vo vcas x vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcascode vo vcas cascode_source vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * two 2/16 in series: large for matching of the 9 nA load, the gates are on the held vbp line
-Xload_1 load_mid vbp vload vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_2 vo vbp load_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_1 load_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_2 load_out vbp load_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Power-down cuts
+* Cut the load at its drain, so the load sources stay at vdda and the held vbp line sees none move.
+* Cut the amplifier at its drain, not its foot: a cut foot rises 0.33 V in sleep and kicks pd
+* 50 mV low at wake-up, while the drain falls only to the amplifier's own source.
+* 0.42/1: long, so each leaks well under 10 pA into vo at the fast corner
+Xload_cut vo asleep load_out vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xamplifier_cut cascode_source awake x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * feedback capacitor C2
 * 6.9 x 6.9 um: 100 fF unit
