@@ -28,6 +28,13 @@ Xload_2 load_out vbp load_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0
 Xload_cut vo asleep load_out vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xamplifier_cut cascode_source awake x vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Amplifier dummy
+* The amplifier sits at zero drain voltage in sleep, so its channel holds more charge than in
+* saturation, and at wake-up that charge kicks pd 33 mV high at the fast corner. A gate of the same
+* kind on pd whose channel forms as asleep falls takes the same charge back.
+* 1/2: the size that cancels the kick at all three corners (retention, schematic)
+Xamplifier_dummy asleep pd asleep vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * feedback capacitor C2
 * 6.9 x 6.9 um: 100 fF unit
 Xc2 vf vo sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
