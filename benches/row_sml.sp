@@ -8,7 +8,7 @@ Vdda vdda 0 {vdd}
 Iref vdda vref2 1u
 Xr_top vref2 xr 0 sky130_fd_pr__res_high_po w=0.35 l=301
 Xr_mid xr vref1 0 sky130_fd_pr__res_high_po w=0.35 l=400
-Xr_bot vref1 0 0 sky130_fd_pr__res_high_po w=0.35 l=502
+Xr_bottom vref1 0 0 sky130_fd_pr__res_high_po w=0.35 l=502
 
 * Rectifier replica
 Irn vdda vrn 1n
@@ -18,7 +18,7 @@ Irp vrp 0 1n
 
 * Bias masters
 Itail vdda vtail 0.4u
-Xmtail vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtail_master vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Itp vtp 0 0.1u
 Xmtp vtp vtp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Itn vdda vtn 0.1u

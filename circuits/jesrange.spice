@@ -25,8 +25,8 @@ Xrow8 pd_r8_c1 pd_r8_c2 pd_r8_c3 pd_r8_c4 pd_r8_c5 pd_r8_c6 pd_r8_c7 pd_r8_c8 wi
 
 * Common node current I_C
 * two 1/4 units of the WTA line: 1 uA, against the one unit of each cell's I_C/2 threshold
-XMic1 vc vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMic2 vc vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcommon_sink_1 vc vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcommon_sink_2 vc vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Common node wire, about 300 um of metal 2 across the rows
 Cvc vc vssa 30f

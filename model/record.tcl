@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # Model records
-#
-# Usage: tclsh model/record.tcl distance|sleep|still OUTPUT ?-params FILE? ?-adapt_shift VOLTS? ?-adapt_share FRACTION? ?-frames N?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set build [file join $root build model]

@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # Scene generator
-#
-# Usage: tclsh scripts/scene.tcl ?-background AMPS? DISTANCE_M STEP_US OUTPUT ?MOVED_M MOVE_US?
 
 # Optics and array
 set focal_m      0.050

@@ -1,9 +1,6 @@
 #!/usr/bin/env tclsh
 # Winner-take-all input device of the row slice
 
-# Find the device that sinks the row current, M1 of the winner-take-all cell, in a netlist that
-# holds the row slice either as the schematic's hierarchy or as its flat extraction, and write
-# the ngspice names of its drain current in both rows of the row offset bench.
 if {[llength $argv] != 2} {
     puts stderr "usage: wta_input.tcl NETLIST CONTROL"
     exit 2
@@ -13,6 +10,8 @@ set handle [open $netlist]
 set lines [split [read $handle] "\n"]
 close $handle
 
+# Find the input device of the winner-take-all cell
+# The row slice comes either as the schematic's hierarchy or as its flat extraction.
 set inside 0
 set path ""
 foreach line $lines {
@@ -25,7 +24,7 @@ foreach line $lines {
     if {[lrange $words 1 4] eq {sml vc vssa vssa} && [lindex $words 5] eq "sky130_fd_pr__nfet_01v8_lvt"} {
         set path "[lindex $words 0].msky130_fd_pr__nfet_01v8_lvt"
     } elseif {[lindex $words 1] eq "sml" && [lindex $words end] eq "wta_cell"} {
-        set path "[lindex $words 0].xm1.msky130_fd_pr__nfet_01v8_lvt"
+        set path "[lindex $words 0].xinput.msky130_fd_pr__nfet_01v8_lvt"
     }
 }
 if {$path eq ""} {

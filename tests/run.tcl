@@ -258,7 +258,7 @@ lassign [wta_input wta_input_flat.spice] status text
 check "the flat row slice finds the lvt device on sml, vc and vssa" {$status == 0 && [string match "*set current_a = @m.xrowa.x31.msky130_fd_pr__nfet_01v8_lvt\\\[id\\\]*" $text]}
 check "the flat row slice names row B too" {[string match "*@m.xrowb.x31.*" $text]}
 lassign [wta_input wta_input_hierarchy.spice] status text
-check "the hierarchy finds M1 of the winner-take-all cell" {$status == 0 && [string match "*@m.xrowa.xwta.xm1.msky130_fd_pr__nfet_01v8_lvt*" $text]}
+check "the hierarchy finds the input device of the winner-take-all cell" {$status == 0 && [string match "*@m.xrowa.xwta.xinput.msky130_fd_pr__nfet_01v8_lvt*" $text]}
 lassign [wta_input wta_input_none.spice] status text
 check "a row slice without the device fails" {$status != 0 && $text eq ""}
 lassign [wta_input missing.spice] status text
