@@ -84,7 +84,9 @@ offset200: all
 	$(SIGNOFF) sim $(CONFIG) row_offset --corner tt --samples 200 -j 2 --out build/offset200
 
 # Run the project's own tests
-tests: all gnuplot
+# The plot tests need gnuplot, which .ci/run installs.
+tests: all
+	@command -v gnuplot >/dev/null 2>&1 || { echo "make tests: gnuplot is missing (apt-get install -y gnuplot-nox)" >&2; exit 1; }
 	$(TCLSH) tests/run.tcl
 
 # Run the sign-off on every configuration
@@ -162,6 +164,7 @@ DISTANCE_RECORD := build/records/distance.txt
 
 .PHONY: datasheet gnuplot
 
+# Install gnuplot for the plots, as root
 gnuplot:
 	@command -v gnuplot >/dev/null 2>&1 || { \
 	  if [ "$$(id -u)" = 0 ]; then \
