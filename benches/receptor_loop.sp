@@ -8,7 +8,7 @@ Iph pd 0 dc {iph}
 
 * load bias from a master of the load's size
 Iload vbp 0 9n
-* 1/16: same as the load
+* two 2/16 in series: same as the load
 Xload_master_1 master_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xload_master_2 vbp vbp master_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
