@@ -26,6 +26,7 @@ module jesrange_model (
     // Fitted parameters
     real ut, kappa, c_in, amp_pole, gain, t_restart, slice_gm, slice_dead, slice_i0, wta_res, wta_delay;
     real float_rise, float_time, restart_share, restart_time, surge_current, surge_time, surge_decay;
+    real leak_rate;
 
     // ADAPT options
     real adapt_shift, adapt_share;
@@ -56,14 +57,14 @@ module jesrange_model (
     task automatic read_params;
         string path, line, name, text, extra, missing;
         int handle, count, number, hash, index;
-        bit [17:0] given;
+        bit [18:0] given;
         real value;
-        string names [0:17];
+        string names [0:18];
 
         names = '{"ut", "kappa", "c_in", "amp_pole", "gain", "t_restart",
                   "slice_gm", "slice_dead", "slice_i0", "wta_res", "wta_delay",
                   "float_rise", "float_time", "restart_share", "restart_time",
-                  "surge_current", "surge_time", "surge_decay"};
+                  "surge_current", "surge_time", "surge_decay", "leak_rate"};
         if (!$value$plusargs("params=%s", path))
             path = "model/params_tt.txt";
         handle = $fopen(path, "r");
@@ -103,9 +104,12 @@ module jesrange_model (
                 $fatal(1, "jesrange_model: %s line %0d gives %s twice", path, number, name);
             given[index] = 1'b1;
 
-            // Only the dead zone, the zero-contrast current, the resolution, the float, the restart
-            // step and the surge may be zero, and a share is at most 1
-            if (value < 0.0 || (value == 0.0 && index != 7 && index != 8 && index != 9 && index != 11 && index != 13 && index != 15)
+            // The float and the leakage drift take either sign. Only the restart delay, the dead zone,
+            // the zero-contrast current, the resolution, the restart step and the surge may be zero,
+            // and a share is at most 1.
+            if ((value < 0.0 && index != 11 && index != 18)
+                    || (value == 0.0 && index != 5 && index != 7 && index != 8 && index != 9 && index != 11
+                        && index != 13 && index != 15 && index != 16 && index != 17 && index != 18)
                     || (index == 13 && value > 1.0))
                 $fatal(1, "jesrange_model: %s line %0d: %s = %g is out of range", path, number, name, value);
 
@@ -128,6 +132,7 @@ module jesrange_model (
                 15: surge_current = value;
                 16: surge_time = value;
                 17: surge_decay = value;
+                18: leak_rate = value;
             endcase
         end
         $fclose(handle);
@@ -138,6 +143,8 @@ module jesrange_model (
                 missing = {missing, " ", names[i]};
         if (missing != "")
             $fatal(1, "jesrange_model: %s lacks%s", path, missing);
+        if (surge_current > 0.0 && surge_decay == 0.0)
+            $fatal(1, "jesrange_model: %s gives a surge without a decay", path);
     endtask
 
     // Read the ADAPT options
@@ -154,7 +161,8 @@ module jesrange_model (
     // The input node relaxes towards the light exactly, and the amplifier integrates it, so the
     // loop is s^2 + a s + a b with a = I / (ut c_in). In sleep the amplifier is cut, vo floats up
     // towards float_rise with float_time, and the pd node follows both the light, through the
-    // feedback device with C_in U_T / (kappa I), and the float, through C2.
+    // feedback device with C_in U_T / (kappa I), and the float, through C2. The charge that leaks
+    // from vf moves the adapted level of every output at leak_rate, awake and asleep.
     // ln and exp cost most of the run time in Icarus, so both are kept until the light or the step changes.
     task advance;
         real dt, current, rate, target, rise;
@@ -183,6 +191,7 @@ module jesrange_model (
                 decay[pixel] = $exp(-rate * dt);
             end
             vo[pixel] += rise;
+            adapted[pixel] -= leak_rate * dt;
             target = light[pixel] - adapted[pixel];
             node[pixel] += (1.0 - decay[pixel]) * (target - vo[pixel] - node[pixel]);
             if (!asleep)
@@ -218,7 +227,7 @@ module jesrange_model (
         conducting = !asleep && awake >= t_restart;
         share = !conducting ? 0.0 : awake - t_restart > 30.0 * restart_time ? 1.0
               : 1.0 - (1.0 - restart_share) * $exp(-(awake - t_restart) / restart_time);
-        surge = asleep || awake < surge_time || awake - surge_time > 30.0 * surge_decay ? 0.0
+        surge = asleep || surge_current == 0.0 || awake < surge_time || awake - surge_time > 30.0 * surge_decay ? 0.0
               : surge_current * $exp(-(awake - surge_time) / surge_decay);
 
         // Sum the slices, edge pixels take their one neighbour twice

@@ -14,10 +14,7 @@ set step_fractions {0.1 0.5 0.9}
 
 # Parameters of the model, in the order of its files
 set parameter_names {ut kappa c_in amp_pole gain t_restart slice_gm slice_dead slice_i0 wta_res wta_delay
-    float_rise float_time restart_share restart_time surge_current surge_time surge_decay}
-
-# ADAPT share of the extracted slice, from the still-object run through ADAPT
-set adapt_share 0.055
+    float_rise float_time restart_share restart_time surge_current surge_time surge_decay leak_rate}
 
 # Lines that every row shares, as the row slice names its ports
 set shared_lines {sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda vssa}
@@ -403,7 +400,9 @@ proc mean_columns {columns} {
 
 # Fit the float of the outputs in sleep to a rise of float_rise (1 - exp(-t / float_time))
 # level is the mean output of a row. The time constant is where the rise reaches 1 - 1/e of its
-# value at wake-up, and float_rise is that value brought to a sleep of unlimited length.
+# value at wake-up, and float_rise is that value brought to a sleep of unlimited length. The float
+# takes either sign. One under 0.5 mV is taken as settled within a third of the sleep, because
+# its crossing is lost in the step of the sleep edge.
 proc float_fit {times sleep level supply} {
     set asleep [first_crossing $times $sleep [lindex $times 0] [expr {$supply / 2}] rise]
     set wake [first_crossing $times $sleep $asleep [expr {$supply / 2}] fall]
@@ -412,12 +411,13 @@ proc float_fit {times sleep level supply} {
     }
     set rest [mean_between $times $level [expr {$asleep - 2e-6}] [expr {$asleep - 0.1e-6}]]
     set lift [expr {[value_at $times $level [expr {$wake - 0.1e-6}]] - $rest}]
-    if {$lift <= 0.0} {
-        error "the outputs do not float up in sleep ([format %.3g $lift] V)"
-    }
-    set crossing [first_crossing $times $level $asleep [expr {$rest + (1.0 - exp(-1.0)) * $lift}]]
-    set time [expr {$crossing - $asleep}]
     set length [expr {$wake - $asleep}]
+    if {abs($lift) < 0.5e-3} {
+        return [dict create float_rise $lift float_time [expr {$length / 3.0}] lift $lift]
+    }
+    set direction [expr {$lift > 0.0 ? "rise" : "fall"}]
+    set crossing [first_crossing $times $level $asleep [expr {$rest + (1.0 - exp(-1.0)) * $lift}] $direction]
+    set time [expr {$crossing - $asleep}]
     return [dict create float_rise [expr {$lift / (1.0 - exp(-$length / $time))}] float_time $time lift $lift]
 }
 
@@ -489,6 +489,7 @@ proc restart_fit {times sleep current outputs supply gm dead i0 wake_length} {
 }
 
 # Surge of a row without contrast before its restart
+# A row that restarts within 1 us of the wake-up leaves no window for a surge, which is then zero.
 # The peak of the row current between wake-up and t_restart gives surge_current and surge_time,
 # and the charge from the peak to t_restart over the peak gives surge_decay. The search starts
 # 0.5 us after the fall of sleep, because the edge itself couples a spike of a few ns into the
@@ -496,6 +497,9 @@ proc restart_fit {times sleep current outputs supply gm dead i0 wake_length} {
 proc surge_fit {times sleep current supply restart} {
     set wake [wake_time $times $sleep $supply]
     set stop [expr {$wake + $restart}]
+    if {$restart < 1e-6} {
+        return [dict create surge_current 0.0 surge_time 0.0 surge_decay 0.0]
+    }
     set peak 0.0
     foreach time $times value $current {
         if {$time >= $wake + 0.5e-6 && $time <= $stop && $value > $peak} {
@@ -919,6 +923,31 @@ if {[catch {
     dict set fitted wta_delay [dict get $wta wta_delay]
 } message]} {
     fail "winner-take-all fit: $message"
+}
+
+# Take the leakage drift of the held receptors from a long HOLD
+if {[catch {
+    set figures [figures_of [run_deck vf_leak [fill_deck vf_leak {}]]]
+    if {![dict exists $figures leak_rate]} {
+        error "the run printed no rate"
+    }
+    dict set fitted leak_rate [dict get $figures leak_rate]
+    puts [format "leak_rate_mv_per_ms = %.4g" [dict get $figures leak_rate]]
+    puts [format "leak_spread_mv_per_ms = %.4g" [dict get $figures leak_spread]]
+} message]} {
+    fail "leakage drift: $message"
+}
+
+# Measure the ADAPT share of the slice at this corner from a still object's decay
+if {[catch {
+    set figures [figures_of [run_deck adapt_share [fill_deck adapt_share {}]]]
+    if {![dict exists $figures share_pct]} {
+        error "the run printed no share"
+    }
+    set adapt_share [expr {[dict get $figures share_pct] / 100.0}]
+    puts [format "adapt_share_pct = %.4g" [dict get $figures share_pct]]
+} message]} {
+    fail "ADAPT share: $message"
 }
 
 # Write the parameters and print them

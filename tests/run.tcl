@@ -230,7 +230,8 @@ check "the object's response reads 50 mV" {[near $falling response_mv 50.0 1e-3]
 check "a ratio of 0.6 in eight frames reads a share of 6.18%" {[near $falling share_pct 6.184 0.002]}
 check "the still scene settles 16.2 mV low" {[near $falling standing_mean_mv -16.17 0.01]}
 check "the standing spread reads 0.93 mV" {[near $falling standing_sigma_mv 0.9337 1e-3]}
-check "the standing spread reads 2.85% of the row" {[near $falling standing_offset_pct 2.852 0.002]}
+check "the row signal reads eight responses of 50 mV" {[near $falling row_signal_mv 400.0 0.01]}
+check "the standing spread reads 1.90% of that row" {[near $falling standing_offset_pct 1.8957 0.002]}
 set rising [measure measure_adapt.sp adapt_rising {@scale@ -1 @ratio@ 0.6 @end@ 50u}]
 check "a rise reads +1 mV an ADAPT" {[near $rising shift_mean_mv 1.0 1e-4]}
 check "a rise settles 16.2 mV high" {[near $rising standing_mean_mv 16.17 0.01]}
@@ -238,6 +239,18 @@ set cut [measure measure_adapt.sp adapt_cut {@scale@ 1 @ratio@ 0.6 @end@ 35u}]
 check "a run cut short gives no shift" {![dict exists $cut shift_mean_mv]}
 set growing [measure measure_adapt.sp adapt_growing {@scale@ 1 @ratio@ 1.2 @end@ 50u}]
 check "a response that grows gives no standing figure" {![dict exists $growing standing_mean_mv]}
+
+# Check the leakage drift on outputs of known rate, with both signs, a missing output and a short run
+puts "tests: leakage drift measure"
+set rising [measure measure_leak.sp leak_rising {@scale@ 1 @last@ 8 @late@ 55u @end@ 60u}]
+check "outputs rising at 1 to 8 V/s read 4.5 V/s" {[near $rising leak_rate 4.5 1e-3]}
+check "their spread reads 2.45 V/s" {[near $rising leak_spread 2.4495 1e-3]}
+set falling [measure measure_leak.sp leak_falling {@scale@ -1 @last@ 8 @late@ 55u @end@ 60u}]
+check "falling outputs read -4.5 V/s" {[near $falling leak_rate -4.5 1e-3]}
+set dropped [measure measure_leak.sp leak_dropped {@scale@ 1 @last@ 9 @late@ 55u @end@ 60u}]
+check "a missing output gives no rate" {![dict exists $dropped leak_rate]}
+set short [measure measure_leak.sp leak_short {@scale@ 1 @last@ 8 @late@ 55u @end@ 50u}]
+check "a run that ends before the late reading gives no rate" {![dict exists $short leak_rate]}
 
 # Check the search for the winner-take-all input in both netlist forms
 puts "tests: winner-take-all input search"
@@ -316,6 +329,7 @@ check "known file reads the slice" {[relative $known slice_gm 4e-6 1e-6] && [nea
 check "known file reads the winner-take-all" {[near $known wta_res 0.1 1e-9] && [relative $known wta_delay 7e-7 1e-6]}
 check "known file reads the float and the row restart" {[near $known float_rise 0.1 1e-9] && [relative $known float_time 2e-5 1e-6] && [near $known restart_share 0.2 1e-9] && [relative $known restart_time 1e-6 1e-6]}
 check "known file reads the surge" {[relative $known surge_current 1e-7 1e-6] && [relative $known surge_time 5e-7 1e-6] && [relative $known surge_decay 1e-6 1e-6]}
+check "known file reads a falling leakage drift" {[relative $known leak_rate -2e-3 1e-6]}
 check "ADAPT options default to no shift and a full share" {[near $known adapt_shift 0 0] && [near $known adapt_share 1 0]}
 set options [model_run $image +params=tests/cases/params_known.txt +adapt_shift=-2e-3 +adapt_share=0.06]
 check "ADAPT options read -2 mV and 6%" {[relative $options adapt_shift -2e-3 1e-6] && [relative $options adapt_share 0.06 1e-6]}
@@ -330,6 +344,7 @@ foreach {case label} {
     params_twice.txt "a name given twice fails"
     params_negative.txt "a negative capacitance fails"
     params_share.txt "a restart share above 1 fails"
+    params_surge.txt "a surge without a decay fails"
 } {
     set bad [model_run $image +params=tests/cases/$case]
     check $label {[dict exists $bad error] && ![dict exists $bad ut]}
@@ -577,7 +592,7 @@ proc float_table {name rise tau} {
 
 # Build a surge on a row without contrast: sleep from 10 to 210 us, a pulse of peak A from 8 us
 # after wake-up decaying with tau, and a spike of 200 nA on the edge itself
-proc surge_table {name peak tau} {
+proc surge_table {name peak tau {restart 13e-6}} {
     set times {}
     set sleep {}
     set current {}
@@ -588,7 +603,7 @@ proc surge_table {name peak tau} {
         lappend current [expr {$i == 2101 ? 200e-9 : ($i < 2180 ? 0.0 : $peak * exp(-$running / $tau))}]
     }
     set table [read_table [write_table $name {time v(sleep) current} [list $times $sleep $current]]]
-    return [surge_fit [column $table time] [column $table v(sleep)] [column $table current] 1.8 13e-6]
+    return [surge_fit [column $table time] [column $table v(sleep)] [column $table current] 1.8 $restart]
 }
 
 puts "tests: surge fit"
@@ -597,13 +612,18 @@ check "a surge of 150 nA at 8 us with 1 us reads back past the edge spike" {abs(
 set surge [surge_table surge_b.txt 40e-9 0.4e-6]
 check "a surge of 40 nA with 0.4 us reads back" {abs([dict get $surge surge_current] - 40e-9) < 1e-12 && abs([dict get $surge surge_decay] / 0.4e-6 - 1) < 0.05}
 check "a row with no current before its restart fails" {[fails {surge_table surge_c.txt 0.0 1e-6}]}
+set surge [surge_table surge_d.txt 150e-9 1e-6 0.5e-6]
+check "a restart 0.5 us after wake-up leaves no surge" {[dict get $surge surge_current] == 0.0}
 
 puts "tests: float fit"
 set float [float_table float_a.txt 0.25 8e-6]
 check "a float of 250 mV with 8 us reads back" {abs([dict get $float float_rise] - 0.25) < 2e-3 && abs([dict get $float float_time] / 8e-6 - 1) < 0.02}
 set float [float_table float_b.txt 0.4 40e-6]
 check "a float of 400 mV with 40 us, not settled at wake-up, reads back" {abs([dict get $float float_rise] - 0.4) < 4e-3 && abs([dict get $float float_time] / 40e-6 - 1) < 0.02}
-check "outputs that fall in sleep fail" {[fails {float_table float_c.txt -0.1 8e-6}]}
+set float [float_table float_c.txt -0.1 8e-6]
+check "a fall of 100 mV with 8 us reads back with its sign" {abs([dict get $float float_rise] + 0.1) < 1e-3 && abs([dict get $float float_time] / 8e-6 - 1) < 0.02}
+set float [float_table float_d.txt 0.3e-3 8e-6]
+check "a float of 0.3 mV reads back, settled within a third of the sleep" {abs([dict get $float float_rise] - 0.3e-3) < 1e-5 && abs([dict get $float float_time] / 66.7e-6 - 1) < 0.01}
 check "the mean of two waveforms" {[mean_columns {{1 2 3} {3 4 -3}}] eq {2.0 3.0 0.0}}
 
 puts "tests: track load"
@@ -686,7 +706,7 @@ check "a cell that never wins fails" {[fails {wta_table wta_never.txt 0.03 0.5 1
 puts "tests: parameters and figures"
 set values [dict create ut 0.0259 kappa 0.7 c_in 1e-13 amp_pole 1e5 gain 20 t_restart 2e-6 \
     slice_gm 3e-5 slice_dead 0 slice_i0 6e-9 wta_res 0.02 wta_delay 1e-7 float_rise 0.25 float_time 1e-5 \
-    restart_share 0.2 restart_time 9e-6 surge_current 1.8e-7 surge_time 8e-6 surge_decay 7e-7]
+    restart_share 0.2 restart_time 9e-6 surge_current 1.8e-7 surge_time 8e-6 surge_decay 7e-7 leak_rate -1e-3]
 set parameters [file join $scratch params.txt]
 write_parameters $parameters tt $values
 set handle [open $parameters]

@@ -4,7 +4,6 @@ ADAPT charge measure on known outputs
 .csparam t_middle=30u
 .csparam t_last=40u
 .csparam frames=8
-.csparam row_signal_mv=266
 
 * Seven outputs of 0.9 V that fall by e in the last four frames, and pixel 4 with an
 * object response of 50 mV that keeps ratio of itself over eight frames

@@ -34,6 +34,7 @@ module model_params_tb;
         $display("surge_current = %0.6e", analog.surge_current);
         $display("surge_time = %0.6e", analog.surge_time);
         $display("surge_decay = %0.6e", analog.surge_decay);
+        $display("leak_rate = %0.6e", analog.leak_rate);
         $display("adapt_shift = %0.6e", analog.adapt_shift);
         $display("adapt_share = %0.6e", analog.adapt_share);
         $finish;
