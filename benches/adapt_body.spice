@@ -1,4 +1,4 @@
-Row slice through ADAPT cycles with a still object
+* Row slice through ADAPT cycles with a still object
 
 * RESET, then frames with the short sequencer lengths and ADAPT in every frame
 .param t_boost=50u t_reset=200u t_frames=201u
