@@ -342,6 +342,38 @@ standing response in each ADAPT (``adapt_charge``, extracted slice). The
 bench now runs the model with that share (``+adapt_share=0.055``), as the
 long records do, and the case latches code 9.
 
+Amplifier cut at its source
+---------------------------
+
+The first receptor power-down cut each amplifier between its source and
+VSSA. In sleep the node between the amplifier and the cut floated up, and at
+wake-up the amplifier's channel formed again from pd, which pulled the pd
+node about 50 mV low (``retention``, schematic, fast). vo then followed
+through the loop and was still several millivolts off at the latch. The cut
+now sits at the amplifier's drain, between it and the cascode, so the source
+stays on VSSA and the channel never empties.
+
+Channel charge of the amplifier at wake-up
+------------------------------------------
+
+With the drain cut the amplifier's channel stays, but its gate-drain overlap
+and the cut's own charge lift pd by about 33 mV when the cut closes
+(``retention``, schematic, fast). A dummy nfet with its gate on pd and both
+diffusions on ``asleep``, which falls as the cut closes, takes back the same
+charge. Its length was set by a sweep of the retention at the fast corner
+with a width of 1 um: -1.9 mV at 1.5 um, -0.5 mV at 2 um, +2.4 mV at 3 um and
++5.3 mV at 4.5 um (schematic). The dummy is 1/2 um.
+
+Slice tail line held by a bare pass
+-----------------------------------
+
+When each slice was first cut at its tail, vtail was held through sleep by
+one nfet pass between its master and the line. The master's own drain fell
+to VSSA in sleep, because its current source stopped, and when the pass
+closed at wake-up it shared that charge with the line, so vtail fell to
+about 0.33 V and the slices started weak (``wake_held``, schematic, fast).
+The pass now closes only once the master is back.
+
 Open failures
 -------------
 
