@@ -6,6 +6,9 @@
 * KLU: a third faster than the default solver on the whole channel
 .option klu
 
+* Set gmin to 1e-15. The default 1e-12 across each junction on vf leaks about 1 pA, far above the kit's junction leakage.
+.option gmin=1e-15
+
 * Supplies: VDDA, VDDD, and the bench's own supply for IBIAS
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}

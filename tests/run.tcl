@@ -153,16 +153,25 @@ check "a run that ends before the latch gives no valid" {![dict exists $cut vali
 set ready [measure measure_wake.sp wake_ready {@rise@ 2u @rise_edge@ 2.01u @glitch@ 62u @glitch_edge@ 62.01u @glitch_end@ 63u @glitch_end_edge@ 63.01u @right@ 3 @valid_high@ 1.8 @end@ 64u}]
 check "a word right before the wake gives 0 us" {[near $ready t_valid_us 0 0.01] && [near $ready settled 1 0]}
 
-# Check the held-value measure, the worst output in both orders and with its sign
+# Check the held-value measure, the worst output and line in both orders and with its sign
 puts "tests: held-value measure"
-set lower [measure measure_held.sp held_lower {@v2@ 0.905 @v7@ 0.892 @end@ 45u}]
+set held_values {@bp_back@ 0.004 @bp_latch@ 0.0007 @tail_back@ -0.003 @tail_latch@ -0.0005 @d2@ 0.02 @d7@ -0.025 @vtn@ vtn}
+set lower [measure measure_held.sp held_lower [concat $held_values {@v2@ 0.905 @v7@ 0.892 @end@ 45u}]]
 check "held value takes the largest drop, -8 mV" {[near $lower vo_mv -8 0.01]}
-check "held lines read 3 and -2 mV" {[near $lower vbp_mv 3 0.01] && [near $lower vcas_mv -2 0.01] && [near $lower vrn_mv 0 0.01]}
 check "row 4 output 2 reads 5 mV" {[near $lower vo_r4_c2_mv 5 0.01]}
-set higher [measure measure_held.sp held_higher {@v2@ 0.909 @v7@ 0.897 @end@ 45u}]
+check "vbp reads 4 mV at 5 us and 0.7 mV at the latch" {[near $lower vbp_5us_mv 4 0.01] && [near $lower vbp_latch_mv 0.7 0.01]}
+check "vcas reads 0 at 5 us and -0.2 mV at the latch" {[near $lower vcas_5us_mv 0 0.01] && [near $lower vcas_latch_mv -0.2 0.01]}
+check "a dip in sleep is not read at 5 us" {[near $lower vtn_5us_mv 0 0.01] && [near $lower vtn_latch_mv 0 0.01]}
+check "lines take the largest change, 4 and 0.7 mV" {[near $lower lines_5us_mv 4 0.01] && [near $lower lines_latch_mv 0.7 0.01]}
+check "float takes the largest drop, -25 mV" {[near $lower float_mv -25 0.01]}
+set higher [measure measure_held.sp held_higher {@bp_back@ 0.002 @bp_latch@ 0.0005 @tail_back@ -0.006 @tail_latch@ -0.0009 @d2@ 0.03 @d7@ -0.01 @vtn@ vtn @v2@ 0.909 @v7@ 0.897 @end@ 45u}]
 check "held value takes the largest rise, 9 mV" {[near $higher vo_mv 9 0.01]}
-set short [measure measure_held.sp held_short {@v2@ 0.905 @v7@ 0.892 @end@ 38u}]
-check "a run that ends before the latch gives no held value" {![dict exists $short vo_mv] && ![dict exists $short vbp_mv]}
+check "lines take the largest drop, -6 and -0.9 mV" {[near $higher lines_5us_mv -6 0.01] && [near $higher lines_latch_mv -0.9 0.01]}
+check "float takes the largest rise, 30 mV" {[near $higher float_mv 30 0.01]}
+set gone [measure measure_held.sp held_gone [concat [lrange $held_values 0 end-1] {vtn_gone @v2@ 0.905 @v7@ 0.892 @end@ 45u}]]
+check "a missing line gives no line figures" {![dict exists $gone lines_5us_mv] && ![dict exists $gone lines_latch_mv] && ![dict exists $gone vtn_5us_mv]}
+set short [measure measure_held.sp held_short [concat $held_values {@v2@ 0.905 @v7@ 0.892 @end@ 38u}]]
+check "a run that ends before the latch gives no held value" {![dict exists $short vo_mv] && ![dict exists $short float_mv] && ![dict exists $short lines_latch_mv]}
 
 # Check the supply averages and their signs
 puts "tests: supply measure"
