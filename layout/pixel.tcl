@@ -15,6 +15,12 @@ namespace eval pixel {
     # arrives obliquely on the tilted sensor and stays inside the inner guard ring.
     variable opening {11.0 65.065 19.0 73.065}
 
+    # Power-down devices, w and l in um
+    variable load_cut {0.42 1}
+    variable amplifier_cut {0.42 1}
+    variable amplifier_dummy {1 2}
+    variable tail_cut {1 0.5}
+
     variable x0 0
     variable y0 0
     variable index 1
@@ -143,7 +149,7 @@ proc pixel::photodiode {} {
     via1 0.5 50.625
 }
 
-# Feedback pair, amplifier and cascode under the photodiode
+# Feedback pair under the photodiode
 proc pixel::feedback {} {
     # Feedback pair, gates facing each other across the vf plate
     device feedback_2 sky130_fd_pr__nfet_01v8_lvt 9.3 56.0 w 2 l 16 topc 0 botc 1
@@ -157,6 +163,13 @@ proc pixel::feedback {} {
 
     # Drain of feedback_1 to the well tap below
     rect m1 17.33 50.45 17.56 51.4
+}
+
+# Amplifier with its dummy above it, and the cut and cascode below its drain.
+# Every device here lies right of the vf plate on metal 4.
+proc pixel::amplifier {} {
+    variable amplifier_cut
+    variable amplifier_dummy
 
     # Amplifier, its gate on pd
     device amplifier sky130_fd_pr__nfet_01v8 24.7 57.0 w 1 l 9 topc 0 botc 1
@@ -164,23 +177,59 @@ proc pixel::feedback {} {
     rect m1 17.33 57.0 17.56 57.83
     rect m1 14.915 57.6 17.56 57.83
 
-    # Amplifier source up and over to its trunk
-    via1 20.055 57.2
-    rect m2 19.895 57.04 20.215 57.9
-    hwire m2 57.75 19.895 28.75 0.3
-    vwire m2 28.6 18.79 57.9 0.3
+    # Amplifier source up to the p+ ring of the photodiode
+    rect m1 19.94 57.5 20.17 58.755
+    mcon 20.055 58.595
 
-    # Cascode, its source joined to the amplifier drain
-    device cascode sky130_fd_pr__nfet_01v8 27.9 54.6 w 1 l 2 topc 0 botc 1
-    rect m1 28.93 54.87 29.73 55.1
-    rect m1 29.5 54.87 29.73 57.0
+    # Dummy right of the photodiode, its gate poly joined to the amplifier gate
+    lassign $amplifier_dummy w l
+    set x [expr {26.39 + $l / 2.0}]
+    set low 57.77
+    set high [expr {$low + $w}]
+    device amplifier_dummy sky130_fd_pr__nfet_01v8 $x [expr {$low + $w / 2.0}] w $w l $l topc 0 botc 0
+    rect poly [expr {$x - $l / 2.0}] 57.55 [expr {$x + $l / 2.0}] [expr {$low + 0.05}]
+
+    # Both dummy diffusions to the asleep trunk
+    set line [expr {$high + 0.645}]
+    foreach side {-1 1} {
+        vwire m1 [expr {$x + $side * ($l / 2.0 + 0.145)}] $low [expr {$line + 0.115}]
+    }
+    hwire m1 $line [expr {$x - $l / 2.0 - 0.26}] 29.46
+    via1 29.3 $line
+    vwire m2 29.3 18.79 $line 0.3
+
+    # Cut under the amplifier drain, its gate on the awake trunk
+    lassign $amplifier_cut w l
+    set x [expr {29.2 - $l / 2.0}]
+    set high 54.6
+    set low [expr {$high - $w}]
+    device amplifier_cut sky130_fd_pr__nfet_01v8 $x [expr {$high - $w / 2.0}] w $w l $l topc 1 botc 0
+    set gate [expr {$high + 0.275}]
+    via1 $x $gate
+    hwire m2 $gate 28.6 $x 0.32
+    vwire m2 28.6 18.79 $gate 0.3
+
+    # Cut drain up to the amplifier drain
+    rect m1 29.23 $low 29.73 $high
+    rect m1 29.5 $low 29.73 57.0
     rect m1 29.23 56.5 29.73 57.0
-    via1 27.9 53.825
-    vwire m2 27.9 18.79 53.825 0.3
+
+    # Cascode under the cut
+    set cascode [expr {$low - 1.48}]
+    device cascode sky130_fd_pr__nfet_01v8 27.9 $cascode w 1 l 2 topc 0 botc 1
+    via1 27.9 [expr {$cascode - 0.775}]
+    vwire m2 27.9 18.79 [expr {$cascode - 0.775}] 0.3
+
+    # Cascode source over to the cut source
+    set bridge [expr {$low - 0.345}]
+    set source [expr {$x - $l / 2.0 - 0.145}]
+    rect m1 [expr {$source - 0.115}] [expr {$bridge - 0.115}] 29.16 [expr {$bridge + 0.115}]
+    rect m1 [expr {$source - 0.115}] $bridge [expr {$source + 0.115}] $low
+    rect m1 28.93 $cascode 29.16 $bridge
 
     # Cascode drain down to the vo line
-    rect m1 26.4 54.1 26.87 55.0
-    rect m1 26.4 50.8 26.63 55.0
+    rect m1 26.4 [expr {$cascode - 0.5}] 26.87 $cascode
+    rect m1 26.4 50.8 26.63 $cascode
 }
 
 # T-switch: dummy, S_b and S_c on one diffusion, drawn directly so that they share it.
@@ -256,10 +305,13 @@ proc pixel::element {} {
     hwire m1 48.9 24.52 25.3
 }
 
-# Load pair with its vbp plate, and the well tap for vdda
+# Load pair with its vbp plate and its cut, and the well tap for vdda
 proc pixel::loads {} {
-    device load_2 sky130_fd_pr__pfet_01v8 9.3 48.8 w 2 l 16 topc 0 botc 1
-    device load_1 sky130_fd_pr__pfet_01v8 9.3 44.9 w 2 l 16 topc 1 botc 0
+    variable load_cut
+
+    # Pair in series from vdda on top down to the cut below
+    device load_1 sky130_fd_pr__pfet_01v8 9.3 48.8 w 2 l 16 topc 0 botc 1
+    device load_2 sky130_fd_pr__pfet_01v8 9.3 44.9 w 2 l 16 topc 1 botc 0
     rect m1 1.45 46.105 17.0 47.595
     rect m1 17.0 46.4 18.3 47.3
 
@@ -268,16 +320,34 @@ proc pixel::loads {} {
     rect m1 0.4 44.7 1.27 45.1
     vwire m1 0.515 44.7 49.0
 
-    # vbp and vload out to their trunks
+    # Source of load_1 up to the well tap
+    rect m1 17.33 49.6 17.56 50.74
+
+    # vbp out to its trunk
     hwire m1 46.75 18.3 22.3
     via1 22.3 46.75
     vwire m2 22.3 18.79 46.75 0.3
-    hwire m1 44.9 17.33 22.9
-    via1 22.9 44.9
-    vwire m2 22.9 18.79 44.9 0.3
 
-    # vo from the load drain to the element and down
-    rect m1 17.33 47.95 24.75 48.25
+    # Cut right of the load_2 drain, in an extension of the load well.
+    # The pfet cell is centred on its well, so its diffusion lands 0.085 um below the point given.
+    lassign $load_cut w l
+    set x [expr {18.15 + $l / 2.0}]
+    set y 44.815
+    set low [expr {$y - $w / 2.0}]
+    set high [expr {$y + $w / 2.0}]
+    device load_cut sky130_fd_pr__pfet_01v8 $x [expr {$y + 0.085}] w $w l $l topc 0 botc 1
+    rect m1 17.33 $low [expr {$x - $l / 2.0 - 0.03}] $high
+    rect nwell 17.6 43.4 [expr {$x + $l / 2.0 + 0.47}] [expr {$high + 0.31}]
+
+    # Cut gate along to the asleep trunk, drain onto the vo trunk
+    hwire m1 [expr {$low - 0.32}] $x 29.3
+    via1 29.3 [expr {$low - 0.32}]
+    set drain [expr {$x + $l / 2.0 + 0.145}]
+    via1 $drain $y
+    hwire m2 $y 18.7 $drain 0.3
+
+    # vo from the element down its trunk
+    rect m1 18.54 47.95 24.75 48.25
     via1 18.7 48.1
     vwire m2 18.7 18.79 48.1 0.3
 
@@ -362,6 +432,7 @@ proc pixel::stub {x y_top track} {
 # Focus slice under the capacitors.
 # Metal 1 runs vertically and metal 2 horizontally in the slice, so no two of its nets cross on one layer.
 proc pixel::slice {} {
+    variable tail_cut
     set bottom 21.0
 
     # Place the input row, gates at the bottom
@@ -401,10 +472,28 @@ proc pixel::slice {} {
     # Place the tail, gates at the top
     put tail sky130_fd_pr__nfet_01v8 5.0 26.4 w 4 l 2 nf 2 topc 1 botc 0
     rect m1 7.27 30.69 7.6 30.92
-    foreach {x y} {5.145 25.8  7.435 25.2  9.725 25.8} {
-        vwire m1 $x $y 26.6
-        via1 $x $y
+    foreach x {5.145 9.725} {
+        vwire m1 $x 25.8 26.6
+        via1 $x 25.8
     }
+
+    # Cut the tail right of it, the tail drain over on metal 2
+    lassign $tail_cut w l
+    set x [expr {15.345 + $l / 2.0}]
+    set low 27.3
+    set high [expr {$low + $w}]
+    device tail_cut sky130_fd_pr__nfet_01v8 $x [expr {$low + $w / 2.0}] w $w l $l topc 1 botc 0
+    set source [expr {$x - $l / 2.0 - 0.145}]
+    vwire m1 $source 25.2 $low
+    via1 $source 25.2
+    via1 7.435 27.6
+    via1 [expr {$x + $l / 2.0 + 0.145}] 27.6
+    hwire m2 27.6 7.435 [expr {$x + $l / 2.0 + 0.145}] 0.3
+
+    # Drop the cut gate beside the right dummy to sleep_n
+    set gate [expr {$high + 0.275}]
+    hwire m1 $gate $x 17.39
+    stub 17.39 $gate sleep_n
 
     # Substrate tap beside the tail
     rect psd 10.3 27.0 10.7 30.0
@@ -509,8 +598,8 @@ proc pixel::slice {} {
     square nsc 28.4 22.2 0.17
     rect li 28.315 21.6 28.485 22.4
     mcon 28.4 22.0
-    hwire m1 22.0 28.4 29.25
-    stub 29.25 22.115 vdda
+    hwire m1 22.0 28.4 29.8
+    stub 29.8 22.115 vdda
 }
 
 # Stubs from the column into the tracks
@@ -528,8 +617,8 @@ proc pixel::stubs {} {
     }
 
     # Change the receptor lines to metal 1 above the band
-    foreach {x track} [list 0.5 vdda $tap_vo $own 20.5 sc 21.1 sb 21.7 sb_n 22.3 vbp 22.9 vload \
-                           27.9 vcas 28.6 vfoot] {
+    foreach {x track} [list 0.5 vdda $tap_vo $own 20.5 sc 21.1 sb 21.7 sb_n 22.3 vbp \
+                           27.9 vcas 28.6 sleep_n 29.3 asleep] {
         via1 $x 18.95
         stub $x 18.95 $track
     }
@@ -551,6 +640,7 @@ proc pixel::draw {x y column} {
     units microns
     photodiode
     feedback
+    amplifier
     tswitch
     element
     loads

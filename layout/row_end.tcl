@@ -31,7 +31,7 @@ namespace eval row_end {
             {M9 nfet_01v8 1 0.15 win sleep vssa}
             {sleep1 nfet_01v8 0.42 0.15 gate1 sleep vssa}
             {sleep_n nfet_01v8 0.42 0.15 vssa sleep sleep_n}
-            {foot_switch nfet_01v8 1 0.15 vssa sleep_n vfoot}
+            {asleep_n nfet_01v8 0.42 0.15 vssa sleep_n asleep}
         }
         {p
             {tail1 pfet_01v8 2 4 vdda vtp tail1}
@@ -54,7 +54,7 @@ namespace eval row_end {
             {cascode4 pfet_01v8_lvt 4 1 drain vref1 sml}
             {cascode2 pfet_01v8_lvt 4 1 copy2 vref1 turn}
             gap
-            {load_switch pfet_01v8 1 0.15 vdda sleep vload}
+            {asleep_p pfet_01v8 0.84 0.15 vdda sleep_n asleep}
         }
         {p
             {bus2_a pfet_01v8_lvt 4 2 bus2 gate2 vdda}
@@ -77,17 +77,18 @@ namespace eval row_end {
     # Metal-2 levels of each channel, bottom up. The channel under a row takes the
     # diffusions of the row and the channel over it takes the gates.
     variable channels {
-        {{vtp vtn vref2 bus2 vdda vbn_wta bus1 vssa vfp vref1 vfoot vload sleep vfn} {copy1 copy2}}
+        {{vtp vtn vref2 bus2 vdda vbn_wta bus1 vssa vfp vref1 asleep sleep vfn sleep_n} {copy1 copy2}}
         {{gate1 vfn} {vssa sml} {tail2 turn mirror} {copy1 vc} {sum} {turned}}
-        {{vtn vref2 turn vc} {sml} {load1 load2 win} {vssa} {gate2 compare sleep_n} {tail2 compare_n} {gate1 vfoot}}
+        {{vtn vref2 turn vc} {sml} {load1 load2 win} {vssa} {gate2 compare sleep_n} {tail2 compare_n} {gate1 asleep}}
         {{vref2 vbn_wta sleep} {bus2 compare} {load1 compare_n} {sleep_n} {vdda} {tail1 copy1 stack} {gate1 win} {bus1}}
-        {{vtp bus1 compare sleep} {vref1 compare_n} {vfp} {sum copy2 vload} {vdda} {drain} {turn} {sml}}
-        {{sum vref1 sleep} {bus2 mirror} {vdda} {copy2} {load2 compare} {gate2}}
+        {{vtp bus1 compare sleep} {vref1 compare_n} {vfp} {sum copy2 asleep} {vdda} {drain} {turn} {sml}}
+        {{sum vref1 sleep_n} {bus2 mirror} {vdda} {copy2} {load2 compare} {gate2}}
         {{gate2 mirror} {load2 sleep_n}}
     }
 
     # Vertical line of every net that leaves its channel
     variable spines {
+        asleep     34.8
         bus1       24.2
         bus2       12.9
         compare    27.95
@@ -111,9 +112,7 @@ namespace eval row_end {
         vc         37.45
         vdda       20.2
         vfn        36.75
-        vfoot      33.6
         vfp        29.7
-        vload      34.8
         vref1      31.5
         vref2      8.6
         vssa       26.35
@@ -289,7 +288,7 @@ proc row_end::draw {x0 y0} {
     dict lappend trunks {1 vc} 39.6
 
     # Drop the track nets from their spines to the band
-    set band_nets {bus1 bus2 vref1 vref2 vtp vtn vfp vfn vbn_wta sleep vload vfoot vdda vssa}
+    set band_nets {bus1 bus2 vref1 vref2 vtp vtn vfp vfn vbn_wta sleep asleep sleep_n vdda vssa}
     foreach net $band_nets {
         set x [dict get $spines $net]
         set y [dict get $level_y 0 $net]

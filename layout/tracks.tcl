@@ -14,8 +14,8 @@ namespace eval tracks {
         vrn     6.4  0.3
         vbp     7.1  0.3
         vcas    7.8  0.3
-        vload   8.5  0.3
-        vfoot   9.2  0.3
+        asleep  8.5  0.3
+        sleep_n 9.2  0.3
         sb      9.9  0.3
         sb_n   10.6  0.3
         sc     11.3  0.3
