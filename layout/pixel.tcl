@@ -386,6 +386,9 @@ proc pixel::capacitors {} {
     rect m3 9.42 19.9 20.58 35.7
     rect m3 9.42 45.4 20.58 52.7
 
+    # Carry the fill over the T-switch gate lines, up to the vf via stack
+    rect m3 19.5 52.7 29.34 53.58
+
     # Join the three top-plate columns and take vf down to the feedback gates
     rect m4 1.5 53.98 26.46 54.42
     via3 20.35 54.2
