@@ -232,45 +232,94 @@ proc pixel::amplifier {} {
     rect m1 26.4 50.8 26.63 $cascode
 }
 
-# T-switch: dummy, S_b and S_c on one diffusion, drawn directly so that they share it.
-# From the top the diffusion holds vf, the dummy gate, vf, the S_b gate, node a, the S_c gate and vo.
+# T-switch. S_b and its dummy share one p diffusion in a well of their own, with the
+# cancelling diode beside them, all three drawn in one row with their vf sides facing right.
+# From the left the diffusion holds node a, the S_b gate, vf, the dummy gate and vf.
+# S_c stands alone below the feedback pair, between vo and node a.
 proc pixel::tswitch {} {
-    set left 18.5
-    set right 18.92
-    set top 53.6
+    set left 20.0
+    set top 54.5
 
-    # Diffusion, 0.84 um wide around S_b
-    rect ndiff $left [expr {$top - 2.19}] $right $top
-    rect ndiff $left [expr {$top - 1.475}] [expr {$left + 0.84}] [expr {$top - 0.715}]
+    # The two vf diffusions are drawn long, 0.92 and 0.68 um2, so that the p+ on vf matches the
+    # netlist's junctions and balances the cancelling diode.
+    set dummy [expr {$left + 2.63}]
+    set right [expr {$dummy + 0.35 + 1.62}]
 
-    # Gates and their contacts on the right
-    foreach {gate_top width contact} {0.29 0.42 53.135  0.92 0.84 52.505  1.55 0.42 51.875} {
-        set high [expr {$top - $gate_top}]
-        set low [expr {$high - 0.35}]
-        rect poly [expr {$left - 0.13}] $low 19.8 $high
-        rect nfetlvt $left $low [expr {$left + $width}] $high
-        rect poly 19.47 [expr {$contact - 0.175}] 19.8 [expr {$contact + 0.175}]
-        square pc 19.635 $contact 0.17
-        rect li 19.47 [expr {$contact - 0.085}] 19.8 [expr {$contact + 0.085}]
-        mcon 19.635 $contact
+    # Diffusion, 0.84 um tall around S_b
+    rect pdiff $left [expr {$top - 0.42}] $right $top
+    rect pdiff $left [expr {$top - 0.84}] [expr {$left + 0.84}] $top
+
+    # Gates with their contacts below: S_b on sb_n, the dummy on sb.
+    # The contacts sit 0.245 um below the diffusion, the spacing that the p implant around it needs.
+    foreach {low width} [list [expr {$left + 0.29}] 0.84 $dummy 0.42] {
+        set high [expr {$low + 0.35}]
+        set x [expr {$low + 0.175}]
+        rect poly $low [expr {$top - 1.335}] $high [expr {$top + 0.13}]
+        rect pfetlvt $low [expr {$top - $width}] $high $top
+        square pc $x [expr {$top - 1.17}] 0.17
+        rect li [expr {$x - 0.085}] [expr {$top - 1.335}] [expr {$x + 0.085}] [expr {$top - 1.005}]
+        mcon $x [expr {$top - 1.17}]
+        via1 $x [expr {$top - 1.17}]
+        vwire m2 $x 18.79 [expr {$top - 1.17}] 0.3
     }
 
-    # Diffusion contacts
-    foreach y {53.455 52.82 52.19 51.555} {
+    # Diffusion contacts: node a, then vf on both sides of the dummy joined on local interconnect
+    set row [expr {$top - 0.21}]
+    foreach x [list [expr {$left + 0.145}] [expr {$dummy - 0.14}] [expr {$dummy + 0.49}]] {
+        square pdc $x $row 0.17
+        rect li [expr {$x - 0.165}] [expr {$row - 0.085}] [expr {$x + 0.165}] [expr {$row + 0.085}]
+        mcon $x $row
+    }
+    rect li [expr {$dummy - 0.305}] [expr {$row - 0.085}] [expr {$dummy + 0.655}] [expr {$row + 0.085}]
+
+    # Well, and its tap right of the diffusion up to the vdda line
+    rect nwell [expr {$left - 0.18}] [expr {$top - 1.02}] [expr {$right + 0.85}] [expr {$top + 0.18}]
+    set tap [expr {$right + 0.47}]
+    rect nsd [expr {$tap - 0.2}] [expr {$top - 0.84}] [expr {$tap + 0.2}] $top
+    square nsc $tap [expr {$top - 0.6}] 0.17
+    rect li [expr {$tap - 0.085}] [expr {$top - 0.765}] [expr {$tap + 0.085}] [expr {$top + 0.425}]
+    mcon $tap [expr {$top + 0.3}]
+    via1 $tap [expr {$top + 0.3}]
+    hwire m2 [expr {$top + 0.3}] 0.5 $tap 0.3
+
+    # Cancelling diode right of the well, 0.29 um square
+    set diode [expr {$right + 1.19}]
+    rect ndiode $diode [expr {$top - 0.29}] [expr {$diode + 0.29}] $top
+    square ndiodec [expr {$diode + 0.145}] [expr {$top - 0.145}] 0.17
+    rect li [expr {$diode + 0.06}] [expr {$top - 0.31}] [expr {$diode + 0.23}] [expr {$top + 0.02}]
+    mcon [expr {$diode + 0.145}] [expr {$top - 0.145}]
+
+    # vf from the diffusion and the diode up to the metal-4 plate
+    rect m1 [expr {$dummy - 0.285}] [expr {$top - 0.415}] [expr {$diode + 0.29}] [expr {$top - 0.065}]
+    via1 23.9 [expr {$top - 0.3}]
+    hwire m2 [expr {$top - 0.3}] 23.9 24.4 0.32
+    via2 24.4 [expr {$top - 0.3}]
+    hwire m3 [expr {$top - 0.3}] 24.4 25.0 0.4
+    via3 25.0 [expr {$top - 0.3}]
+
+    # Node a left and down to S_c
+    rect m1 19.685 [expr {$row - 0.145}] [expr {$left + 0.29}] [expr {$row + 0.145}]
+    vwire m1 19.8 52.685 [expr {$row + 0.115}]
+    hwire m1 52.8 18.595 19.915
+
+    # S_c: vo at the bottom, its gate, node a at the top
+    rect ndiff 18.5 51.41 18.92 52.335
+    rect poly 18.37 51.7 19.8 52.05
+    rect nfetlvt 18.5 51.7 18.92 52.05
+    square pc 19.635 51.875 0.17
+    rect li 19.47 51.79 19.8 51.96
+    mcon 19.635 51.875
+    foreach y {52.19 51.555} {
         square ndc 18.71 $y 0.17
         rect li 18.625 [expr {$y - 0.165}] 18.795 [expr {$y + 0.165}]
+        mcon 18.71 $y
     }
-    rect li 18.625 52.735 18.795 53.54
-    mcon 18.71 53.455
-    mcon 18.71 52.19
-    mcon 18.71 51.555
+    vwire m1 18.71 52.19 52.915
 
-    # Gate lines out to their trunks: sb_n, sb, sc
-    foreach {y x} {53.135 21.7  52.505 21.1  51.875 20.5} {
-        hwire m1 $y 19.49 $x
-        via1 $x $y
-        vwire m2 $x 18.79 $y 0.3
-    }
+    # S_c gate out to its trunk
+    hwire m1 51.875 19.49 19.9
+    via1 19.9 51.875
+    vwire m2 19.9 18.79 51.875 0.3
 
     # Node a to the adaptive element below
     rect m1 17.885 52.075 18.855 52.305
@@ -386,16 +435,17 @@ proc pixel::capacitors {} {
     rect m3 9.42 19.9 20.58 35.7
     rect m3 9.42 45.4 20.58 52.7
 
-    # Carry the fill over the T-switch gate lines, up to the vf via stack
+    # Carry the fill over the T-switch and its gate lines, clear of both vf via stacks
     rect m3 19.5 52.7 29.34 53.58
+    rect m3 19.5 53.58 23.8 54.9
 
     # Join the three top-plate columns and take vf down to the feedback gates
     rect m4 1.5 53.98 26.46 54.42
-    via3 20.35 54.2
-    hwire m3 54.2 19.75 20.35 0.4
-    via2 19.75 54.2
-    hwire m2 54.2 19.25 19.75 0.32
-    via1 19.25 54.2
+    via3 18.7 54.2
+    hwire m3 54.2 18.1 18.7 0.4
+    via2 18.1 54.2
+    hwire m2 54.2 17.6 18.1 0.32
+    via1 17.6 54.2
 
     # vo onto the bottom plate of C2
     via2 18.7 40.5
@@ -620,7 +670,7 @@ proc pixel::stubs {} {
     }
 
     # Change the receptor lines to metal 1 above the band
-    foreach {x track} [list 0.5 vdda $tap_vo $own 20.5 sc 21.1 sb 21.7 sb_n 22.3 vbp \
+    foreach {x track} [list 0.5 vdda $tap_vo $own 19.9 sc 22.805 sb 20.465 sb_n 22.3 vbp \
                            27.9 vcas 28.6 sleep_n 29.3 asleep] {
         via1 $x 18.95
         stub $x 18.95 $track
