@@ -150,6 +150,23 @@ the clamps, summer, winner-take-all cell and the row's sleep switches
 receptor outputs to the neighbouring slices. A grounded metal-5 shield covers
 the slice and is open only over each photodiode.
 
+Each pixel column holds its own power-down devices, drawn by the same
+procedure in every column, so the cuts of all pixels are alike: the load cut
+beside the drain of the load pair in an extension of the load well, the
+amplifier cut between the cascode and the amplifier drain, the amplifier's
+dummy gate beside the amplifier, and the tail cut beside the slice tail. The
+row end makes `sleep_n` and `asleep` with two inverters, and both lines run the
+length of the row as metal-2 tracks.
+
+S_b, its dummy and the leakage-cancelling n+ diode stand in one row with their
+vf sides facing the same way, S_b and the dummy in an n-well of their own on
+vdda. The two vf diffusions are drawn 2.0 and 1.6 um long, so that the p+ on vf
+is the 1.60 um2 of the receptor netlist. The lines `sb`, `sb_n` and `sc` run
+under the grounded metal-3 sheet that carries the bottom plates of C1, so they
+never face the vf plate on metal 4. On the extraction, vf couples less than
+0.1 fF to each switching line (`asleep`, `sleep_n`, `sb`, `sb_n`, `sc`) against
+about 1.3 pF to ground.
+
 | Check | Result | Run |
 |---|---|---|
 | LVS, Netgen against `circuits/row_slice.spice` | match | `signoff run signoff/row_slice.toml` |
