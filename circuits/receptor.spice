@@ -60,11 +60,19 @@ Xc1_10 vf vssa sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xelement a a vo vo sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * T-switch
-* 0.84/0.35: twice the dummy, lvt to conduct at the slow corner
-Xswitch_b a sb vf vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* S_b and its dummy are pfets in an n-well on vdda, so every diffusion on vf is p+ and leaks into vf.
+* An nfet switch of the same size took 266 fA out of vf at ff and 70 C.
+* 0.84/0.35: twice the dummy, lvt to conduct at the slow corner against its body effect
+Xswitch_b a sb_n vf vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 0.42/0.35: half of switch_b, cancels its channel charge
-Xdummy vf sb_n vf vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Draw each diffusion 1.6 um long (0.68 um2), so the p+ on vf balances the smallest n+ diode below.
+Xdummy vf sb vf vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.68 as=0.68 pd=4.04 ps=4.04
 * 0.42/0.35: minimum, lvt to conduct at the slow corner
 Xswitch_c vo sc a vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Leakage cancellation
+* 0.29 x 0.29 um of n+, the smallest contacted diffusion. It takes 108 fA out of vf at ff and 70 C
+* against 108 fA in from the p+ of switch_b and the dummy, and less than the p+ gives at tt and slow.
+Xleak_cancel vssa vf sky130_fd_pr__diode_pw2nd_05v5 area=0.0841 perim=1.16
 
 .ends receptor
