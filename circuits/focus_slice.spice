@@ -12,6 +12,15 @@ Xright x vr tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.5
 Xcentre_a mirror vc tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcentre_b mirror vc tail vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Input dummies
+* In sleep the cut tail floats up to the inputs, the input channels empty and each floating
+* vo is lifted by about 20 mV for every input it drives. Each dummy forms a channel in sleep,
+* when awake falls under its drain and source, and pulls its input back down by as much.
+* 1/0.4 lvt: trimmed on the row float at three corners, 2/0.4 for the two centre inputs
+Xleft_dummy awake vl awake vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xright_dummy awake vr awake vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcentre_dummy awake vc awake vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * Tail
 * 8/2: wide for a low saturation voltage under 0.55 V inputs
 * Cut the tail at its drain in sleep, so the held vtail line sees no source move

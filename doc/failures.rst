@@ -374,6 +374,33 @@ closed at wake-up it shared that charge with the line, so vtail fell to
 about 0.33 V and the slices started weak (``wake_held``, schematic, fast).
 The pass now closes only once the master is back.
 
+Receptor outputs lifted by the slice inputs in sleep
+----------------------------------------------------
+
+With the receptors cut at their load and amplifier drains, vo still rose by
+about 72 mV in sleep at the fast corner (retention row slice at 1 nA,
+schematic) and by 105 mV on the held 3 m scene (``wake_held``, schematic,
+fast), against the 30 mV of the project's float row. Each focus slice's tail
+node floats up to its inputs once the tail is cut, the input channels empty,
+and every floating vo is lifted by about 20 mV for each slice input that it
+drives. The edge outputs drive three inputs, the second ones five and the
+others four, so they floated by 51, 92 and 72 mV at tt. The float is undone
+at wake-up, so retention was met, but a held node that swings by 100 mV in
+sleep depends on it being undone exactly.
+
+A capacitor of 4 fF from every vo to ``sleep_n`` (an ideal element in the
+bench) left the interior outputs within 2 mV, but the edge and second
+outputs at -26 and +27 mV at fast and at +4 and +34 mV at slow, because it
+does not scale with the inputs that an output drives. Each slice input now
+has a dummy lvt nfet with its gate on the input and both diffusions on
+``awake``. In sleep the dummy's channel forms and takes back the charge
+that the input's channel gives up, so the compensation follows the number of
+inputs and the threshold of the corner. With dummies of 1/0.5 um the outputs
+fell 6 to 18 mV in sleep at fast, with 1/1 um by 59 mV, and the dummies are
+1/0.4 um (2/0.4 um for the two centre inputs). The row float is then -9.4,
+-6.7 and +7.2 mV at fast, tt and slow, and the whole-channel float 11.7 mV at
+fast and 7.2 mV at slow (``wake_held``, schematic).
+
 Open failures
 -------------
 
