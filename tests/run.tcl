@@ -172,6 +172,8 @@ set gone [measure measure_held.sp held_gone [concat [lrange $held_values 0 end-1
 check "a missing line gives no line figures" {![dict exists $gone lines_5us_mv] && ![dict exists $gone lines_latch_mv] && ![dict exists $gone vtn_5us_mv]}
 set short [measure measure_held.sp held_short [concat $held_values {@v2@ 0.905 @v7@ 0.892 @end@ 38u}]]
 check "a run that ends before the latch gives no held value" {![dict exists $short vo_mv] && ![dict exists $short float_mv] && ![dict exists $short lines_latch_mv]}
+set asleep [measure measure_held.sp held_asleep [concat $held_values {@v2@ 0.905 @v7@ 0.892 @end@ 9u}]]
+check "a run that ends asleep gives no held figure" {![dict exists $asleep lines_5us_mv] && ![dict exists $asleep lines_latch_mv] && ![dict exists $asleep float_mv] && ![dict exists $asleep vo_mv] && ![dict exists $asleep vbp_5us_mv]}
 
 # Check the supply averages and their signs
 puts "tests: supply measure"
