@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures come from
-schematic simulations with ``signoff sim`` at the corner named.
+Each entry gives what failed, its cause and the fix. Every figure names the
+bench and the corner of its ``signoff sim`` run, and whether that run
+simulated the schematic or the extracted row slice.
 
 Receptor output above 1.1 V at the slow corner
 ----------------------------------------------
@@ -342,6 +343,28 @@ standing response in each ADAPT (``adapt_charge``, extracted slice). The
 bench now runs the model with that share (``+adapt_share=0.055``), as the
 long records do, and the case latches code 9.
 
+Receptor outputs floating in sleep
+----------------------------------
+
+The first power-down cut each row's receptors above the loads and below the
+amplifiers, so vo floated. The slice tails jumped about 120 mV within 50 ns of
+sleep and lifted vo by about 40 mV through the input gates, and the row's
+floating load node then drained into vo. vo ended 0.45 to 0.56 V high in
+mid-sleep and came back through the receptor loop with a time constant of
+about 14 us, so at the latch it was still 17 to 25 mV high (``wake_held``,
+schematic) against the project's own 10 mV row. Five attempts failed:
+masters that drive vbp through sleep (vo 409 mV low), floating master nodes
+for vrn and vrp (lines leak 0.37 to 0.82 V), the row's load node parked low in
+sleep (vo still 22 mV high), every receptor kept running through sleep (vo
+within 11.3 mV at tt, but 1.09 uA of sleep current at fast against 1 uA), and
+a doubled amplifier current (10.0 mV at tt, and the highest vo at 5 nA 1.106 V
+at slow against 1.1 V, both ``wake_held`` and ``row_op``, schematic).
+
+The fix cuts every receptor at the drains of its loads and of its amplifier,
+so the vbp line never sees a moving source (see the three entries that
+follow), and cuts every slice at its tail with a dummy on each input (see
+"Receptor outputs lifted by the slice inputs in sleep").
+
 Amplifier cut at its source
 ---------------------------
 
@@ -403,32 +426,6 @@ fast and 7.2 mV at slow (``wake_held``, schematic).
 
 Open failures
 -------------
-
-Receptor outputs float up in sleep
-    In sleep the row cuts its receptor branches above the loads and below
-    the amplifiers, so vo floats. Within 50 ns of sleep the slice tails jump
-    about 120 mV and lift vo by about 40 mV through the input gates, and the
-    row's floating load node then drains into vo. vo ends 0.45 to 0.56 V
-    high in mid-sleep and comes back through the receptor loop with a time
-    constant of about 14 us, so at the latch it is still 17 to 25 mV high
-    (``wake_held``, schematic) against the project's own 10 mV row. Three
-    attempts were made: masters that drive vbp through sleep (vo 409 mV low),
-    floating master nodes for vrn and vrp (lines leak 0.37 to 0.82 V), and
-    the row's load node parked low in sleep (mid-sleep rise cut to 0.16 V,
-    vo still 22 mV high). A fourth attempt kept every receptor running
-    through sleep, with the row's load and foot switches on and the vbp and
-    vcas passes closed. The outputs then moved by at most 11.3 mV
-    (``wake_held``, schematic, tt), still above 10 mV, and the sleep current
-    rose to 1.09 uA at the fast corner (``supply``, schematic) against 1 uA,
-    so it was not taken. A fifth attempt doubled every receptor's amplifier
-    current (four vbp master units instead of eight, the cascode and
-    rectifier masters kept at 9 nA) so that the loop brings vo back faster.
-    The held outputs improved to 10.0 mV at tt on the schematic
-    (``wake_held``), still not within 10 mV, and the highest vo at 5 nA rose
-    to 1.106 V at the slow corner (``row_op``, schematic) against 1.1 V, so
-    it was not taken either. A row power-down that holds vo is needed. The wake
-    row of the specification is met, because the winner settles long before
-    the latch.
 
 Charge of S_b at each ADAPT
     S_b and its dummy were expected to leave up to 0.94 fC on vf in every
