@@ -122,30 +122,39 @@ flow:
 	$(TCLSH) flow/run.tcl
 
 # Real-number model
-# PARAMS picks the parameter file, and the records' ADAPT options follow the adaptation
-# figures of the extracted slice (5.5% a cycle).
+# PARAMS picks the parameter file. The ADAPT share and shift are read from its comment lines, where
+# the model bench wrote what it measured at the file's corner.
 MODEL       := build/model
 RECORDS     := build/records
 PARAMS      ?= model/params_tt.txt
-ADAPT_SHIFT ?= 1e-3
-ADAPT_SHARE ?= 0.055
+ADAPT_SHIFT ?= $(shell sed -n 's/^\# adapt_shift \([^,]*\),.*/\1/p' $(PARAMS))
+ADAPT_SHARE ?= $(shell sed -n 's/^\# adapt_share \([^,]*\),.*/\1/p' $(PARAMS))
+FRAMES      ?= 320
+NO_SHARE     = $(error $(PARAMS) carries no ADAPT share or shift line; write it with the model bench)
 MODEL_SOURCES := model/jesrange_scene.sv rtl/jesrange_seq.sv model/jesrange_model.sv
 
-.PHONY: model_wake record_distance record_sleep record_still
+.PHONY: model_wake record_distance record_sleep record_still record_still_hot
 
 $(MODEL)/wake_tb.vvp: $(MODEL_SOURCES) model/wake_measure.sv model/wake_tb.sv model/scene_drive.svh model/clock_drive.svh
 	mkdir -p $(MODEL)
 	$(IVERILOG) -g2012 -I model -o $@ $(MODEL_SOURCES) model/wake_measure.sv model/wake_tb.sv
 
 model_wake: $(MODEL)/wake_tb.vvp
+	$(if $(and $(ADAPT_SHARE),$(ADAPT_SHIFT)),,$(NO_SHARE))
 	$(VVP) -n $< +params=$(PARAMS) +window_us=44.8 +adapt_share=$(ADAPT_SHARE)
 
 record_distance record_sleep: $(MODEL_SOURCES) model/record.tcl model/record_tb.sv model/wake_measure.sv model/wake_tb.sv model/scene_drive.svh model/clock_drive.svh
 	$(TCLSH) model/record.tcl $(@:record_%=%) $(RECORDS)/$(@:record_%=%).txt -params $(PARAMS)
 
 record_still: $(MODEL_SOURCES) model/record.tcl model/record_tb.sv model/scene_drive.svh model/clock_drive.svh
-	$(TCLSH) model/record.tcl still $(RECORDS)/still.txt -params $(PARAMS) \
+	$(if $(and $(ADAPT_SHARE),$(ADAPT_SHIFT)),,$(NO_SHARE))
+	$(TCLSH) model/record.tcl still $(RECORDS)/still.txt -params $(PARAMS) -frames $(FRAMES) \
 	  -adapt_shift $(ADAPT_SHIFT) -adapt_share $(ADAPT_SHARE)
+
+# Record a still object for 1 s at the fast corner (ff, 1.98 V, 70 C), about 30 CPU-minutes
+record_still_hot:
+	$(MAKE) -s record_still PARAMS=model/params_fast.txt FRAMES=4300
+	mv $(RECORDS)/still.txt $(RECORDS)/still_hot.txt
 
 # Sequencer bench around the channel model
 .PHONY: logic_bench
@@ -155,6 +164,7 @@ $(LOGIC)/jesrange_logic_bench.vvp: $(MODEL_SOURCES) tests/logic/jesrange_logic_b
 	$(IVERILOG) -g2012 -I model -o $@ $(MODEL_SOURCES) tests/logic/jesrange_logic_bench.sv
 
 logic_bench: $(LOGIC)/jesrange_logic_bench.vvp
+	$(if $(and $(ADAPT_SHARE),$(ADAPT_SHIFT)),,$(NO_SHARE))
 	$(VVP) -n $< +params=$(PARAMS) +adapt_share=$(ADAPT_SHARE) +adapt_shift=$(ADAPT_SHIFT)
 
 # Datasheet plots

@@ -65,6 +65,8 @@ proc record_lines {text count} {
     foreach line [split $text "\n"] {
         if {[regexp {^record (\S+) (-?\d+) ([01])$} $line -> first code valid]} {
             lappend lines [list $first $code $valid]
+        } elseif {[regexp {^record (\d+) (-?\d+) ([01]) (-?[0-9.]+) (-?[0-9.]+)$} $line -> first code valid shift share]} {
+            lappend lines [list $first $code $valid $shift $share]
         }
     }
     if {[llength $lines] != $count} {
@@ -115,8 +117,8 @@ switch $record {
         foreach line [record_lines [simulate $image +record=still +frames=$frames {*}$plusargs] $frames] {
             lappend rows [join $line " "]
         }
-        set title "still object at 3 m, code and valid flag latched in each frame, ADAPT every 16 frames"
-        set columns "frame code valid"
+        set title "still object at 3 m: code and valid flag latched in each frame, the mean shift of the 64 outputs and the sharp row's current against the first latch"
+        set columns "frame code valid shift_mv sml_pct"
     }
 }
 

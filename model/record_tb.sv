@@ -10,6 +10,7 @@ module record_tb;
     logic [7:0] win, code;
     string record;
     int frames;
+    real mean, first_mean, first_sml;
 
     jesrange_channel_model channel (.*);
 
@@ -62,7 +63,15 @@ module record_tb;
             restart(3.0);
             for (int frame = 1; frame <= frames; frame++) begin
                 next_latch();
-                $display("record %0d %0d %0d", frame, code, valid);
+                mean = 0.0;
+                for (int pixel = 0; pixel < 64; pixel++)
+                    mean += channel.analog.vo[pixel] / 64.0;
+                if (frame == 1) begin
+                    first_mean = mean;
+                    first_sml = channel.analog.sml[3];
+                end
+                $display("record %0d %0d %0d %0.3f %0.2f", frame, code, valid,
+                         1000.0 * (mean - first_mean), 100.0 * channel.analog.sml[3] / first_sml);
             end
 
         end else begin

@@ -717,13 +717,18 @@ set values [dict create ut 0.0259 kappa 0.7 c_in 1e-13 amp_pole 1e5 gain 20 t_re
     slice_gm 3e-5 slice_dead 0 slice_i0 6e-9 wta_res 0.02 wta_delay 1e-7 float_rise 0.25 float_time 1e-5 \
     restart_share 0.2 restart_time 9e-6 surge_current 1.8e-7 surge_time 8e-6 surge_decay 7e-7 leak_rate -1e-3]
 set parameters [file join $scratch params.txt]
-write_parameters $parameters tt $values
+write_parameters $parameters tt $values 0.0367 4.9e-3
 set handle [open $parameters]
 set text [read $handle]
 close $handle
 check "the parameter file says where it came from" {[string match "# *model bench*" [lindex [split $text "\n"] 0]]}
 check "the parameter file holds c_in" {[regexp -line {^c_in\s+1e-13$} $text]}
-check "a parameter that was not fitted fails" {[fails {write_parameters $parameters tt [dict remove $values wta_delay]}]}
+check "the parameter file carries the ADAPT share" {[regexp -line {^# adapt_share 0.0367,} $text]}
+check "the parameter file carries the ADAPT shift" {[regexp -line {^# adapt_shift 0.0049,} $text]}
+check "a parameter that was not fitted fails" {[fails {write_parameters $parameters tt [dict remove $values wta_delay] 0.0367 4.9e-3}]}
+check "a share of zero fails" {[fails {write_parameters $parameters tt $values 0 4.9e-3}]}
+check "a garbled shift fails" {[fails {write_parameters $parameters tt $values 0.0367 4.9mV}]}
+check "a garbled share fails" {[fails {write_parameters $parameters tt $values 3.6% 4.9e-3}]}
 set figures [figures_of "progress: no figure\nt_valid_us = 12.5\nvalid = 1\nbroken = twelve"]
 check "figures are read by name" {[dict get $figures t_valid_us] == 12.5 && [dict get $figures valid] == 1}
 check "a figure that is not a number is left out" {![dict exists $figures broken]}
