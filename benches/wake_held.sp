@@ -5,7 +5,7 @@ Whole channel wake-up with the full SLEEP on the held 3 m scene
 
 .control
 set num_threads=1
-save v(vddd) v(sleep) xtop.vbp xtop.vcas xtop.vtail xtop.vrn xtop.vrp xtop.vtp xtop.vtn xtop.vfp xtop.vfn xtop.vref1 xtop.vref2
+save v(vddd) v(sleep) xtop.vbp xtop.vcas xtop.vtail xtop.vrn xtop.vrp xtop.vtp xtop.vtn xtop.vfp xtop.vfn xtop.vref1 xtop.vref2 xtop.vbn_wta
 + xtop.xrow1.vo1 xtop.xrow1.vo2 xtop.xrow1.vo3 xtop.xrow1.vo4 xtop.xrow1.vo5 xtop.xrow1.vo6 xtop.xrow1.vo7 xtop.xrow1.vo8
 + xtop.xrow2.vo1 xtop.xrow2.vo2 xtop.xrow2.vo3 xtop.xrow2.vo4 xtop.xrow2.vo5 xtop.xrow2.vo6 xtop.xrow2.vo7 xtop.xrow2.vo8
 + xtop.xrow3.vo1 xtop.xrow3.vo2 xtop.xrow3.vo3 xtop.xrow3.vo4 xtop.xrow3.vo5 xtop.xrow3.vo6 xtop.xrow3.vo7 xtop.xrow3.vo8

@@ -33,6 +33,7 @@ Vfp vfp 0 1.3
 Vfn vfn 0 0.5
 Vref1 vref1 0 0.5
 Vref2 vref2 0 1.2
+Vbn_wta vbn_wta 0 0.6
 Xrow1 fake_row
 Xrow2 fake_row drift=@d2@
 Xrow3 fake_row
