@@ -14,6 +14,8 @@ module jesrange_model (
     localparam int  COLUMNS = 8;
     localparam int  PIXELS = ROWS * COLUMNS;
     localparam real TICK_NS = 100.0;
+    localparam real FINE_TICK_NS = 10.0;
+    localparam real FINE_WINDOW_NS = 2000.0;
     localparam real TICK_OFFSET_NS = 25.0;
     localparam real SLEEP_STEP_NS = 1000.0;
     localparam real FLOOR_A = 1e-15;
@@ -297,8 +299,8 @@ module jesrange_model (
     end
 
     // Initialise and step
-    // Ticks fall between the 50 ns grid points, so a control edge or a testbench sample on the grid
-    // never shares a time step with one. Sleep needs no fine step, because only the pd node moves.
+    // Ticks fall between the 50 ns grid points, at 25 ns plus a whole number of 10 ns steps, so a
+    // control edge or a testbench sample on the grid never shares a time step with one. Sleep needs no fine step, because only the pd node moves.
     initial begin
         read_params();
         read_options();
@@ -328,7 +330,11 @@ module jesrange_model (
                 advance();
                 update_rows();
             end
-            #(TICK_NS);
+            // Step finely through the first microseconds of WAKE, where the winner forms
+            if (!asleep && $realtime - t_wake < FINE_WINDOW_NS)
+                #(FINE_TICK_NS);
+            else
+                #(TICK_NS);
         end
     end
 

@@ -430,55 +430,101 @@ proc row_law {outputs gm dead i0} {
     return $total
 }
 
+# Squared error of a restart law against the sampled share, with its best step
+proc restart_error {samples ratios delay tau} {
+    set product 0.0
+    set square 0.0
+    foreach t $samples r $ratios {
+        if {$t >= $delay} {
+            set left [expr {exp(-($t - $delay) / $tau)}]
+            set product [expr {$product + $left * ($r - 1.0 + $left)}]
+            set square [expr {$square + $left * $left}]
+        }
+    }
+    set step [expr {$square > 0.0 ? min(1.0, max(0.0, $product / $square)) : 0.0}]
+    set error 0.0
+    foreach t $samples r $ratios {
+        set modelled [expr {$t < $delay ? 0.0 : 1.0 - (1.0 - $step) * exp(-($t - $delay) / $tau)}]
+        set error [expr {$error + ($r - $modelled) * ($r - $modelled)}]
+    }
+    return [list $error $step]
+}
+
 # Share of the slice law that a row passes after wake-up
-# Samples the ratio of the measured row current to the law on the measured outputs every 0.25 us
-# through WAKE and fits a share that is zero before t_restart and 1 - (1 - s) exp(-(t - t_restart) /
-# restart_time) after it. t_restart and restart_time are searched on a grid of 0.1 us and of 0.05
-# decade, and the step s that each pair leaves is found by linear least squares within 0 to 1.
-proc restart_fit {times sleep current outputs supply gm dead i0 wake_length} {
+# Samples the sharp row's lead over the row without contrast against the lead of their slice laws,
+# every 0.05 us through the first 4 us of WAKE and every 0.25 us after, so a surge common to both
+# rows and their zero-contrast current cancel. Samples where the laws differ by less than a tenth
+# of their difference at the end of WAKE are left out. The share is zero before t_restart and
+# 1 - (1 - s) exp(-(t - t_restart) / restart_time) after it. t_restart and restart_time are searched
+# on a grid of 0.1 us and 0.1 decade, then within half a microsecond of the best pair on 0.02 us
+# (0.1 us past the first 4 us) and on 0.05 decade, and the step s that each pair leaves is found by
+# linear least squares within 0 to 1. Delays between two samples fit alike, and the latest of them is
+# taken, the last time at which the row is seen to pass nothing.
+proc restart_fit {times sleep sharp_current sharp flat_current flat supply gm dead i0 wake_length} {
     set wake [wake_time $times $sleep $supply]
+    set offsets {}
+    for {set k 0} {$k * 0.05e-6 < 4e-6 - 1e-12 && $k * 0.05e-6 <= $wake_length} {incr k} {
+        lappend offsets [expr {$k * 0.05e-6}]
+    }
+    for {set k 16} {$k * 0.25e-6 <= $wake_length + 1e-12} {incr k} {
+        lappend offsets [expr {$k * 0.25e-6}]
+    }
+    set leads {}
+    foreach offset $offsets {
+        set t [expr {$wake + $offset}]
+        set sharp_levels {}
+        set flat_levels {}
+        foreach output $sharp {
+            lappend sharp_levels [value_at $times $output $t]
+        }
+        foreach output $flat {
+            lappend flat_levels [value_at $times $output $t]
+        }
+        set law_lead [expr {[row_law $sharp_levels $gm $dead $i0] - [row_law $flat_levels $gm $dead $i0]}]
+        set lead [expr {[value_at $times $sharp_current $t] - [value_at $times $flat_current $t]}]
+        lappend leads [list $offset $law_lead $lead]
+    }
+    set final [lindex $leads end 1]
+    if {$final <= 0.0} {
+        error "the sharp row's slice law does not lead at the end of WAKE"
+    }
     set samples {}
     set ratios {}
-    for {set k 0} {$k * 0.25e-6 <= $wake_length + 1e-12} {incr k} {
-        set t [expr {$wake + $k * 0.25e-6}]
-        set levels {}
-        foreach output $outputs {
-            lappend levels [value_at $times $output $t]
+    foreach entry $leads {
+        lassign $entry offset law_lead lead
+        if {$law_lead >= 0.1 * $final} {
+            lappend samples $offset
+            lappend ratios [expr {$lead / $law_lead}]
         }
-        set law [row_law $levels $gm $dead $i0]
-        if {$law <= 0.0} {
-            error "the slice law gives no current at [format %.3g [expr {1e6 * ($t - $wake)}]] us"
-        }
-        lappend samples [expr {$t - $wake}]
-        lappend ratios [expr {[value_at $times $current $t] / $law}]
     }
     if {[lindex $ratios end] < 0.5} {
         error "the row passes only [format %.2f [lindex $ratios end]] of its slice law at the end of WAKE"
     }
+    # Search a coarse grid first, then refine around its best pair
     set best ""
-    for {set j 0} {$j <= 60} {incr j} {
-        set tau [expr {1e-7 * pow(10, 3.0 * $j / 60)}]
+    for {set j 0} {$j <= 30} {incr j} {
+        set tau [expr {1e-7 * pow(10, 3.0 * $j / 30)}]
         for {set i 0} {$i * 0.1e-6 <= $wake_length} {incr i} {
             set delay [expr {$i * 0.1e-6}]
-
-            # Find the best step for this pair
-            set product 0.0
-            set square 0.0
-            foreach t $samples r $ratios {
-                if {$t >= $delay} {
-                    set left [expr {exp(-($t - $delay) / $tau)}]
-                    set product [expr {$product + $left * ($r - 1.0 + $left)}]
-                    set square [expr {$square + $left * $left}]
-                }
+            lassign [restart_error $samples $ratios $delay $tau] error step
+            if {$best eq "" || $error <= $best * (1.0 + 1e-9)} {
+                set best $error
+                set fit [dict create t_restart $delay restart_share $step restart_time $tau]
             }
-            set step [expr {$square > 0.0 ? min(1.0, max(0.0, $product / $square)) : 0.0}]
-
-            set error 0.0
-            foreach t $samples r $ratios {
-                set modelled [expr {$t < $delay ? 0.0 : 1.0 - (1.0 - $step) * exp(-($t - $delay) / $tau)}]
-                set error [expr {$error + ($r - $modelled) * ($r - $modelled)}]
+        }
+    }
+    set coarse_delay [dict get $fit t_restart]
+    set coarse_tau [dict get $fit restart_time]
+    set spacing [expr {$coarse_delay < 4e-6 ? 0.02e-6 : 0.1e-6}]
+    for {set j -2} {$j <= 2} {incr j} {
+        set tau [expr {$coarse_tau * pow(10, 0.05 * $j)}]
+        for {set i -5} {$i <= 5} {incr i} {
+            set delay [expr {$coarse_delay + $i * $spacing}]
+            if {$delay < -1e-12 || $delay > $wake_length} {
+                continue
             }
-            if {$best eq "" || $error < $best} {
+            lassign [restart_error $samples $ratios $delay $tau] error step
+            if {$error <= $best * (1.0 + 1e-9)} {
                 set best $error
                 set fit [dict create t_restart $delay restart_share $step restart_time $tau]
             }
@@ -489,20 +535,20 @@ proc restart_fit {times sleep current outputs supply gm dead i0 wake_length} {
 }
 
 # Surge of a row without contrast before its restart
-# A row that restarts within 1 us of the wake-up leaves no window for a surge, which is then zero.
+# A row that restarts within 0.3 us of the wake-up leaves no window for a surge, which is then zero.
 # The peak of the row current between wake-up and t_restart gives surge_current and surge_time,
 # and the charge from the peak to t_restart over the peak gives surge_decay. The search starts
-# 0.5 us after the fall of sleep, because the edge itself couples a spike of a few ns into the
-# row current, which the model leaves out.
+# 0.2 us after the fall of sleep, because the edge itself couples a spike of some tens of ns into
+# the row current, which the model leaves out.
 proc surge_fit {times sleep current supply restart} {
     set wake [wake_time $times $sleep $supply]
     set stop [expr {$wake + $restart}]
-    if {$restart < 1e-6} {
+    if {$restart < 0.3e-6} {
         return [dict create surge_current 0.0 surge_time 0.0 surge_decay 0.0]
     }
     set peak 0.0
     foreach time $times value $current {
-        if {$time >= $wake + 0.5e-6 && $time <= $stop && $value > $peak} {
+        if {$time >= $wake + 0.2e-6 && $time <= $stop && $value > $peak} {
             set peak $value
             set peak_time $time
         }
@@ -899,13 +945,13 @@ if {[catch {
     dict set fitted float_time [dict get $float float_time]
     puts [format "float_mv = %.4g" [expr {1e3 * [dict get $float lift]}]]
 
-    # Take the restart from the sharp row against its slice law
+    # Take the restart from the sharp row's lead over the flat row against their slice laws
     set sharp {}
     for {set column 1} {$column <= 8} {incr column} {
         lappend sharp [column $table xsharp.vo$column]
     }
-    set restart [restart_fit $times $sleep [column $table sharp_current] $sharp $supply \
-        [dict get $fitted slice_gm] [dict get $fitted slice_dead] [dict get $fitted slice_i0] 32e-6]
+    set restart [restart_fit $times $sleep [column $table sharp_current] $sharp [column $table flat_current] $flat \
+        $supply [dict get $fitted slice_gm] [dict get $fitted slice_dead] [dict get $fitted slice_i0] 32e-6]
     dict set fitted t_restart [dict get $restart t_restart]
     dict set fitted restart_share [dict get $restart restart_share]
     dict set fitted restart_time [dict get $restart restart_time]

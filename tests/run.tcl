@@ -365,8 +365,9 @@ check "an ADAPT share above 1 fails" {[dict exists $bad error] && ![dict exists 
 # e nA on a 1 nA background gives vo = gain ut = 0.6 V, so the centre slice sees 0.6 V and its
 # neighbours 0.3 V each: 4.8 uA at 4 uA/V, plus 48 nA of zero-contrast current in every row.
 # The row restarts 3 us after wake-up and then passes 1 - 0.8 exp(-t / 1 us) of that, read on the
-# model's tick 0.974 us after the delay (69.8%, 3.384 uA). Every row carries a surge of
-# 100 nA exp(-(t - 0.5 us) / 1 us) from 0.5 us after wake-up, 22.9 nA on the tick at 1.974 us.
+# model's tick 0.904 us after the delay (67.6%, 3.278 uA). Every row carries a surge of
+# 100 nA exp(-(t - 0.5 us) / 1 us) from 0.5 us after wake-up, 22.45 nA on the last fine tick at
+# 1.994 us. The ticks run every 10 ns for the first 2 us after the wake and every 100 ns after.
 # Every output floats up 0.1 (1 - exp(-t / 20 us)) in sleep, 99.4 mV after 102 us, which the rows
 # see only as the lit pixel's faster loop brings its float back first, about 2 nA at 40 us.
 puts "tests: model rows"
@@ -377,8 +378,8 @@ check "its row carries 4.848 uA" {[near $middle settled_row2_ua 4.848 0.001]}
 check "a dark row carries its 48 nA" {[near $middle settled_row5_ua 0.048 1e-6]}
 check "row 2 wins" {[near $middle settled_win 2 0]}
 check "no row conducts and no bit is set in sleep" {[near $middle asleep_row2_ua 0 0] && [near $middle asleep_win 0 0]}
-check "within the restart delay every row carries the same surge, 22.9 nA, and none wins" {[near $middle restart_row2_ua 0.0229 0.0002] && [near $middle restart_row5_ua 0.0229 0.0002] && [near $middle restart_win 0 0]}
-check "row 2 passes 70% of its current one restart_time after the delay" {[near $middle recovering_row2_ua 3.384 0.01]}
+check "within the restart delay every row carries the same surge, 22.45 nA, and none wins" {[near $middle restart_row2_ua 0.02245 0.0002] && [near $middle restart_row5_ua 0.02245 0.0002] && [near $middle restart_win 0 0]}
+check "row 2 passes 68% of its current 0.9 us after the delay" {[near $middle recovering_row2_ua 3.281 0.01]}
 check "row 2 wins again after the restart" {[near $middle awake_row2_ua 4.848 0.005] && [near $middle awake_win 2 0]}
 set edge [model_run $image +params=tests/cases/params_known.txt +column=1]
 check "an edge pixel takes its neighbour twice, 3.648 uA" {[near $edge settled_row2_ua 3.648 0.001]}
@@ -540,26 +541,47 @@ proc edge_sleep {i} {
     return [expr {$i == 2100 ? 0.9 : ($i >= 100 && $i < 2100 ? 1.8 : 0.0)}]
 }
 
-# Build a row wake-up on a 0.1 us grid: sleep from 10 to 210 us, fixed bars of +-h on the
-# outputs, and a row current of the slice law times a restart share
-proc restart_table {name delay step tau h} {
+# Build a row wake-up on a 0.1 us grid, 0.01 us through the first 5 us of WAKE: sleep from 10 to 210 us, fixed bars of +-h on the sharp
+# row's outputs, flat outputs on the other row, each row's current its slice law times a restart
+# share, and a surge common to both rows from 0.2 us after the wake
+proc restart_table {name delay step tau h {surge 0.0}} {
     global law_gm law_dead law_i0
     set times {}
     set sleep {}
     set current {}
     set law [row_law [list [expr {0.9 + $h}] 0.9 [expr {0.9 + $h}] 0.9 [expr {0.9 + $h}] 0.9 [expr {0.9 + $h}] 0.9] \
         $law_gm $law_dead $law_i0]
-    for {set i 0} {$i <= 2600} {incr i} {
-        lappend times [expr {$i * 0.1e-6}]
-        lappend sleep [edge_sleep $i]
-        set running [expr {($i - 2100) * 0.1e-6 - $delay}]
-        lappend current [expr {$running < -1e-12 ? 0.0 : $law * (1.0 - (1.0 - $step) * exp(-max(0.0, $running) / $tau))}]
+    set flat_law [row_law [lrepeat 8 0.9] $law_gm $law_dead $law_i0]
+    set flat_current {}
+    set grid {}
+    for {set i 0} {$i <= 2100} {incr i} {
+        lappend grid [expr {$i * 0.1e-6}]
     }
-    set columns [list $times $sleep $current]
-    set names {time v(sleep) current}
+    for {set i 1} {$i <= 500} {incr i} {
+        lappend grid [expr {210e-6 + $i * 0.01e-6}]
+    }
+    for {set i 2151} {$i <= 2600} {incr i} {
+        lappend grid [expr {$i * 0.1e-6}]
+    }
+    foreach time $grid {
+        lappend times $time
+        lappend sleep [expr {abs($time - 210e-6) < 1e-12 ? 0.9 : ($time >= 10e-6 && $time < 210e-6 ? 1.8 : 0.0)}]
+        set running [expr {$time - 210e-6 - $delay}]
+        set share [expr {$running < -1e-12 ? 0.0 : 1.0 - (1.0 - $step) * exp(-max(0.0, $running) / $tau)}]
+        set since [expr {$time - 210.2e-6}]
+        set common [expr {$since >= -1e-12 && $since < 0.8e-6 ? $surge * exp(-$since / 0.3e-6) : 0.0}]
+        lappend current [expr {$law * $share + $common}]
+        lappend flat_current [expr {$flat_law * $share + $common}]
+    }
+    set columns [list $times $sleep $current $flat_current]
+    set names {time v(sleep) current flat_current}
     for {set column 1} {$column <= 8} {incr column} {
         lappend names vo$column
         lappend columns [lrepeat [llength $times] [expr {$column % 2 ? 0.9 + $h : 0.9}]]
+    }
+    for {set column 1} {$column <= 8} {incr column} {
+        lappend names flat$column
+        lappend columns [lrepeat [llength $times] 0.9]
     }
     return [read_table [write_table $name $names $columns]]
 }
@@ -567,11 +589,13 @@ proc restart_table {name delay step tau h} {
 proc fit_restart_table {table} {
     global law_gm law_dead law_i0
     set outputs {}
+    set flat {}
     for {set column 1} {$column <= 8} {incr column} {
         lappend outputs [column $table vo$column]
+        lappend flat [column $table flat$column]
     }
-    return [restart_fit [column $table time] [column $table v(sleep)] [column $table current] $outputs 1.8 \
-        $law_gm $law_dead $law_i0 32e-6]
+    return [restart_fit [column $table time] [column $table v(sleep)] [column $table current] $outputs \
+        [column $table flat_current] $flat 1.8 $law_gm $law_dead $law_i0 32e-6]
 }
 
 puts "tests: row restart fit"
@@ -583,6 +607,9 @@ set fit [fit_restart_table [restart_table restart_a.txt 4e-6 0.3 6e-6 0.03]]
 check "a restart at 4 us with a 30% step and 6 us reads back" {abs([dict get $fit t_restart] - 4e-6) < 0.11e-6 && abs([dict get $fit restart_share] - 0.3) < 0.03 && abs([dict get $fit restart_time] / 6e-6 - 1) < 0.1}
 set fit [fit_restart_table [restart_table restart_b.txt 9e-6 0.6 3e-6 0.03]]
 check "a restart at 9 us with a 60% step and 3 us reads back" {abs([dict get $fit t_restart] - 9e-6) < 0.11e-6 && abs([dict get $fit restart_share] - 0.6) < 0.03 && abs([dict get $fit restart_time] / 3e-6 - 1) < 0.1}
+set fit [fit_restart_table [restart_table restart_d.txt 0.6e-6 0.4 1e-6 0.03 2e-6]]
+check "a restart at 0.6 us with a 40% step and 1 us reads back through a common surge of 2 uA" {abs([dict get $fit t_restart] - 0.6e-6) < 0.03e-6 && abs([dict get $fit restart_share] - 0.4) < 0.03 && abs([dict get $fit restart_time] / 1e-6 - 1) < 0.1}
+check "a row whose law never leads fails" {[fails {fit_restart_table [restart_table restart_e.txt 4e-6 0.3 6e-6 0.0]}]}
 check "a row that passes a tenth of its law at the latch fails" {[fails {fit_restart_table [restart_table restart_c.txt 30e-6 0.1 50e-6 0.03]}]}
 
 # Build a float in sleep: rest 0.9 V, sleep from 10 to 210 us, rising as rise (1 - exp(-t / tau))
@@ -621,8 +648,8 @@ check "a surge of 150 nA at 8 us with 1 us reads back past the edge spike" {abs(
 set surge [surge_table surge_b.txt 40e-9 0.4e-6]
 check "a surge of 40 nA with 0.4 us reads back" {abs([dict get $surge surge_current] - 40e-9) < 1e-12 && abs([dict get $surge surge_decay] / 0.4e-6 - 1) < 0.05}
 check "a row with no current before its restart fails" {[fails {surge_table surge_c.txt 0.0 1e-6}]}
-set surge [surge_table surge_d.txt 150e-9 1e-6 0.5e-6]
-check "a restart 0.5 us after wake-up leaves no surge" {[dict get $surge surge_current] == 0.0}
+set surge [surge_table surge_d.txt 150e-9 1e-6 0.25e-6]
+check "a restart 0.25 us after wake-up leaves no surge" {[dict get $surge surge_current] == 0.0}
 
 puts "tests: float fit"
 set float [float_table float_a.txt 0.25 8e-6]

@@ -6,15 +6,16 @@ The model (`jesrange_model.sv`) describes the analog channel with the equations 
 |---|---|
 | receptor | two-pole loop s^2 + a s + a b: the pd node relaxes towards the light with the input pole a = I/(ut c_in), and the amplifier integrates it with amp_pole b, which does not follow the light. The output settles at gain ut ln(I/I_adapted) from its adapted level. |
 | photodiode in sleep | the pd node follows the light with the time constant c_in ut/(kappa I), so a scene that changes in sleep is partly seen at once on wake-up |
-| float in sleep | every output rises by float_rise (1 - exp(-t/float_time)) while the row's load and foot are cut, and the pd node follows it through C2. The loop brings the outputs back after wake-up. |
+| float in sleep | every output moves by float_rise (1 - exp(-t/float_time)) while the row is cut, and the pd node follows it through C2. The loop brings the outputs back after wake-up. With the slice input dummies the float is a few millivolts of either sign. |
+| leakage of vf | the charge that leaves vf moves the adapted level of every output at leak_rate (V/s, either sign), awake and asleep |
 | RESET (sb and sc high) | the receptor adapts to the present light at once |
-| ADAPT (sb high, sc low) | as ADAPT begins, the adapted level takes back a share of each output's standing error and moves the output by adapt_shift |
+| ADAPT (sb high, sc low) | as ADAPT begins, the adapted level takes back adapt_share of each output's standing error and moves the output by adapt_shift. The sequencer schedules ADAPT. |
 | wake restart | no row conducts until t_restart after the fall of sleep, while the slice tails and the row ends come back. A row then passes restart_share of its slice current at once and the rest with restart_time, as the rectifier lines that the slices kicked at wake-up return. |
 | restart surge | every row carries surge_current exp(-(t - surge_time)/surge_decay) from surge_time after the fall of sleep, as the slice tails come back and the slice outputs settle. It is the same in every row, so it picks no winner. |
 | focus slice | i = slice_gm max(0, abs((v_l + v_r)/2 - v_c) - slice_dead) + slice_i0, summed per row, with the edge pixels taking their one neighbour twice |
 | winner-take-all | win[k] rises for the largest row once it leads the next by the fraction wta_res and the word has held for wta_delay. Every bit is low in sleep, as the sleep-gated output of the cell is. |
 
-The receptors advance every 100 ns while awake and every 1 us in sleep. A control edge advances the state first, so each phase is integrated under its own mode. The ticks sit 25 ns off the 50 ns grid, so a testbench that samples on the grid never races them. A frame takes about 0.4 s of CPU.
+The receptors advance every 10 ns for the first 2 us after the wake, where the winner forms, every 100 ns for the rest of the awake time and every 1 us in sleep. A control edge advances the state first, so each phase is integrated under its own mode. The ticks fall at 25 ns plus a whole number of 10 ns steps, never on the 50 ns grid, so a testbench that samples on the grid never races them. A frame takes about 0.4 s of CPU.
 
 ## Scene
 
@@ -22,7 +23,7 @@ The photocurrent of each pixel is the real array `analog.iph[0:63]` in amps, ind
 
 ## Parameters
 
-The model reads a parameter file at time 0 from `+params=FILE`, or `model/params_tt.txt` without the plusarg. The file has one `name value` line per parameter in SI units, and `#` starts a comment. A missing file, a missing, unknown or repeated name, an unparsed line or a negative value stops the run with `$fatal`. Only slice_dead, slice_i0, wta_res, float_rise, restart_share and surge_current may be zero, and restart_share must not exceed 1.
+The model reads a parameter file at time 0 from `+params=FILE`, or `model/params_tt.txt` without the plusarg. The file has one `name value` line per parameter in SI units, and `#` starts a comment. A missing file, a missing, unknown or repeated name, an unparsed line or a negative value stops the run with `$fatal`. float_rise and leak_rate may take either sign. Only slice_dead, slice_i0, wta_res, float_rise, restart_share, t_restart, surge_current, surge_time, surge_decay and leak_rate may be zero, a surge_current above zero needs a surge_decay above zero, and restart_share must not exceed 1.
 
 | Name | Meaning |
 |---|---|
@@ -37,15 +38,16 @@ The model reads a parameter file at time 0 from `+params=FILE`, or `model/params
 | slice_i0 | zero-contrast current of one slice (A) |
 | wta_res | lead over the next row that a winner needs, as a fraction |
 | wta_delay | time a new winner word must hold before it reaches win (s) |
-| float_rise | rise of every receptor output through a sleep of unlimited length (V) |
+| float_rise | change of every receptor output through a sleep of unlimited length (V) |
 | float_time | time constant of that rise (s) |
 | restart_share | share of its slice current that a row passes at t_restart |
 | restart_time | time constant with which a row reaches its whole slice current after t_restart (s) |
 | surge_current | peak of the restart surge of every row (A) |
 | surge_time | time from the fall of sleep to that peak (s) |
 | surge_decay | time constant of the surge (s) |
+| leak_rate | rate at which the leakage of vf lowers every adapted level (V/s) |
 
-`model/params_tt.txt` comes from the model bench at tt, and its first line says so. Two optional plusargs set the ADAPT behaviour:
+`model/params_tt.txt` and `model/params_fast.txt` come from the model bench at tt and at fast, and their first line says so. Their next two comment lines give the ADAPT share and shift that the bench measured at the same corner, which `make` reads from the file named by `PARAMS` and passes to the model. Two optional plusargs set the ADAPT behaviour:
 
 | Plusarg | Default | Meaning |
 |---|---|---|
@@ -61,11 +63,13 @@ The model bench (`scripts/model_bench.tcl`, run with `signoff sim signoff/jesran
 | `receptor_steps.sp` | 10% steps on one row at 0.1, 1 and 5 nA | ut, c_in, amp_pole, gain |
 | `slice_sweep.sp` | one row's current against bar contrast, in RESET | kappa, slice_gm, slice_dead, slice_i0 |
 | `row_wake.sp` | the sharp row of the 3 m scene and a row without contrast through the full SLEEP and WAKE | float_rise, float_time, t_restart, restart_share, restart_time, surge_current, surge_time, surge_decay |
-| `wta_step.sp` | two winner-take-all cells under ramps and steps | wta_res, wta_delay |
+| `wta_step.sp` | eight winner-take-all cells, two of them under ramps and steps and six 5% below the second | wta_res, wta_delay |
+| `vf_leak.sp` | one row held awake in HOLD for 1 ms at 1 nA, the slope of every output from 0.7 to 1.15 ms | leak_rate (the mean slope), and its spread between pixels printed |
+| `adapt_share.sp` | one row through eight ADAPT cycles with a still object on one pixel (the body of `adapt_charge`) | the ADAPT share and shift written into the parameter file |
 
-In `row_wake.sp` the other six rows are lumped loads (`row_load.spice`) that keep their own focus slices, clamps, summer and winner-take-all cell, with their slice inputs on the mean output of the row without contrast. The wiring capacitance of the drawn row slice in the sign-off netlist is repeated on every load row (`row_tracks.spice` in the run folder), between its shared lines, buses, slice nodes and pixel outputs, with the pixel outputs on the common level. Both matter, because the slices kick the held rectifier lines in sleep and at wake-up, and the wiring couples the lines to each other, to the buses and to sleep. Gate loads alone bring the row ends back about 6 us early. The float and the surge come from the row without contrast, its mean output and its current before the restart. The restart comes from the ratio of the sharp row's current to the slice law on its own outputs, sampled every 0.25 us through WAKE.
+In `row_wake.sp` the other six rows are lumped loads (`row_load.spice`) that keep their own focus slices, clamps, summer and winner-take-all cell, with their slice inputs on the mean output of the row without contrast. The wiring capacitance of the drawn row slice in the sign-off netlist is repeated on every load row (`row_tracks.spice` in the run folder), between its shared lines, buses, slice nodes and pixel outputs, with the pixel outputs on the common level. Both matter, because the slices kick the held rectifier lines in sleep and at wake-up, and the wiring couples the lines to each other, to the buses and to sleep. Gate loads alone bring the row ends back about 6 us early. The float and the surge come from the row without contrast, its mean output and its current before the restart. The restart comes from the sharp row's lead over the row without contrast against the lead of their slice laws on their own outputs, sampled every 50 ns through the first 4 us of WAKE and every 0.25 us after, so the surge and the zero-contrast current, which both rows carry, cancel. The surge is taken from 0.2 us after the wake, past the spike that the edge itself couples into the rows.
 
-The model's wake-up runs with the ADAPT share of the extracted slice (5.5%) and with the awake window of the transistor run, which stops 45 us after wake-up while the first frame is in ADAPT. The bench prints the six times of both wake-ups and wake_error_pct on t_valid_us.
+The model's wake-up runs with the ADAPT share of `adapt_share.sp` at the same corner and with the awake window of the transistor run, which stops 45 us after wake-up while the first frame is in ADAPT. The bench prints the six times of both wake-ups and wake_error_pct on t_valid_us.
 
 ## Wake-up run
 
@@ -78,7 +82,7 @@ The model's wake-up runs with the ADAPT share of the extracted slice (5.5%) and 
 | sml_final_na | row 4's summed slice current at the end of WAKE (nA) |
 | valid | the valid flag after that latch |
 
-The figures come from `wake_measure.sv`, which samples the row current every 50 ns through WAKE and interpolates the crossings. It reads the valid flag 33.5 us after the fall of sleep, half a cycle after the latch, because a frame without ADAPT falls asleep again at 34 us. The awake window ends at the next sleep, or earlier with `+window_us=US` from the fall of sleep. The first frame after RESET adapts from 34.5 us after wake-up, and with the default ADAPT share of 1 every row loses its contrast there, so the word clears before the next sleep at 86 us and t_valid_us reads the whole window. `make -s model_wake` runs with the model bench's window and share (`+window_us=44.8 +adapt_share=0.055`), so it repeats the bench's model figures for the parameter file it is given. A window shorter than 33.5 us, a row current that is still zero at the end of WAKE, or a run that ends before the window closes stops with `$fatal`.
+The figures come from `wake_measure.sv`, which samples the row current every 50 ns through WAKE and interpolates the crossings. It reads the valid flag 33.5 us after the fall of sleep, half a cycle after the latch, because a frame without ADAPT falls asleep again at 34 us. The awake window ends at the next sleep, or earlier with `+window_us=US` from the fall of sleep. The first frame after RESET adapts from 34.5 us after wake-up, and with the default ADAPT share of 1 every row loses its contrast there, so the word clears before the next sleep at 86 us and t_valid_us reads the whole window. `make -s model_wake` runs with the model bench's window (`+window_us=44.8`) and the share of the parameter file, so it repeats the bench's model figures for the file it is given. A window shorter than 33.5 us, a row current that is still zero at the end of WAKE, or a run that ends before the window closes stops with `$fatal`.
 
 ## Records
 
@@ -88,12 +92,13 @@ The records are too long for the transistors. Each target writes a text file int
 |---|---|---|
 | `make record_distance` | the code latched at the first wake-up after the scene appears, for objects from 1.3 to 5.5 m in 5 cm steps (code 0 means no valid latch) | distance_m, code |
 | `make record_sleep` | t_valid of the wake-up run over WAKE and the latch (a 34 us window) for SLEEP lengths from 200 us to 2 ms in 100 us steps | sleep_us, t_valid_us |
-| `make record_still` | a still object at 3 m over 320 frames (about 75 ms), with ADAPT every 16 frames | frame, code, valid |
+| `make record_still` | a still object at 3 m over `FRAMES` frames (320 by default, about 75 ms) as the sequencer schedules ADAPT | frame, code, valid, shift_mv (the mean change of the 64 outputs since the first latch), sml_pct (the sharp row's current against the first latch) |
+| `make record_still_hot` | the same over 4300 frames (just over 1 s) with `model/params_fast.txt` (ff, 1.98 V, 70 C), into `still_hot.txt`, about 30 CPU-minutes | as `record_still` |
 
-`record_still` passes `ADAPT_SHIFT` (1 mV) and `ADAPT_SHARE` (5.5%, the share of the extracted slice) to the model. You can override `PARAMS`, `ADAPT_SHIFT` and `ADAPT_SHARE` on the make command line.
+The records pass the ADAPT share and shift of the parameter file to the model. You can override `PARAMS`, `FRAMES`, `ADAPT_SHIFT` and `ADAPT_SHARE` on the make command line.
 
 ## Limits of the model
 
 The model has no mismatch and no noise, so a row wins on any lead above wta_res, however small its current. A still object therefore stays visible in the model long after its response would drop below the row offset of the transistors, and even a full ADAPT leaves a residue of a few tenths of a millivolt that still wins. RESET adapts the receptors at once, while the transistors need most of the 200 cycles. A uniform adapt_shift moves every output alike and cancels in the slices, so it changes no code in the model.
 
-The float in sleep is common to every output, so it cancels in the slices, and the wake time of the model hardly depends on the SLEEP length. The transistor outputs also take a kick of about 12 mV that alternates between odd and even columns, whose vo lines run on separate tracks, when sleep rises, and lose it again when sleep falls. The model leaves it out. The restart parameters are fitted for a full SLEEP, after which the row ends and the held rectifier lines start far from their awake values, so a much shorter SLEEP may restart sooner in the transistors than in the model. The restart share is one law for every slice, while in the transistors the two halves of the class-AB rectifier come back with their own lines (vrp and vrn). When the slice tails come back, the transistor rows also lose part of their contrast and then regain it more slowly than the model's loop does, so the model's sharp row reaches half its final current early at tt and slow. The model has no term for this.
+The float in sleep and the leakage drift are common to every output, so they cancel in the slices, and the wake time of the model hardly depends on the SLEEP length. The spread of the leakage between pixels, which the transistors turn into a row offset at 70 C, is printed by `vf_leak.sp` but not modelled. The transistor outputs also take a kick of about 12 mV that alternates between odd and even columns, whose vo lines run on separate tracks, when sleep rises, and lose it again when sleep falls. The model leaves it out. The restart parameters are fitted for a full SLEEP, after which the row ends and the held rectifier lines start far from their awake values, so a much shorter SLEEP may restart sooner in the transistors than in the model. The restart share is one law for every slice, while in the transistors the two halves of the class-AB rectifier come back with their own lines (vrp and vrn). When the slice tails come back, the transistor rows also lose part of their contrast and then regain it more slowly than the model's loop does, so the model's sharp row reaches half its final current early at tt and slow. The model has no term for this.
