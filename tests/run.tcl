@@ -177,11 +177,15 @@ check "a run that ends asleep gives no held figure" {![dict exists $asleep lines
 
 # Check the supply averages and their signs
 puts "tests: supply measure"
-set supply [measure measure_supply.sp supply {}]
+set supply [measure measure_supply.sp supply {@end@ 60u}]
 check "awake current reads 45 uA" {[near $supply active_ua 45 0.01]}
 check "sleep current reads 0.1 uA" {[near $supply sleep_ua 0.1 0.001]}
 check "IBIAS reads 1 uA" {[near $supply ibias_ua 1 0.001]}
-check "IBIAS pin reads 0.7 V" {[near $supply ibias_pin_sleep_v 0.7 0.001] && [near $supply ibias_pin_awake_v 0.7 0.001]}
+check "IBIAS pin reads 0.8 V asleep and 0.7 V awake" {[near $supply ibias_pin_sleep_v 0.8 0.001] && [near $supply ibias_pin_awake_v 0.7 0.001]}
+set asleep [measure measure_supply.sp supply_asleep {@end@ 20u}]
+check "a run that ends asleep gives no supply figure" {![dict exists $asleep sleep_ua] && ![dict exists $asleep active_ua] && ![dict exists $asleep ibias_ua]}
+set short [measure measure_supply.sp supply_short {@end@ 50u}]
+check "a run that ends before the latch gives no supply figure" {![dict exists $short sleep_ua] && ![dict exists $short active_ua] && ![dict exists $short ibias_pin_awake_v]}
 
 # Check the extremes of the row in both orders
 puts "tests: row operating-point measure"
