@@ -4,13 +4,16 @@ namespace eval row_end {
     # Devices by row, bottom up: name, model, w, l, left diffusion, gate, right diffusion
     variable rows {
         {n
-            {bus1 nfet_01v8 2 8 vssa gate1 bus1}
-            {copy1 nfet_01v8 2 8 vssa gate1 copy1}
-            {floor2 nfet_01v8 2 8 vssa vfn bus2}
+            {bus1 nfet_01v8 2 8 vssa gate1 bus1_d}
+            {bus1_cut nfet_01v8 1 0.15 bus1_d sleep_n bus1}
+            {copy1 nfet_01v8 2 8 vssa gate1 copy1_d}
+            {copy1_cut nfet_01v8 1 0.15 copy1_d sleep_n copy1}
+            {floor2 nfet_01v8 2 8 vssa vfn floor2}
             {sum_floor2 nfet_01v8 2 8 vssa vfn copy2}
         }
         {n
-            {tail2 nfet_01v8 2 4 vssa vtn tail2}
+            {tail2 nfet_01v8 2 4 vssa vtn tail2_src}
+            {tail2_cut nfet_01v8 0.42 0.5 tail2_src sleep_n tail2}
             {cascode1 nfet_01v8 2 1 copy1 vref2 sum}
             {cascode3 nfet_01v8 2 1 sum vref2 turned}
             {turned nfet_01v8 2 8 turned turn vssa}
@@ -18,6 +21,8 @@ namespace eval row_end {
             gap
             {M1 nfet_01v8_lvt 2 1 vssa vc sml}
             {M2 nfet_01v8_lvt 2 1 vc sml mirror}
+            gap
+            {floor2_cut nfet_01v8 0.42 0.5 floor2 sleep_n bus2}
         }
         {n
             {mirror1 nfet_01v8 1 4 load1 load1 vssa}
@@ -29,20 +34,19 @@ namespace eval row_end {
             {M6 nfet_01v8 0.42 1 vssa compare compare_n}
             {M8 nfet_01v8 1 0.15 vssa compare_n win}
             {M9 nfet_01v8 1 0.15 win sleep vssa}
-            {sleep1 nfet_01v8 0.42 0.15 gate1 sleep vssa}
             {sleep_n nfet_01v8 0.42 0.15 vssa sleep sleep_n}
             {asleep_n nfet_01v8 0.42 0.15 vssa sleep_n asleep}
         }
         {p
-            {tail1 pfet_01v8 2 4 vdda vtp tail1}
+            {tail1 pfet_01v8 2 4 vdda vtp tail1_src}
+            {tail1_cut pfet_01v8 0.42 0.5 tail1_src sleep tail1}
             {sense1 pfet_01v8 1 4 tail1 bus1 load1}
             {refer1 pfet_01v8 1 4 tail1 vref1 gate1}
-            {floor1 pfet_01v8 2 8 vdda vfp bus1}
+            {floor1 pfet_01v8 2 8 vdda vfp floor1}
+            {floor1_cut pfet_01v8 0.42 0.5 floor1 sleep bus1}
             {sum_floor1 pfet_01v8 2 8 vdda vfp copy1}
-            {M7 pfet_01v8 0.42 1 vdda compare compare_n}
             {M10 pfet_01v8 2 0.15 win compare_n stack}
             {M11 pfet_01v8 2 0.15 stack sleep vdda}
-            {sleep_p pfet_01v8 0.84 0.15 vdda sleep sleep_n}
         }
         {p
             {sum_dummy1 pfet_01v8_lvt 4 4 sum sum sum}
@@ -55,6 +59,8 @@ namespace eval row_end {
             {cascode2 pfet_01v8_lvt 4 1 copy2 vref1 turn}
             gap
             {asleep_p pfet_01v8 0.84 0.15 vdda sleep_n asleep}
+            {M7 pfet_01v8 0.42 1 vdda compare compare_n}
+            {sleep_p pfet_01v8 0.84 0.15 vdda sleep sleep_n}
         }
         {p
             {bus2_a pfet_01v8_lvt 4 2 bus2 gate2 vdda}
@@ -77,12 +83,12 @@ namespace eval row_end {
     # Metal-2 levels of each channel, bottom up. The channel under a row takes the
     # diffusions of the row and the channel over it takes the gates.
     variable channels {
-        {{vtp vtn vref2 bus2 vdda vbn_wta bus1 vssa vfp vref1 asleep sleep vfn sleep_n} {copy1 copy2}}
-        {{gate1 vfn} {vssa sml} {tail2 turn mirror} {copy1 vc} {sum} {turned}}
-        {{vtn vref2 turn vc} {sml} {load1 load2 win} {vssa} {gate2 compare sleep_n} {tail2 compare_n} {gate1 asleep}}
-        {{vref2 vbn_wta sleep} {bus2 compare} {load1 compare_n} {sleep_n} {vdda} {tail1 copy1 stack} {gate1 win} {bus1}}
-        {{vtp bus1 compare sleep} {vref1 compare_n} {vfp} {sum copy2 asleep} {vdda} {drain} {turn} {sml}}
-        {{sum vref1 sleep_n} {bus2 mirror} {vdda} {copy2} {load2 compare} {gate2}}
+        {{vtp vtn vref2 bus2 vdda vbn_wta bus1 vssa vfp vref1 asleep sleep vfn sleep_n} {copy1 copy2} {bus1_d copy1_d floor2}}
+        {{sleep_n} {gate1 vfn} {bus2} {vssa sml} {tail2_src tail2 turn} {copy1 vc} {sum floor2} {turned mirror}}
+        {{vtn sleep_n} {vref2 turn vc} {sml} {load1 load2 win} {vssa} {gate2 compare} {tail2 compare_n} {gate1 asleep}}
+        {{vref2 vbn_wta sleep} {bus2 compare} {load1 compare_n} {tail1_src floor1 sleep_n} {vdda} {tail1 copy1 stack} {gate1 win} {bus1}}
+        {{vtp sleep} {bus1 compare_n} {vref1} {vfp} {sum copy2 asleep sleep_n} {vdda} {drain} {turn} {sml}}
+        {{sum vref1 sleep_n} {load2 compare} {bus2 mirror} {vdda} {copy2 sleep} {gate2}}
         {{gate2 mirror} {load2 sleep_n}}
     }
 
@@ -101,6 +107,7 @@ namespace eval row_end {
         load2      15.15
         mirror     28.95
         null1      12.2
+        floor2     33.6
         null2      25.4
         sleep      35.55
         sleep_n    38.2
