@@ -20,6 +20,7 @@ namespace eval pixel {
     variable amplifier_cut {0.42 1}
     variable amplifier_dummy {1 2}
     variable tail_cut {1 0.5}
+    variable input_dummy {1 0.4}
 
     variable x0 0
     variable y0 0
@@ -486,6 +487,7 @@ proc pixel::stub {x y_top track} {
 # Metal 1 runs vertically and metal 2 horizontally in the slice, so no two of its nets cross on one layer.
 proc pixel::slice {} {
     variable tail_cut
+    variable input_dummy
     set bottom 21.0
 
     # Place the input row, gates at the bottom
@@ -497,6 +499,30 @@ proc pixel::slice {} {
     foreach x {0.8 17.8} {
         rect m1 [expr {$x + 0.03}] 21.05 [expr {$x + 2.55}] 21.44
     }
+
+    # Hang a charge dummy from the gate contact of every input, the centre one split in two.
+    # Each dummy's poly runs down from its own input's gate pad, so vo gains no wire and the
+    # four dummies keep the centroid of the inputs.
+    lassign $input_dummy w l
+    set high 20.6
+    set low [expr {$high - $w}]
+    set join 19.135
+    foreach x {5.49 8.89 12.29 15.69} {
+        rect poly [expr {$x - $l / 2.0}] [expr {$low - 0.13}] [expr {$x + $l / 2.0}] 21.0
+        rect nfetlvt [expr {$x - $l / 2.0}] $low [expr {$x + $l / 2.0}] $high
+        foreach side {-1 1} {
+            set edge [expr {$x + $side * $l / 2.0}]
+            set outer [expr {$edge + $side * 0.29}]
+            rect ndiff [expr {min($edge, $outer)}] $low [expr {max($edge, $outer)}] $high
+            set contact [expr {$edge + $side * 0.145}]
+            rect ndiffc [expr {$contact - 0.085}] [expr {$low + 0.06}] [expr {$contact + 0.085}] [expr {$high - 0.06}]
+            rect li [expr {$contact - 0.085}] [expr {$join - 0.085}] [expr {$contact + 0.085}] [expr {$high - 0.06 + 0.08}]
+        }
+    }
+
+    # Join the dummy diffusions on local interconnect to the sleep_n stub of the tail cut
+    hwire li $join [expr {5.49 - $l / 2.0 - 0.23}] 17.39 0.17
+    mcon 17.39 $join
 
     # Join the centre gates and take them to vo on metal 2
     rect m1 9.87 21.05 11.31 21.28
