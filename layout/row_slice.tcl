@@ -6,9 +6,11 @@ source [file join $root layout pixel.tcl]
 source [file join $root layout row_end.tcl]
 
 # Start the top cell in the build folder
+# Remove the last GDS first, because Magic goes on after a script error and would leave it standing.
 set out [file join $root build layout]
 file mkdir $out
 cd $out
+file delete -force row_slice.gds
 drc off
 snap internal
 cellname rename (UNNAMED) row_slice
