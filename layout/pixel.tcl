@@ -374,9 +374,18 @@ proc pixel::loads {} {
     rect m1 17.33 49.6 17.56 50.74
 
     # vbp out to its trunk
-    hwire m1 46.75 18.3 22.3
-    via1 22.3 46.75
-    vwire m2 22.3 18.79 46.75 0.3
+    # Keep the trunk 1.7 um clear of the sb line: at 0.2 um it took 29 fF of sb a row, and the fall
+    # of sb one cycle before sleep left the held line 13 mV off at the latch.
+    hwire m1 46.75 18.3 24.52
+    via1 24.52 46.75
+    vwire m2 24.52 18.79 46.75 0.3
+
+    # Shield the trunk from the sb line with a metal-2 line on the grounded metal-3 fill.
+    # Run it up to the T-switch, so that it screens the vcas trunk from sb too.
+    vwire m2 23.66 19.9 53.5 0.3
+    foreach y {27.8 36.3 44.8 53.0} {
+        via2 23.66 $y
+    }
 
     # Cut right of the load_2 drain, in an extension of the load well.
     # The pfet cell is centred on its well, so its diffusion lands 0.085 um below the point given.
@@ -696,7 +705,7 @@ proc pixel::stubs {} {
     }
 
     # Change the receptor lines to metal 1 above the band
-    foreach {x track} [list 0.5 vdda $tap_vo $own 19.9 sc 22.805 sb 20.465 sb_n 22.3 vbp \
+    foreach {x track} [list 0.5 vdda $tap_vo $own 19.9 sc 22.805 sb 20.465 sb_n 24.52 vbp \
                            27.9 vcas 28.6 sleep_n 29.3 asleep] {
         via1 $x 18.95
         stub $x 18.95 $track
@@ -706,6 +715,10 @@ proc pixel::stubs {} {
     stub $tap_vl 21.28 $other
     stub $tap_vr 21.28 $other
     stub 2.09 21.28 vssa
+
+    # Shield the vrn stub from the sb stub across the band with a grounded one between them.
+    # Without it the fall of sb one cycle before sleep kicked the held vrn line by about 45 mV.
+    stub 23.4 20.9 vssa
 }
 
 # Draw one column with its lower-left corner at (x, y) um
