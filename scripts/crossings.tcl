@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set config sim/crossings.toml
 set corners {cold_slow hot_fast_low ss_low_rc ff_high_rc}
-set benches {receptor_loop row_op row_sml clamp_loop step startup adapt_charge supply scene_3m0}
+set benches {receptor_loop row_op row_sml clamp_loop step startup adapt_charge retention wake_held supply scene_3m0}
 set jobs 6
 set out build/crossings
 file mkdir $out

@@ -453,8 +453,8 @@ proc restart_error {samples ratios delay tau} {
 # Share of the slice law that a row passes after wake-up
 # Samples the sharp row's lead over the row without contrast against the lead of their slice laws,
 # every 0.05 us through the first 4 us of WAKE and every 0.25 us after, so a surge common to both
-# rows and their zero-contrast current cancel. Samples where the laws differ by less than a tenth
-# of their difference at the end of WAKE are left out. The share is zero before t_restart and
+# rows and their zero-contrast current cancel. Samples where the laws differ by less than 2% of
+# their difference at the end of WAKE are left out. The share is zero before t_restart and
 # 1 - (1 - s) exp(-(t - t_restart) / restart_time) after it. t_restart and restart_time are searched
 # on a grid of 0.1 us and 0.1 decade, then within half a microsecond of the best pair on 0.02 us
 # (0.1 us past the first 4 us) and on 0.05 decade, and the step s that each pair leaves is found by
@@ -492,7 +492,7 @@ proc restart_fit {times sleep sharp_current sharp flat_current flat supply gm de
     set ratios {}
     foreach entry $leads {
         lassign $entry offset law_lead lead
-        if {$law_lead >= 0.1 * $final} {
+        if {$law_lead >= 0.02 * $final} {
             lappend samples $offset
             lappend ratios [expr {$lead / $law_lead}]
         }

@@ -1,4 +1,4 @@
-Eight winner-take-all cells under slow ramps and fast steps of two row currents
+Two winner-take-all cells under slow ramps and fast steps of their row currents
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -7,7 +7,6 @@ Eight winner-take-all cells under slow ramps and fast steps of two row currents
 * 0 to 400 us: A ramps from 0.8 to 1.25 i_row against B at i_row
 * 400 to 800 us: B ramps the same way against A at i_row
 * 900 us: A steps from 0.5 to 2 i_row, and at 950 us back, so B wins
-* The other six cells stay at 0.95 i_row throughout.
 .param i_row=0.5u edge=10n
 
 * Supplies
@@ -32,28 +31,6 @@ Vb in_b_source in_b 0
 
 Xcell_a in_a vc win_a sleep vbn_wta vdda 0 wta_cell
 Xcell_b in_b vc win_b sleep vbn_wta vdda 0 wta_cell
-
-* The other six rows, 5% below B
-* A winner must take the common current from all seven others, which needs a lead over the next
-* row far above the lead that two cells alone need.
-Irow3 vdda in_row3 {0.95*i_row}
-Xcell_row3 in_row3 vc win_row3 sleep vbn_wta vdda 0 wta_cell
-Cwin_row3 win_row3 0 5f
-Irow4 vdda in_row4 {0.95*i_row}
-Xcell_row4 in_row4 vc win_row4 sleep vbn_wta vdda 0 wta_cell
-Cwin_row4 win_row4 0 5f
-Irow5 vdda in_row5 {0.95*i_row}
-Xcell_row5 in_row5 vc win_row5 sleep vbn_wta vdda 0 wta_cell
-Cwin_row5 win_row5 0 5f
-Irow6 vdda in_row6 {0.95*i_row}
-Xcell_row6 in_row6 vc win_row6 sleep vbn_wta vdda 0 wta_cell
-Cwin_row6 win_row6 0 5f
-Irow7 vdda in_row7 {0.95*i_row}
-Xcell_row7 in_row7 vc win_row7 sleep vbn_wta vdda 0 wta_cell
-Cwin_row7 win_row7 0 5f
-Irow8 vdda in_row8 {0.95*i_row}
-Xcell_row8 in_row8 vc win_row8 sleep vbn_wta vdda 0 wta_cell
-Cwin_row8 win_row8 0 5f
 
 * Common node current I_C and wire
 Xic1 vc vbn_wta 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

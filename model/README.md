@@ -63,7 +63,7 @@ The model bench (`scripts/model_bench.tcl`, run with `signoff sim signoff/jesran
 | `receptor_steps.sp` | 10% steps on one row at 0.1, 1 and 5 nA | ut, c_in, amp_pole, gain |
 | `slice_sweep.sp` | one row's current against bar contrast, in RESET | kappa, slice_gm, slice_dead, slice_i0 |
 | `row_wake.sp` | the sharp row of the 3 m scene and a row without contrast through the full SLEEP and WAKE | float_rise, float_time, t_restart, restart_share, restart_time, surge_current, surge_time, surge_decay |
-| `wta_step.sp` | eight winner-take-all cells, two of them under ramps and steps and six 5% below the second | wta_res, wta_delay |
+| `wta_step.sp` | two winner-take-all cells under ramps and steps | wta_res, wta_delay |
 | `vf_leak.sp` | one row held awake in HOLD for 1 ms at 1 nA, the slope of every output from 0.7 to 1.15 ms | leak_rate (the mean slope), and its spread between pixels printed |
 | `adapt_share.sp` | one row through eight ADAPT cycles with a still object on one pixel (the body of `adapt_charge`) | the ADAPT share and shift written into the parameter file |
 
