@@ -336,12 +336,6 @@ proc row_end::draw {x0 y0} {
     rect nwell [expr {$left - 0.18}] [expr {[dict get $level_y 3 vdda] - 0.6}] \
         [expr {$right + 0.18}] [lindex $row_top end]
 
-    # Place the compensation capacitors over the band
-    foreach name {cc1 cc2} x {0.6 13.8} {
-        point $x 0.3
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 end_$name w 10 l 10
-    }
-
     # Place the nulling resistors as four 25 um segments each, turned to lie along x
     set heads {}
     for {set segment 0} {$segment < 8} {incr segment} {
@@ -362,6 +356,16 @@ proc row_end::draw {x0 y0} {
         rect metal1 [expr {$x - 0.4}] [expr {$y - 0.125}] [expr {$x + 0.4}] [expr {$y + 1.025}]
     }
 
+    # Place the compensation capacitors above the resistors
+    # Keep them off the band: over it their bottom plates took about 0.75 fF from every track,
+    # and the nulling nodes swing at wake while the held lines are back on their masters.
+    set cap_y [expr {$channel_top + 0.9 * 8 + 1.6}]
+    foreach name {cc1 cc2} x {0.6 13.8} {
+        point $x $cap_y
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 end_$name w 10 l 10
+    }
+    set cap_centre [expr {$cap_y + 5.2}]
+
     # Run the resistor ends to their spines
     foreach {segment net} {0 null1 3 bus1 4 null2 7 bus2} {
         set x [lindex $heads [expr {3 * $segment}]]
@@ -372,14 +376,14 @@ proc row_end::draw {x0 y0} {
         dict set level_y 7 $net $y
     }
 
-    # Draw the spines, on metal 4 from the capacitor plates and on metal 3 otherwise
+    # Draw the spines, on metal 4 up to the capacitor plates and on metal 3 otherwise
     dict for {net x} $spines {
         set ys [lsort -real [dict values [dict map {channel nets} $level_y {
             if {![dict exists $nets $net]} continue
             dict get $nets $net
         }]]]
         if {$net in {gate1 gate2 null1 null2}} {
-            rect metal4 [expr {$x - 0.15}] 5.0 [expr {$x + 0.15}] [lindex $ys end]
+            rect metal4 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] $cap_centre
             foreach y $ys {
                 via via3 $x $y
                 via via2 $x $y
