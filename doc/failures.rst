@@ -424,6 +424,31 @@ fell 6 to 18 mV in sleep at fast, with 1/1 um by 59 mV, and the dummies are
 -6.7 and +7.2 mV at fast, tt and slow, and the whole-channel float 11.7 mV at
 fast and 7.2 mV at slow (``wake_held``, schematic).
 
+Model restart fitted through the wake-up surge
+----------------------------------------------
+
+With the bias lines held and every slice cut at its tail, the transistor
+channel wakes up in 0.69 us at tt, 0.78 us at fast and 1.64 us at slow
+(``model``, schematic), against about 14 us before. The model then woke up
+38% early at tt. Its restart came from the sharp row's current over its slice
+law, and in the first 0.5 us both rows carry a surge of up to 2.9 uA that the
+law does not have, so the fit read an immediate restart. The model also
+stepped every 100 ns, a seventh of the whole wake-up.
+
+Three changes were tried. A two-cell winner-take-all bench with six more
+cells 5% below the second gave a smaller resolution (0.05% against 0.1%), and
+was dropped. A restart fitted to the lead in amps, which weighs lightly the
+samples where the laws hardly differ, left the model 32% early at tt and 35%
+late at slow. The restart is now fitted to the sharp row's lead over the flat
+row against the lead of their slice laws, on samples every 50 ns through the
+first 4 us of WAKE where the laws lead by at least 2% of their final lead, so
+the surge and the zero-contrast current cancel, and the model steps every
+10 ns through the first 2 us after the wake. The model then wakes up 2.9%
+late at tt and 10.8% late at fast, but 34.7% late at slow (``model``,
+schematic), where the slice law's dead zone of 5.45 mV holds the model's rows
+level until the contrast passes it, while the transistor rows, whose
+rectifiers have a soft knee, lead by 3% at half of it.
+
 Open failures
 -------------
 

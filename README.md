@@ -27,43 +27,6 @@ channel wakes already adapted.
                        code[7:0], valid, miss
 ```
 
-## Getting started
-
-```
-make channel     # whole channel on the 3 m scene at typical, prints the code
-make check       # the project's tests and signoff run on each configuration
-```
-
-`.ci/run` installs what the project needs and runs `make check`. The tools
-are ngspice with XSPICE and d_cosim, Icarus Verilog, Tcl, make, Magic and
-Netgen for the layout, KLayout, and the OpenROAD flow for the sequencer. The project also needs `signoff`, the
-sign-off command of this machine, which runs every bench at its corners and
-holds each figure to the specification. Its last line is the verdict: only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`.
-
-Other targets:
-
-| Target | What it does |
-|---|---|
-| `make sim BENCH=wake CORNER=slow` | runs one bench at one corner |
-| `make scenes` | rebuilds the scenes from `scripts/scene.tcl` into `build/scenes` |
-| `make cases` | refreshes the committed scenes in `tests/cases` |
-| `make rtl` | builds the sequencer for co-simulation |
-| `make logic` | runs the sequencer's self-checking testbench |
-| `make logic_reset` | runs the reset test of the sequencer |
-| `make flow` | builds the sequencer on sky130_fd_sc_hd and times it |
-| `make tests` | runs the project's own tests |
-| `make layout` | draws the row slice into `build/layout/row_slice.gds` |
-| `make picture` | draws `doc/row_slice.png` from the layout |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges (results in `doc/crossings.rst`) |
-| `make offset200` | runs the row offset with 200 mismatch samples at tt |
-| `make model_wake` | runs the real-number model on the wake-up of the `wake` bench (`PARAMS=FILE` picks the parameters) |
-| `make logic_bench` | runs the self-checking sequencer bench around the model |
-| `make record_distance`, `record_sleep`, `record_still` | write the model's long records into `build/records` |
-| `make record_points` | runs the transistor wake-up after a 1 ms SLEEP at tt, a point of the sleep record |
-| `make datasheet` | draws the plots of `doc/datasheet.rst` (installs gnuplot-nox as root) |
-
 ## Results
 
 Every figure in the extracted and model columns comes from the `signoff run`
@@ -137,6 +100,76 @@ SLEEP from 200 us to 2 ms, against 14.4 us on the transistors after both
 stays latched for 320 frames with ADAPT every 16 frames, which the model,
 having no mismatch, shows more kindly than the transistors would.
 
+## Getting started
+
+```
+make channel     # whole channel on the 3 m scene at typical, prints the code
+make check       # the project's tests and signoff run on each configuration
+```
+
+`.ci/run` installs what the project needs and runs `make check`. The tools
+are ngspice with XSPICE and d_cosim, Icarus Verilog, Tcl, make, Magic and
+Netgen for the layout, KLayout, and the OpenROAD flow for the sequencer. The project also needs `signoff`, the
+sign-off command of this machine, which runs every bench at its corners and
+holds each figure to the specification. Its last line is the verdict: only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make sim BENCH=wake CORNER=slow` | runs one bench at one corner |
+| `make scenes` | rebuilds the scenes from `scripts/scene.tcl` into `build/scenes` |
+| `make cases` | refreshes the committed scenes in `tests/cases` |
+| `make rtl` | builds the sequencer for co-simulation |
+| `make logic` | runs the sequencer's self-checking testbench |
+| `make logic_reset` | runs the reset test of the sequencer |
+| `make flow` | builds the sequencer on sky130_fd_sc_hd and times it |
+| `make tests` | runs the project's own tests |
+| `make layout` | draws the row slice into `build/layout/row_slice.gds` |
+| `make picture` | draws `doc/row_slice.png` from the layout |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (results in `doc/crossings.rst`) |
+| `make offset200` | runs the row offset with 200 mismatch samples at tt |
+| `make model_wake` | runs the real-number model on the wake-up of the `wake` bench (`PARAMS=FILE` picks the parameters) |
+| `make logic_bench` | runs the self-checking sequencer bench around the model |
+| `make record_distance`, `record_sleep`, `record_still` | write the model's long records into `build/records` |
+| `make record_points` | runs the transistor wake-up after a 1 ms SLEEP at tt, a point of the sleep record |
+| `make datasheet` | draws the plots of `doc/datasheet.rst` (installs gnuplot-nox as root) |
+
+## Integration
+
+The channel is the subcircuit `jesrange` in `circuits/jesrange.spice`, with
+the sequencer `jesrange_seq` in `rtl/jesrange_seq.sv` beside it. You supply
+the following around them.
+
+| Item | What the channel expects | Where the benches model it |
+|---|---|---|
+| VDDA, VSSA | 1.62 to 1.98 V, the analog supply of every block | `benches/channel_body.spice` |
+| VDDD, VSSD | the logic supply of the sequencer and of the pin buffers, at the level of VDDA | same |
+| Pin buffers | `sleep`, `boost`, `sb` and `sc` driven from the sequencer by a kit buffer each (`sky130_fd_sc_hd__buf_2` in the benches) on VDDD | `benches/sequencer.spice` |
+| IBIAS | 1 uA sunk into the pin from a source of your own, which must comply down to about 0.6 V (0.640 to 0.682 V asleep and awake) | `supply` prints the pin voltage |
+| Clock | 1 MHz into the sequencer | the benches' digital clock source |
+| win[7:0] | the winner word, read by the sequencer's two-flop synchroniser | 5 fF a line |
+
+The VDDD and VSSD pins of `jesrange` connect to nothing inside the analog
+top. They are there so that the channel and its sequencer share one port
+list, and the sequencer and the four buffers are placed by you on that
+supply.
+
+The scenes assume the optics of the architecture: a 50 mm lens at f/1.8
+(27.8 mm aperture), a 30 um pixel pitch along each row, and a sensor plane
+tilted 45 degrees about an axis through the focal point, with row k placed
+where the lens focuses 1.5 m + 0.5 m (k - 1). The object is a bar chart of
+10% contrast whose image has a period of 2 pixels, on a background of 1 nA a
+pixel. Other optics change the blur of each row and must be run through
+`scripts/scene.tcl` before the code can be trusted.
+
+Every bench is run through `signoff sim` (or `make sim`), not bare ngspice.
+The command substitutes the extracted row slice or the schematic, the kit
+models of the corner and the buffers' netlists, and reads the figures that
+the deck prints.
+
 ## Layout
 
 ![Row slice](doc/row_slice.png)
@@ -189,17 +222,26 @@ the way, with their causes and fixes, are in `doc/failures.rst`.
 ### Power-down and wake-up
 
 In sleep the sequencer sets `sleep`, and the switches rest in HOLD (`sb` low,
-`sc` high), so vf is isolated. The bias lines of the receptor load and
-cascode and of the rectifier replicas carry 9 to 72 nA and up to 9 pF of gates,
-so they are held by their own gate capacitance through sleep, and only their
-vbp and vcas masters keep running through sleep as diodes on their own
-nodes, so nothing is dumped on the held lines when their pass switches close
-at wake-up. IBIAS stays in its master, so the pin voltage does not move. Each
-row cuts its receptor branches with one switch above the loads and one below
-the amplifiers, the bus clamps turn their output devices off, and the other
-lines go to their off rail. The receptor
-outputs float while the branches are cut and have not fully returned when the
-code is latched (see the results), which is open.
+`sc` high), so vf is isolated. Nothing in a row conducts in sleep, and every
+bias line keeps its charge on its own gates:
+
+- Each receptor is cut at the drain of its load pair and at the drain of its
+  amplifier, so the held vbp and vcas lines never see a moving source and no
+  path carries more than a few picoamps into vo. A dummy gate on pd takes back
+  the amplifier's channel charge when the cut closes at wake-up.
+- Each focus slice is cut at its tail, so vtail is held like vbp. Its tail
+  node then floats up to the inputs and their channels empty, and a dummy
+  nfet on every slice input, whose diffusions sit on `sleep_n`, takes that
+  charge back, so vo stays within a few millivolts through sleep.
+- Each bus clamp is cut at the drains of its tails, bus devices, copies and
+  floors.
+- The vbp and vcas masters keep running through sleep as diodes on their own
+  nodes. Every other master stops, and its line is held behind a T-shaped
+  pass whose middle is parked on the off rail. The line side closes at
+  `ready`, about 3 us after the wake, and the rectifier lines vrn and vrp close
+  at `ladder_up`, once the bus reference ladder (10 uA, cut in sleep) is back.
+
+IBIAS stays in its master through sleep, so the pin voltage hardly moves.
 
 ### Sequencer
 
