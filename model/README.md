@@ -101,4 +101,4 @@ The records pass the ADAPT share and shift of the parameter file to the model. Y
 
 The model has no mismatch and no noise, so a row wins on any lead above wta_res, however small its current. A still object therefore stays visible in the model long after its response would drop below the row offset of the transistors, and even a full ADAPT leaves a residue of a few tenths of a millivolt that still wins. RESET adapts the receptors at once, while the transistors need most of the 200 cycles. A uniform adapt_shift moves every output alike and cancels in the slices, so it changes no code in the model.
 
-The float in sleep and the leakage drift are common to every output, so they cancel in the slices, and the wake time of the model hardly depends on the SLEEP length. The spread of the leakage between pixels, which the transistors turn into a row offset at 70 C, is printed by `vf_leak.sp` but not modelled. The transistor outputs also take a kick of about 12 mV that alternates between odd and even columns, whose vo lines run on separate tracks, when sleep rises, and lose it again when sleep falls. The model leaves it out. The restart parameters are fitted for a full SLEEP, after which the row ends and the held rectifier lines start far from their awake values, so a much shorter SLEEP may restart sooner in the transistors than in the model. The restart share is one law for every slice, while in the transistors the two halves of the class-AB rectifier come back with their own lines (vrp and vrn). When the slice tails come back, the transistor rows also lose part of their contrast and then regain it more slowly than the model's loop does, so the model's sharp row reaches half its final current early at tt and slow. The model has no term for this.
+The float in sleep and the leakage drift are common to every output, so they cancel in the slices, and the wake time of the model hardly depends on the SLEEP length. The spread of the leakage between pixels, which the transistors turn into a row offset at 70 C, is printed by `vf_leak.sp` but not modelled. The transistor outputs also take a kick of about 12 mV that alternates between odd and even columns, whose vo lines run on separate tracks, when sleep rises, and lose it again when sleep falls. The model leaves it out. With the bias lines held through sleep the rows come back within a microsecond, so the wake-up is set by the first microsecond of WAKE, where every row carries a surge of up to a few microamps and the sharp row's lead grows from the contrast that the receptors regain. The restart and the surge are fitted for a full SLEEP. The slice law has a hard dead zone, while the transistor rectifiers have a soft knee and give a lead of a few nanoamps below it, so where the dead zone is largest (5.45 mV at slow) the model's rows stay level longer than the transistor rows do. The transistor times to 10% and 50% of the sharp row's final current fall inside the surge, a few tens of nanoseconds after the wake, so they are printed beside the model's but tell little.
