@@ -189,16 +189,20 @@ Xr_mid xr vref1 vssa sky130_fd_pr__res_high_po w=0.35 l=40
 * 0.35 x 50.2: 0.5 V at 10 uA, vref1 at 0.5 V
 Xr_bottom vref1 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50.2
 
-* Rectifier replicas at the rest voltage xr, 9 nA at nine times the width
+* Rectifier replicas at the rest voltage xr, 0.1 uA at a hundred times the width
 * of the slice device: the same current density as 1 nA in the slice
+* Run the replicas at 0.1 uA, not 9 nA. The lines come back from their float in sleep only as
+* fast as the replica's own current charges them, and at 9 nA vrn was still 6 to 7 mV high 5 us
+* after the wake on the extracted array. Take the currents from vtp_d and vbn_wta, which restart
+* at wake anyway: copies on vbp_d and vamp kicked the vbp and vcas masters as the replicas came back.
 * Each replica is a diode on its own master node. Their masters die with xr in sleep:
-* the nfet replica is cut at its source, so its master rests at vdda and comes down onto
+* the nfet replica is cut at its drain, so its master rests near vdda and comes down onto
 * the returned xr only once the ladder is up (ladder_up); the pfet replica rests at vssa.
-Xrn_src_1 rn_src_mid vbp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrn_src_2 vrn_d vbp_d rn_src_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 18/1 lvt: nine 2/1 rectifier nfets
-Xreplica_n rn_cut vrn_d xr vssa sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-* 1/0.15 pfet cut at the drain, no drop at 9 nA
+* 2/4: one unit of the vtp master, 0.1 uA
+Xrn_src vrn_d vtp_d vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 200/1 lvt: a hundred 2/1 rectifier nfets
+Xreplica_n rn_cut vrn_d xr vssa sky130_fd_pr__nfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+* 1/0.15 pfet cut at the drain, no drop at 0.1 uA
 * An nfet cut at the source, near 1 V, would not conduct at the slow corner.
 Xrn_cut vrn_d ladder_up_n rn_cut vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pfet T: vrn sits near 1.3 V, too high for an nfet at the slow corner
@@ -208,10 +212,10 @@ Xrn_cut vrn_d ladder_up_n rn_cut vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 Xpass_rn_m vrn_d sleep rn_mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xpass_rn_l rn_mid ladder_up_n vrn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xpark_rn rn_mid park vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1/9 unit of the amplifier diode: 9 nA out of the pfet replica
-Xrp_sink vrp_d vamp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 9/1 lvt: nine 1/1 rectifier pfets
-Xreplica_p vrp_d vrp_d xr vdda sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* 1/20: a fifth of a 1/4 unit, 0.1 uA out of the pfet replica, like the vtp sink
+Xrp_sink vrp_d vbn_wta vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 100/1 lvt: a hundred 1/1 rectifier pfets
+Xreplica_p vrp_d vrp_d xr vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 * nfet T: vrp sits near 0.5 V
 Xpass_rp_m vrp_d sleep_n rp_mid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xpass_rp_l rp_mid ladder_up vrp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
