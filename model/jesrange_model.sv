@@ -28,7 +28,7 @@ module jesrange_model (
     // Fitted parameters
     real ut, kappa, c_in, amp_pole, gain, t_restart, slice_gm, slice_dead, slice_i0, wta_res, wta_delay;
     real float_rise, float_time, restart_share, restart_time, surge_current, surge_time, surge_decay;
-    real leak_rate;
+    real leak_rate, slice_knee;
 
     // ADAPT options
     real adapt_shift, adapt_share;
@@ -59,14 +59,14 @@ module jesrange_model (
     task automatic read_params;
         string path, line, name, text, extra, missing;
         int handle, count, number, hash, index;
-        bit [18:0] given;
+        bit [19:0] given;
         real value;
-        string names [0:18];
+        string names [0:19];
 
         names = '{"ut", "kappa", "c_in", "amp_pole", "gain", "t_restart",
                   "slice_gm", "slice_dead", "slice_i0", "wta_res", "wta_delay",
                   "float_rise", "float_time", "restart_share", "restart_time",
-                  "surge_current", "surge_time", "surge_decay", "leak_rate"};
+                  "surge_current", "surge_time", "surge_decay", "leak_rate", "slice_knee"};
         if (!$value$plusargs("params=%s", path))
             path = "model/params_tt.txt";
         handle = $fopen(path, "r");
@@ -107,11 +107,12 @@ module jesrange_model (
             given[index] = 1'b1;
 
             // The float and the leakage drift take either sign. Only the restart delay, the dead zone,
-            // the zero-contrast current, the resolution, the restart step and the surge may be zero,
-            // and a share is at most 1.
+            // the zero-contrast current, the resolution, the restart step, the surge and the knee may
+            // be zero, and a share is at most 1.
             if ((value < 0.0 && index != 11 && index != 18)
                     || (value == 0.0 && index != 5 && index != 7 && index != 8 && index != 9 && index != 11
-                        && index != 13 && index != 15 && index != 16 && index != 17 && index != 18)
+                        && index != 13 && index != 15 && index != 16 && index != 17 && index != 18
+                        && index != 19)
                     || (index == 13 && value > 1.0))
                 $fatal(1, "jesrange_model: %s line %0d: %s = %g is out of range", path, number, name, value);
 
@@ -135,6 +136,7 @@ module jesrange_model (
                 16: surge_time = value;
                 17: surge_decay = value;
                 18: leak_rate = value;
+                19: slice_knee = value;
             endcase
         end
         $fclose(handle);
@@ -213,6 +215,17 @@ module jesrange_model (
         end
     endtask
 
+    // Rectify a half-Laplacian past the dead zone
+    // A knee above zero rounds the corner as softplus, which the class-AB rectifier's standing
+    // current gives, so a contrast just inside the dead zone already passes a little current.
+    function automatic real rectified(real laplacian);
+        if (slice_knee == 0.0)
+            return laplacian > slice_dead ? laplacian - slice_dead : 0.0;
+        if (laplacian - slice_dead > 30.0 * slice_knee)
+            return laplacian - slice_dead;
+        return slice_knee * $ln(1.0 + $exp((laplacian - slice_dead) / slice_knee));
+    endfunction
+
     // Sum the rows and pick the winner
     // No row conducts in sleep or before t_restart has passed since the fall of sleep, while the
     // slice tails and the row ends come back. A row then passes restart_share of its slice current
@@ -247,7 +260,7 @@ module jesrange_model (
                     laplacian = (vo[base + left] + vo[base + right]) / 2.0 - vo[base + column];
                     if (laplacian < 0.0)
                         laplacian = -laplacian;
-                    sml[row] += share * (slice_gm * (laplacian > slice_dead ? laplacian - slice_dead : 0.0) + slice_i0);
+                    sml[row] += share * (slice_gm * rectified(laplacian) + slice_i0);
                 end
             if (sml[row] > sml[first])
                 first = row;

@@ -14,7 +14,7 @@ set step_fractions {0.1 0.5 0.9}
 
 # Parameters of the model, in the order of its files
 set parameter_names {ut kappa c_in amp_pole gain t_restart slice_gm slice_dead slice_i0 wta_res wta_delay
-    float_rise float_time restart_share restart_time surge_current surge_time surge_decay leak_rate}
+    float_rise float_time restart_share restart_time surge_current surge_time surge_decay leak_rate slice_knee}
 
 # Lines that every row shares, as the row slice names its ports
 set shared_lines {sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda vssa}
@@ -305,6 +305,28 @@ proc half_laplacians {outputs} {
     return $result
 }
 
+# Knee k at which k ln(1 + exp(below / k)) gives the excess, for a point below the dead zone
+# The left side grows with k, so k is found by bisection between 1 uV and 50 mV.
+proc knee_for {below excess} {
+    if {$below >= 0.0 || $excess <= 0.0} {
+        error "a knee needs a point below the dead zone that carries current"
+    }
+    set low 1e-6
+    set high 0.05
+    if {$high * log(1.0 + exp($below / $high)) < $excess} {
+        error "no knee below 50 mV gives [format %.3g $excess] V"
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        if {$middle * log(1.0 + exp($below / $middle)) < $excess} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
 # Fit the slice law and kappa to the contrast sweep
 # Each point is the contrast, the eight outputs and the row current. The row current is
 # 8 i_0 + sum of g_s max(0, |h| - d), so a line through the points above the dead zone gives
@@ -363,6 +385,20 @@ proc fit_slice {ut points} {
     }
     set dead [expr {($zero_current - $intercept) / $slope}]
 
+    # Take the knee from the point nearest below the dead zone that carries current
+    # Its current over the zero-contrast current is 8 g_s k ln(1 + exp((h - d) / k)), solved for k.
+    set knee 0.0
+    set nearest -1.0
+    foreach h $heights i $currents {
+        if {$h > 0.0 && $h < $dead && $i > $zero_current && $h > $nearest} {
+            set nearest $h
+            set excess [expr {($i - $zero_current) / $slope}]
+        }
+    }
+    if {$nearest > 0.0} {
+        set knee [knee_for [expr {$nearest - $dead}] $excess]
+    }
+
     # Take kappa from the output swing against the log of the photocurrent ratio
     set sum_product 0.0
     set sum_square 0.0
@@ -375,7 +411,7 @@ proc fit_slice {ut points} {
     }
     return [dict create slice_gm [expr {$slope / 8}] slice_dead [expr {max(0.0, $dead)}] \
         slice_i0 [expr {$zero_current / 8}] kappa [expr {$ut * $sum_square / $sum_product}] \
-        dead_fitted $dead]
+        slice_knee $knee dead_fitted $dead]
 }
 
 # Find the first fall of sleep, the wake-up
@@ -422,10 +458,16 @@ proc float_fit {times sleep level supply} {
 }
 
 # Row current of the slice law on eight outputs
-proc row_law {outputs gm dead i0} {
+proc row_law {outputs gm dead i0 {knee 0.0}} {
     set total 0.0
     foreach h [half_laplacians $outputs] {
-        set total [expr {$total + $gm * max(0.0, abs($h) - $dead) + $i0}]
+        set past [expr {abs($h) - $dead}]
+        if {$knee > 0.0 && $past < 30.0 * $knee} {
+            set rectified [expr {$knee * log(1.0 + exp($past / $knee))}]
+        } else {
+            set rectified [expr {max(0.0, $past)}]
+        }
+        set total [expr {$total + $gm * $rectified + $i0}]
     }
     return $total
 }
@@ -460,7 +502,7 @@ proc restart_error {samples ratios delay tau} {
 # (0.1 us past the first 4 us) and on 0.05 decade, and the step s that each pair leaves is found by
 # linear least squares within 0 to 1. Delays between two samples fit alike, and the latest of them is
 # taken, the last time at which the row is seen to pass nothing.
-proc restart_fit {times sleep sharp_current sharp flat_current flat supply gm dead i0 wake_length} {
+proc restart_fit {times sleep sharp_current sharp flat_current flat supply gm dead i0 wake_length {knee 0.0}} {
     set wake [wake_time $times $sleep $supply]
     set offsets {}
     for {set k 0} {$k * 0.05e-6 < 4e-6 - 1e-12 && $k * 0.05e-6 <= $wake_length} {incr k} {
@@ -480,7 +522,7 @@ proc restart_fit {times sleep sharp_current sharp flat_current flat supply gm de
         foreach output $flat {
             lappend flat_levels [value_at $times $output $t]
         }
-        set law_lead [expr {[row_law $sharp_levels $gm $dead $i0] - [row_law $flat_levels $gm $dead $i0]}]
+        set law_lead [expr {[row_law $sharp_levels $gm $dead $i0 $knee] - [row_law $flat_levels $gm $dead $i0 $knee]}]
         set lead [expr {[value_at $times $sharp_current $t] - [value_at $times $flat_current $t]}]
         lappend leads [list $offset $law_lead $lead]
     }
@@ -895,6 +937,28 @@ if {[catch {
     fail "receptor fit: $message"
 }
 
+# Knee k at which k ln(1 + exp(below / k)) gives the excess, for a point below the dead zone
+# The left side grows with k, so k is found by bisection between 1 uV and 50 mV.
+proc knee_for {below excess} {
+    if {$below >= 0.0 || $excess <= 0.0} {
+        error "a knee needs a point below the dead zone that carries current"
+    }
+    set low 1e-6
+    set high 0.05
+    if {$high * log(1.0 + exp($below / $high)) < $excess} {
+        error "no knee below 50 mV gives [format %.3g $excess] V"
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        if {$middle * log(1.0 + exp($below / $middle)) < $excess} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
 # Fit the slice law and kappa to the contrast sweep
 if {[catch {
     set log [run_deck slice_sweep [fill_deck slice_sweep [list @row_current@ "@m.xrow.$wta_input\[id\]"]]]
@@ -908,7 +972,7 @@ if {[catch {
         error "the sweep gave [llength $points] of its 9 points"
     }
     set slice [fit_slice $ut $points]
-    foreach name {slice_gm slice_dead slice_i0 kappa} {
+    foreach name {slice_gm slice_dead slice_i0 slice_knee kappa} {
         dict set fitted $name [dict get $slice $name]
     }
 } message]} {
@@ -951,7 +1015,8 @@ if {[catch {
         lappend sharp [column $table xsharp.vo$column]
     }
     set restart [restart_fit $times $sleep [column $table sharp_current] $sharp [column $table flat_current] $flat \
-        $supply [dict get $fitted slice_gm] [dict get $fitted slice_dead] [dict get $fitted slice_i0] 32e-6]
+        $supply [dict get $fitted slice_gm] [dict get $fitted slice_dead] [dict get $fitted slice_i0] 32e-6 \
+        [dict get $fitted slice_knee]]
     dict set fitted t_restart [dict get $restart t_restart]
     dict set fitted restart_share [dict get $restart restart_share]
     dict set fitted restart_time [dict get $restart restart_time]

@@ -491,13 +491,14 @@ check "a missing vector fails" {[fails {column [read_table $good] v(b)}]}
 
 # Build a contrast sweep on a known slice law
 # h = ut ln((1 + c) / (1 - c)) / kappa between bright and dark outputs, and the row current
-# 8 i_0 + 8 g_s max(0, h - d)
-proc sweep_points {kappa gm dead i0 contrasts} {
+# 8 i_0 + 8 g_s max(0, h - d), or with a knee k above zero 8 i_0 + 8 g_s k ln(1 + exp((h - d) / k))
+proc sweep_points {kappa gm dead i0 contrasts {knee 0.0}} {
     global ut_27
     set points {}
     foreach contrast $contrasts {
         set swing [expr {$ut_27 * log((1.0 + $contrast) / (1.0 - $contrast)) / $kappa}]
-        set current [expr {8 * $i0 + 8 * $gm * max(0.0, $swing - $dead)}]
+        set rectified [expr {$knee > 0.0 ? $knee * log(1.0 + exp(($swing - $dead) / $knee)) : max(0.0, $swing - $dead)}]
+        set current [expr {8 * $i0 + 8 * $gm * $rectified}]
         set bright [expr {0.9 + $swing / 2}]
         set dark [expr {0.9 - $swing / 2}]
         lappend points [list $contrast $bright $dark $bright $dark $bright $dark $bright $dark $current]
@@ -512,6 +513,13 @@ check "the slice fit finds 20 uA/V" {abs([dict get $slice slice_gm] / 20e-6 - 1)
 check "the slice fit finds a dead zone of 5 mV" {abs([dict get $slice slice_dead] - 5e-3) < 1e-8}
 check "the slice fit finds 6 nA at zero contrast" {abs([dict get $slice slice_i0] - 6e-9) < 1e-15}
 check "the slice fit finds kappa 0.7" {abs([dict get $slice kappa] - 0.7) < 1e-6}
+check "a hard dead zone gives no knee" {[dict get $slice slice_knee] == 0.0}
+set soft [fit_slice $ut_27 [sweep_points 0.7 20e-6 5e-3 6e-9 $contrasts 1e-3]]
+check "a knee of 1 mV reads back from the point below the dead zone" {abs([dict get $soft slice_knee] / 1e-3 - 1) < 0.02 && abs([dict get $soft slice_dead] - 5e-3) < 0.05e-3}
+check "a knee of 1 mV gives 0.236 mV at 1.33 mV below the dead zone" {abs([knee_for -1.33e-3 0.2364e-3] / 1e-3 - 1) < 0.01}
+check "a knee for a point above the dead zone fails" {[fails {knee_for 1e-3 2e-3}]}
+check "a knee for a point without current fails" {[fails {knee_for -1e-3 0.0}]}
+check "a softplus law with a 1 mV knee passes 0.236 mV at 1.33 mV below a 5 mV dead zone" {abs([row_law {0.9 0.90367 0.9 0.90367 0.9 0.90367 0.9 0.90367} 1.0 5e-3 0.0 1e-3] - 8 * 0.2364e-3) < 0.02e-3}
 set reversed [fit_slice $ut_27 [lreverse [sweep_points 0.7 20e-6 5e-3 6e-9 $contrasts]]]
 check "the slice fit ignores the order of the sweep" {abs([dict get $reversed slice_gm] / 20e-6 - 1) < 1e-6}
 check "a sweep without zero contrast fails" {[fails {fit_slice $ut_27 [sweep_points 0.7 20e-6 5e-3 6e-9 {0.1 0.3 0.6}]}]}
@@ -742,7 +750,7 @@ check "a cell that never wins fails" {[fails {wta_table wta_never.txt 0.03 0.5 1
 puts "tests: parameters and figures"
 set values [dict create ut 0.0259 kappa 0.7 c_in 1e-13 amp_pole 1e5 gain 20 t_restart 2e-6 \
     slice_gm 3e-5 slice_dead 0 slice_i0 6e-9 wta_res 0.02 wta_delay 1e-7 float_rise 0.25 float_time 1e-5 \
-    restart_share 0.2 restart_time 9e-6 surge_current 1.8e-7 surge_time 8e-6 surge_decay 7e-7 leak_rate -1e-3]
+    restart_share 0.2 restart_time 9e-6 surge_current 1.8e-7 surge_time 8e-6 surge_decay 7e-7 leak_rate -1e-3 slice_knee 1e-3]
 set parameters [file join $scratch params.txt]
 write_parameters $parameters tt $values 0.0367 4.9e-3
 set handle [open $parameters]

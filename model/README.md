@@ -12,7 +12,7 @@ The model (`jesrange_model.sv`) describes the analog channel with the equations 
 | ADAPT (sb high, sc low) | as ADAPT begins, the adapted level takes back adapt_share of each output's standing error and moves the output by adapt_shift. The sequencer schedules ADAPT. |
 | wake restart | no row conducts until t_restart after the fall of sleep, while the slice tails and the row ends come back. A row then passes restart_share of its slice current at once and the rest with restart_time, as the rectifier lines that the slices kicked at wake-up return. |
 | restart surge | every row carries surge_current exp(-(t - surge_time)/surge_decay) from surge_time after the fall of sleep, as the slice tails come back and the slice outputs settle. It is the same in every row, so it picks no winner. |
-| focus slice | i = slice_gm max(0, abs((v_l + v_r)/2 - v_c) - slice_dead) + slice_i0, summed per row, with the edge pixels taking their one neighbour twice |
+| focus slice | i = slice_gm r(abs((v_l + v_r)/2 - v_c)) + slice_i0, summed per row, with the edge pixels taking their one neighbour twice. r(h) = max(0, h - slice_dead), or slice_knee ln(1 + exp((h - slice_dead)/slice_knee)) with a knee above zero. |
 | winner-take-all | win[k] rises for the largest row once it leads the next by the fraction wta_res and the word has held for wta_delay. Every bit is low in sleep, as the sleep-gated output of the cell is. |
 
 The receptors advance every 10 ns for the first 2 us after the wake, where the winner forms, every 100 ns for the rest of the awake time and every 1 us in sleep. A control edge advances the state first, so each phase is integrated under its own mode. The ticks fall at 25 ns plus a whole number of 10 ns steps, never on the 50 ns grid, so a testbench that samples on the grid never races them. A frame takes about 0.4 s of CPU.
@@ -23,7 +23,7 @@ The photocurrent of each pixel is the real array `analog.iph[0:63]` in amps, ind
 
 ## Parameters
 
-The model reads a parameter file at time 0 from `+params=FILE`, or `model/params_tt.txt` without the plusarg. The file has one `name value` line per parameter in SI units, and `#` starts a comment. A missing file, a missing, unknown or repeated name, an unparsed line or a negative value stops the run with `$fatal`. float_rise and leak_rate may take either sign. Only slice_dead, slice_i0, wta_res, float_rise, restart_share, t_restart, surge_current, surge_time, surge_decay and leak_rate may be zero, a surge_current above zero needs a surge_decay above zero, and restart_share must not exceed 1.
+The model reads a parameter file at time 0 from `+params=FILE`, or `model/params_tt.txt` without the plusarg. The file has one `name value` line per parameter in SI units, and `#` starts a comment. A missing file, a missing, unknown or repeated name, an unparsed line or a negative value stops the run with `$fatal`. float_rise and leak_rate may take either sign. Only slice_dead, slice_i0, wta_res, float_rise, restart_share, t_restart, surge_current, surge_time, surge_decay, leak_rate and slice_knee may be zero, a surge_current above zero needs a surge_decay above zero, and restart_share must not exceed 1.
 
 | Name | Meaning |
 |---|---|
@@ -46,6 +46,7 @@ The model reads a parameter file at time 0 from `+params=FILE`, or `model/params
 | surge_time | time from the fall of sleep to that peak (s) |
 | surge_decay | time constant of the surge (s) |
 | leak_rate | rate at which the leakage of vf lowers every adapted level (V/s) |
+| slice_knee | width of the rounded corner of the slice's dead zone (V), zero for a hard corner |
 
 `model/params_tt.txt` and `model/params_fast.txt` come from the model bench at tt and at fast, and their first line says so. Their next two comment lines give the ADAPT share and shift that the bench measured at the same corner, which `make` reads from the file named by `PARAMS` and passes to the model. Two optional plusargs set the ADAPT behaviour:
 
@@ -61,7 +62,7 @@ The model bench (`scripts/model_bench.tcl`, run with `signoff sim signoff/jesran
 | Block run | What it shows | Parameters |
 |---|---|---|
 | `receptor_steps.sp` | 10% steps on one row at 0.1, 1 and 5 nA | ut, c_in, amp_pole, gain |
-| `slice_sweep.sp` | one row's current against bar contrast, in RESET | kappa, slice_gm, slice_dead, slice_i0 |
+| `slice_sweep.sp` | one row's current against bar contrast, in RESET | kappa, slice_gm, slice_dead, slice_i0, slice_knee (from the point nearest below the dead zone that carries current) |
 | `row_wake.sp` | the sharp row of the 3 m scene and a row without contrast through the full SLEEP and WAKE | float_rise, float_time, t_restart, restart_share, restart_time, surge_current, surge_time, surge_decay |
 | `wta_step.sp` | two winner-take-all cells under ramps and steps | wta_res, wta_delay |
 | `vf_leak.sp` | one row held awake in HOLD for 1 ms at 1 nA, the slope of every output from 0.7 to 1.15 ms | leak_rate (the mean slope), and its spread between pixels printed |
@@ -101,4 +102,4 @@ The records pass the ADAPT share and shift of the parameter file to the model. Y
 
 The model has no mismatch and no noise, so a row wins on any lead above wta_res, however small its current. A still object therefore stays visible in the model long after its response would drop below the row offset of the transistors, and even a full ADAPT leaves a residue of a few tenths of a millivolt that still wins. RESET adapts the receptors at once, while the transistors need most of the 200 cycles. A uniform adapt_shift moves every output alike and cancels in the slices, so it changes no code in the model.
 
-The float in sleep and the leakage drift are common to every output, so they cancel in the slices, and the wake time of the model hardly depends on the SLEEP length. The spread of the leakage between pixels, which the transistors turn into a row offset at 70 C, is printed by `vf_leak.sp` but not modelled. The transistor outputs also take a kick of about 12 mV that alternates between odd and even columns, whose vo lines run on separate tracks, when sleep rises, and lose it again when sleep falls. The model leaves it out. With the bias lines held through sleep the rows come back within a microsecond, so the wake-up is set by the first microsecond of WAKE, where every row carries a surge of up to a few microamps and the sharp row's lead grows from the contrast that the receptors regain. The restart and the surge are fitted for a full SLEEP. The slice law has a hard dead zone, while the transistor rectifiers have a soft knee and give a lead of a few nanoamps below it, so where the dead zone is largest (5.45 mV at slow) the model's rows stay level longer than the transistor rows do. The transistor times to 10% and 50% of the sharp row's final current fall inside the surge, a few tens of nanoseconds after the wake, so they are printed beside the model's but tell little.
+The float in sleep and the leakage drift are common to every output, so they cancel in the slices, and the wake time of the model hardly depends on the SLEEP length. The spread of the leakage between pixels, which the transistors turn into a row offset at 70 C, is printed by `vf_leak.sp` but not modelled. The transistor outputs also take a kick of about 12 mV that alternates between odd and even columns, whose vo lines run on separate tracks, when sleep rises, and lose it again when sleep falls. The model leaves it out. With the bias lines held through sleep the rows come back within a microsecond, so the wake-up is set by the first microsecond of WAKE, where every row carries a surge of up to a few microamps and the sharp row's lead grows from the contrast that the receptors regain. The restart and the surge are fitted for a full SLEEP. The knee of the slice law is fitted from one static point, while at wake-up the transistor rows lead by a few nanoamps at half the dead zone, so where the dead zone is largest (about 5 mV at slow) the model's rows stay level a little longer than the transistor rows do. The transistor times to 10% and 50% of the sharp row's final current fall inside the surge, a few tens of nanoseconds after the wake, so they are printed beside the model's but tell little.
