@@ -937,28 +937,6 @@ if {[catch {
     fail "receptor fit: $message"
 }
 
-# Knee k at which k ln(1 + exp(below / k)) gives the excess, for a point below the dead zone
-# The left side grows with k, so k is found by bisection between 1 uV and 50 mV.
-proc knee_for {below excess} {
-    if {$below >= 0.0 || $excess <= 0.0} {
-        error "a knee needs a point below the dead zone that carries current"
-    }
-    set low 1e-6
-    set high 0.05
-    if {$high * log(1.0 + exp($below / $high)) < $excess} {
-        error "no knee below 50 mV gives [format %.3g $excess] V"
-    }
-    for {set k 0} {$k < 60} {incr k} {
-        set middle [expr {sqrt($low * $high)}]
-        if {$middle * log(1.0 + exp($below / $middle)) < $excess} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {sqrt($low * $high)}]
-}
-
 # Fit the slice law and kappa to the contrast sweep
 if {[catch {
     set log [run_deck slice_sweep [fill_deck slice_sweep [list @row_current@ "@m.xrow.$wta_input\[id\]"]]]
