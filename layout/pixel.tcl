@@ -22,6 +22,9 @@ namespace eval pixel {
     variable tail_cut {1 0.5}
     variable input_dummy {1 0.4}
 
+    # Charge dummy on node a, w and l in um
+    variable node_dummy {0.74 0.35}
+
     variable x0 0
     variable y0 0
     variable index 1
@@ -155,7 +158,9 @@ proc pixel::feedback {} {
     # Feedback pair, gates facing each other across the vf plate
     device feedback_2 sky130_fd_pr__nfet_01v8_lvt 9.3 56.0 w 2 l 16 topc 0 botc 1
     device feedback_1 sky130_fd_pr__nfet_01v8_lvt 9.3 52.4 w 2 l 16 topc 1 botc 0
-    rect m1 1.45 53.56 19.41 54.84
+
+    # End the vf plate at the pair's drains, so node a can pass down beside the T-switch well
+    rect m1 1.45 53.56 17.9 54.84
 
     # Join the pair at its left end outside the vf plate
     rect m1 0.4 55.8 1.27 56.2
@@ -235,9 +240,10 @@ proc pixel::amplifier {} {
 
 # T-switch. S_b and its dummy share one p diffusion in a well of their own, with the
 # cancelling diode beside them, all three drawn in one row with their vf sides facing right.
-# From the left the diffusion holds node a, the S_b gate, vf, the dummy gate and vf.
-# S_c stands alone below the feedback pair, between vo and node a.
+# From the left the diffusion holds node a, the node-a dummy gate, node a, the S_b gate, vf,
+# the dummy gate and vf. S_c stands alone below the feedback pair, between vo and node a.
 proc pixel::tswitch {} {
+    variable node_dummy
     set left 20.0
     set top 54.5
 
@@ -264,17 +270,46 @@ proc pixel::tswitch {} {
         vwire m2 $x 18.79 [expr {$top - 1.17}] 0.3
     }
 
-    # Diffusion contacts: node a, then vf on both sides of the dummy joined on local interconnect
+    # Node-a dummy left of S_b on the same node-a diffusion, its gate contact below.
+    # Its gate stands 0.08 um off the S_b diffusion, so the step between the two widths keeps
+    # its spacing to the dummy's poly.
+    lassign $node_dummy w l
+    set deep [expr {max(0.84, $w)}]
+    set high [expr {$left - 0.08}]
+    set low [expr {$high - $l}]
+    set outer [expr {$low - 0.29}]
+    set x [expr {$low + $l / 2.0}]
+    set gate [expr {$top - $deep - 0.33}]
+    rect pdiff $outer [expr {$top - $w}] $left $top
+    rect poly $low [expr {$gate - 0.165}] $high [expr {$top + 0.13}]
+    rect pfetlvt $low [expr {$top - $w}] $high $top
+    square pc $x $gate 0.17
+    rect li [expr {$x - 0.085}] [expr {$gate - 0.165}] [expr {$x + 0.085}] [expr {$gate + 0.165}]
+    mcon $x $gate
+
+    # Link the node-a dummy gate to the sb gate contact on metal 1 below the T-switch row.
+    # The link stays under the grounded metal-3 fill, away from every vf diffusion.
+    set link [expr {$gate - 0.43}]
+    vwire m1 $x $link $gate
+    hwire m1 $link $x [expr {$dummy + 0.175}]
+    vwire m1 [expr {$dummy + 0.175}] $link [expr {$top - 1.17}]
+
+    # Diffusion contacts: node a on both sides of the node-a dummy, then vf on both sides of the
+    # dummy, each pair joined on local interconnect
     set row [expr {$top - 0.21}]
-    foreach x [list [expr {$left + 0.145}] [expr {$dummy - 0.14}] [expr {$dummy + 0.49}]] {
+    set contact [expr {$outer + 0.145}]
+    foreach x [list $contact [expr {$left + 0.145}] [expr {$dummy - 0.14}] [expr {$dummy + 0.49}]] {
         square pdc $x $row 0.17
         rect li [expr {$x - 0.165}] [expr {$row - 0.085}] [expr {$x + 0.165}] [expr {$row + 0.085}]
+    }
+    foreach x [list $contact [expr {$dummy - 0.14}] [expr {$dummy + 0.49}]] {
         mcon $x $row
     }
+    rect li [expr {$contact - 0.165}] [expr {$row - 0.085}] [expr {$left + 0.31}] [expr {$row + 0.085}]
     rect li [expr {$dummy - 0.305}] [expr {$row - 0.085}] [expr {$dummy + 0.655}] [expr {$row + 0.085}]
 
     # Well, and its tap right of the diffusion up to the vdda line
-    rect nwell [expr {$left - 0.18}] [expr {$top - 1.02}] [expr {$right + 0.85}] [expr {$top + 0.18}]
+    rect nwell [expr {$outer - 0.18}] [expr {$top - $deep - 0.18}] [expr {$right + 0.85}] [expr {$top + 0.18}]
     set tap [expr {$right + 0.47}]
     rect nsd [expr {$tap - 0.2}] [expr {$top - 0.84}] [expr {$tap + 0.2}] $top
     square nsc $tap [expr {$top - 0.6}] 0.17
@@ -298,10 +333,11 @@ proc pixel::tswitch {} {
     hwire m3 [expr {$top - 0.3}] 24.4 25.0 0.4
     via3 25.0 [expr {$top - 0.3}]
 
-    # Node a left and down to S_c
-    rect m1 19.685 [expr {$row - 0.145}] [expr {$left + 0.29}] [expr {$row + 0.145}]
-    vwire m1 19.8 52.685 [expr {$row + 0.115}]
-    hwire m1 52.8 18.595 19.915
+    # Node a left and down to S_c, clear of the node-a dummy gate contact
+    set drop [expr {$outer - 0.18}]
+    hwire m1 $row [expr {$drop - 0.115}] $contact 0.29
+    vwire m1 $drop 52.685 $row
+    hwire m1 52.8 18.595 [expr {$drop + 0.115}]
 
     # S_c: vo at the bottom, its gate, node a at the top
     rect ndiff 18.5 51.41 18.92 52.335
@@ -447,7 +483,7 @@ proc pixel::capacitors {} {
 
     # Carry the fill over the T-switch and its gate lines, clear of both vf via stacks
     rect m3 19.5 52.7 29.34 53.58
-    rect m3 19.5 53.58 23.8 54.9
+    rect m3 19.25 53.58 23.8 54.9
 
     # Join the three top-plate columns and take vf down to the feedback gates
     rect m4 1.5 53.98 26.46 54.42
