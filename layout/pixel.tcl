@@ -270,16 +270,19 @@ proc pixel::tswitch {} {
         vwire m2 $x 18.79 [expr {$top - 1.17}] 0.3
     }
 
-    # Node-a dummy left of S_b on the same node-a diffusion, its gate contact below.
-    # Its gate stands 0.08 um off the S_b diffusion, so the step between the two widths keeps
-    # its spacing to the dummy's poly.
+    # Node-a dummy left of S_b on the same node-a diffusion, its gate contact beside that of S_b.
+    # Its gate stands 0.08 um off the S_b diffusion, so the step between the two widths keeps the
+    # poly spacing to diffusion. A dummy wider than S_b would bring the well too near the
+    # photodiode's deep n-well above, or its diffusion too near the S_b gate contact below.
     lassign $node_dummy w l
-    set deep [expr {max(0.84, $w)}]
+    if {$w > 0.84} {
+        error "pixel: the node-a dummy must be no wider than S_b (0.84 um), not $w um"
+    }
     set high [expr {$left - 0.08}]
     set low [expr {$high - $l}]
     set outer [expr {$low - 0.29}]
     set x [expr {$low + $l / 2.0}]
-    set gate [expr {$top - $deep - 0.33}]
+    set gate [expr {$top - 1.17}]
     rect pdiff $outer [expr {$top - $w}] $left $top
     rect poly $low [expr {$gate - 0.165}] $high [expr {$top + 0.13}]
     rect pfetlvt $low [expr {$top - $w}] $high $top
@@ -309,7 +312,7 @@ proc pixel::tswitch {} {
     rect li [expr {$dummy - 0.305}] [expr {$row - 0.085}] [expr {$dummy + 0.655}] [expr {$row + 0.085}]
 
     # Well, and its tap right of the diffusion up to the vdda line
-    rect nwell [expr {$outer - 0.18}] [expr {$top - $deep - 0.18}] [expr {$right + 0.85}] [expr {$top + 0.18}]
+    rect nwell [expr {$outer - 0.18}] [expr {$top - 1.02}] [expr {$right + 0.85}] [expr {$top + 0.18}]
     set tap [expr {$right + 0.47}]
     rect nsd [expr {$tap - 0.2}] [expr {$top - 0.84}] [expr {$tap + 0.2}] $top
     square nsc $tap [expr {$top - 0.6}] 0.17
