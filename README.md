@@ -187,17 +187,28 @@ Each pixel column holds its own power-down devices, drawn by the same
 procedure in every column, so the cuts of all pixels are alike: the load cut
 beside the drain of the load pair in an extension of the load well, the
 amplifier cut between the cascode and the amplifier drain, the amplifier's
-dummy gate beside the amplifier, and the tail cut beside the slice tail. The
-row end makes `sleep_n` and `asleep` with two inverters, and both lines run the
-length of the row as metal-2 tracks.
+dummy gate beside the amplifier, and the tail cut beside the slice tail. Each
+focus slice input carries its charge dummy under its own gate pad, with the
+centre dummy split in two, so vo gains no wire and the dummies keep the
+inputs' centroid. The row end makes `sleep_n` and `asleep` with two inverters,
+and both lines run the length of the row as metal-2 tracks. The row end also
+holds the clamps' drain cuts beside their devices, with the bus and copy cuts
+in the same orientation, and the clamps' compensation capacitors above their
+nulling resistors, away from the bias band.
+
+The held lines are kept away from `sb`, which falls one cycle before SLEEP. In
+every pixel the vbp trunk runs 1.7 um from the `sb` line, and a grounded
+metal-2 line on the metal-3 fill screens the vbp and vcas trunks from it. A
+grounded stub runs between the `sb` and vrn stubs across the band.
 
 S_b, its dummy and the leakage-cancelling n+ diode stand in one row with their
 vf sides facing the same way, S_b and the dummy in an n-well of their own on
-vdda. The two vf diffusions are drawn 2.0 and 1.6 um long, so that the p+ on vf
+vdda. The node-a dummy sits left of S_b in the same well and shares its node-a
+diffusion, so node a gains no wire. The two vf diffusions are drawn 2.0 and 1.6 um long, so that the p+ on vf
 is the 1.60 um2 of the receptor netlist. The lines `sb`, `sb_n` and `sc` run
 under the grounded metal-3 sheet that carries the bottom plates of C1, so they
-never face the vf plate on metal 4. On the extraction, vf couples less than
-0.1 fF to each switching line (`asleep`, `sleep_n`, `sb`, `sb_n`, `sc`) against
+never face the vf plate on metal 4. On the extraction, vf couples at most
+0.098 fF to each switching line (`asleep`, `sleep_n`, `sb`, `sb_n`, `sc`) against
 about 1.3 pF to ground.
 
 | Check | Result | Run |
