@@ -204,7 +204,9 @@ grounded stub runs between the `sb` and vrn stubs across the band.
 S_b, its dummy and the leakage-cancelling n+ diode stand in one row with their
 vf sides facing the same way, S_b and the dummy in an n-well of their own on
 vdda. The node-a dummy sits left of S_b in the same well and shares its node-a
-diffusion, so node a gains no wire. The two vf diffusions are drawn 2.0 and 1.6 um long, so that the p+ on vf
+diffusion, so node a gains no wire. Magic gives the shared diffusion's area to
+both devices, so the extraction carries about 1.13 um2 of p+ on node a against
+0.64 um2 drawn, and the extracted runs overstate the leakage of node a. The two vf diffusions are drawn 2.0 and 1.6 um long, so that the p+ on vf
 is the 1.60 um2 of the receptor netlist. The lines `sb`, `sb_n` and `sc` run
 under the grounded metal-3 sheet that carries the bottom plates of C1, so they
 never face the vf plate on metal 4. On the extraction, vf couples at most
