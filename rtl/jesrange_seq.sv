@@ -9,6 +9,8 @@ module jesrange_seq #(
     parameter int WAKE_CYCLES   = 32,
     parameter int STABLE_CYCLES = 4,
     parameter int ADAPT_CYCLES  = 50,
+    parameter int ADAPT_PERIOD  = 3796,
+    // Unused: the channel model still names it in its instance, and Icarus rejects an unknown parameter
     parameter int ADAPT_EVERY   = 16
 ) (
     input  logic       clk,
@@ -30,7 +32,7 @@ module jesrange_seq #(
     localparam int LONGEST = larger(larger(RESET_CYCLES, SLEEP_CYCLES), larger(WAKE_CYCLES, ADAPT_CYCLES));
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
     localparam int RUN_BITS = $clog2(STABLE_CYCLES + 1);
-    localparam int FRAME_BITS = ADAPT_EVERY > 1 ? $clog2(ADAPT_EVERY) : 1;
+    localparam int SINCE_BITS = $clog2(ADAPT_PERIOD + 1);
 
     typedef enum logic [2:0] {
         RESET,
@@ -45,7 +47,7 @@ module jesrange_seq #(
 
     state_t state, state_next;
     logic [COUNT_BITS-1:0] count;
-    logic [FRAME_BITS-1:0] frame;
+    logic [SINCE_BITS-1:0] since_adapt;
     logic [RUN_BITS-1:0] run, run_next;
     logic [7:0] win_meta, win_sync, win_last;
     logic reset_meta, reset_done_n;
@@ -106,12 +108,14 @@ module jesrange_seq #(
                 sync_code = 8'(i + 3);
     end
 
-    assign adapt_frame = frame == '0;
+    // ADAPT is due once ADAPT_PERIOD cycles will have passed since the last one began
+    // LATCH leads ADAPT by two cycles, so the period is judged two cycles ahead.
+    assign adapt_frame = 32'(since_adapt) + 2 >= ADAPT_PERIOD;
 
     // Choose the next state
     // WAKE always runs its full length. An early exit on a stable word could latch the previous
-    // frame's row while the receptors still move to the new scene. ADAPT runs only every
-    // ADAPT_EVERY frames, because each ADAPT shares node a, charged to vo in HOLD, with vf.
+    // frame's row while the receptors still move to the new scene. ADAPT follows the latch only
+    // when it is due, because each ADAPT shares node a, charged to vo in HOLD, with vf.
     always_comb begin
         state_next = state;
         case (state)
@@ -137,12 +141,15 @@ module jesrange_seq #(
             count <= state_next == state ? count + COUNT_BITS'(1) : '0;
         end
 
-    // Count frames; the first frame after RESET adapts
+    // Count cycles from the start of the last ADAPT
+    // The count starts full, so the first frame after RESET adapts, and it stops at ADAPT_PERIOD.
     always_ff @(posedge clk or negedge reset_done_n)
         if (!reset_done_n)
-            frame <= '0;
-        else if (state == LATCH)
-            frame <= ADAPT_EVERY > 1 && frame != FRAME_BITS'(ADAPT_EVERY - 1) ? frame + FRAME_BITS'(1) : '0;
+            since_adapt <= SINCE_BITS'(ADAPT_PERIOD);
+        else if (state_next == ADAPT && state != ADAPT)
+            since_adapt <= '0;
+        else if (32'(since_adapt) < ADAPT_PERIOD)
+            since_adapt <= since_adapt + SINCE_BITS'(1);
 
     // Register the switch and bias controls from the next state
     always_ff @(posedge clk or negedge reset_done_n)

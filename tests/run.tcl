@@ -239,6 +239,60 @@ check "a run cut short gives no shift" {![dict exists $cut shift_mean_mv]}
 set growing [measure measure_adapt.sp adapt_growing {@scale@ 1 @ratio@ 1.2 @end@ 50u}]
 check "a response that grows gives no standing figure" {![dict exists $growing standing_mean_mv]}
 
+# Check the many-frames measure on ramps of known rate, the worst in both orders
+# Latches fall every 10 us from 10 us, so 20 frames span 190 us and the last 16 span 160 us.
+puts "tests: many-frames measure"
+set rising [measure measure_many_frames.sp frames_rising {@frames@ 20 @r2@ 50 @r7@ -40 @vo8@ vo8 @end@ 205u}]
+check "a ramp of 50 V/s shifts 9.5 mV from the first frame" {[near $rising shift_mv 9.5 0.01]}
+check "the same ramp moves 8 mV over the last 16 frames" {[near $rising drift16_mv 8 0.01]}
+set falling [measure measure_many_frames.sp frames_falling {@frames@ 20 @r2@ 40 @r7@ -50 @vo8@ vo8 @end@ 205u}]
+check "a fall of 50 V/s in the other order shifts -9.5 mV" {[near $falling shift_mv -9.5 0.01]}
+check "the fall moves -8 mV over the last 16 frames" {[near $falling drift16_mv -8 0.01]}
+set dropped [measure measure_many_frames.sp frames_dropped {@frames@ 20 @r2@ 50 @r7@ -40 @vo8@ vx8 @end@ 205u}]
+check "a missing output gives no shift" {![dict exists $dropped shift_mv] && ![dict exists $dropped drift16_mv]}
+set cut [measure measure_many_frames.sp frames_cut {@frames@ 20 @r2@ 50 @r7@ -40 @vo8@ vo8 @end@ 195u}]
+check "a run that ends before the last latch gives no shift" {![dict exists $cut shift_mv] && ![dict exists $cut drift16_mv]}
+set few [measure measure_many_frames.sp frames_few {@frames@ 16 @r2@ 50 @r7@ -40 @vo8@ vo8 @end@ 205u}]
+check "16 frames give no change over the last 16" {![dict exists $few shift_mv] && ![dict exists $few drift16_mv]}
+
+# Check the frame drive against the sequencer's schedule
+puts "tests: frame drive"
+proc frames_status {args} {
+    global root
+    return [catch {exec tclsh [file join $root scripts frames.tcl] {*}$args 2>@1}]
+}
+set drive [file join $scratch frames.spice]
+check "a drive of 20 frames is written" {[frames_status -frames 20 $drive] == 0}
+set handle [open $drive]
+set text [read $handle]
+close $handle
+regexp {\.csparam frames=(\d+)} $text -> frames
+check "the drive names its 20 frames" {$frames == 20}
+regsub -all {\n\+} $text { } joined
+regexp {Vsb sb_drive 0 pwl\(([^)]*)\)} $joined -> wave
+set sb_points [string map {\{vdd\} 1} $wave]
+check "S_b opens at the end of RESET, 200 us" {[lindex $sb_points 2] == 2e-4 && [lindex $sb_points 5] == 0}
+check "the first ADAPT runs from 435 to 485 us" {abs([lindex $sb_points 6] - 435e-6) < 1e-12 && abs([lindex $sb_points 10] - 485e-6) < 1e-12}
+check "the next ADAPT begins 3796 cycles after the first" {abs([lindex $sb_points 14] - 4231e-6) < 1e-12}
+regexp {Vsleep sleep_drive 0 pwl\(([^)]*)\)} $joined -> wave
+set sleep_points [string map {\{vdd\} 1} $wave]
+check "the first SLEEP runs from 201 to 401 us" {abs([lindex $sleep_points 2] - 201e-6) < 1e-12 && abs([lindex $sleep_points 6] - 401e-6) < 1e-12}
+check "a frame without ADAPT lasts 234 us" {abs([lindex $sleep_points 18] - [lindex $sleep_points 10] - 234e-6) < 1e-12}
+regexp {I1 pd1 0 (\S+)} $text -> light
+check "pixel 1 carries the sharp row's bar, 1.0454 nA" {abs($light - [pixel_current 4 1 3.0]) < 1e-15}
+check "a garbled frame count fails" {[frames_status -frames many $drive] != 0}
+check "an unknown option fails" {[frames_status -rate 2 $drive] != 0}
+check "too few frames for a change over 16 fail" {[frames_status -frames 12 $drive] != 0}
+check "a missing output path fails" {[frames_status -frames 20] != 0}
+set slow [file join $scratch frames_slow.spice]
+frames_status -frames 20 -adapt_period 1000 $slow
+set handle [open $slow]
+regsub -all {\n\+} [read $handle] { } joined
+close $handle
+regexp {Vsb sb_drive 0 pwl\(([^)]*)\)} $joined -> wave
+set sb_points [string map {\{vdd\} 1} $wave]
+check "a 1000-cycle period adapts again in the sixth frame, at 1657 us" {abs([lindex $sb_points 14] - 1657e-6) < 1e-12}
+
 # Check the search for the winner-take-all input in both netlist forms
 puts "tests: winner-take-all input search"
 proc wta_input {netlist} {
