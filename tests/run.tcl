@@ -283,7 +283,7 @@ regexp {Vsb sb_drive 0 pwl\(([^)]*)\)} $joined -> wave
 set sb_points [string map {\{vdd\} 1} $wave]
 check "S_b opens at the end of RESET, 200 us" {[lindex $sb_points 2] == 2e-4 && [lindex $sb_points 5] == 0}
 check "the first ADAPT runs from 435 to 485 us" {abs([lindex $sb_points 6] - 435e-6) < 1e-12 && abs([lindex $sb_points 10] - 485e-6) < 1e-12}
-check "the next ADAPT begins 3796 cycles after the first" {abs([lindex $sb_points 14] - 4231e-6) < 1e-12}
+check "the next ADAPT begins at the first latch 1000 cycles on, in the sixth frame at 1657 us" {abs([lindex $sb_points 14] - 1657e-6) < 1e-12}
 regexp {Vsleep sleep_drive 0 pwl\(([^)]*)\)} $joined -> wave
 set sleep_points [string map {\{vdd\} 1} $wave]
 check "the first SLEEP runs from 201 to 401 us" {abs([lindex $sleep_points 2] - 201e-6) < 1e-12 && abs([lindex $sleep_points 6] - 401e-6) < 1e-12}
@@ -295,13 +295,64 @@ check "an unknown option fails" {[frames_status -rate 2 $drive] != 0}
 check "too few frames for a change over 16 fail" {[frames_status -frames 12 $drive] != 0}
 check "a missing output path fails" {[frames_status -frames 20] != 0}
 set slow [file join $scratch frames_slow.spice]
-frames_status -frames 20 -adapt_period 1000 $slow
+frames_status -frames 20 -adapt_period 3796 $slow
 set handle [open $slow]
 regsub -all {\n\+} [read $handle] { } joined
 close $handle
 regexp {Vsb sb_drive 0 pwl\(([^)]*)\)} $joined -> wave
 set sb_points [string map {\{vdd\} 1} $wave]
-check "a 1000-cycle period adapts again in the sixth frame, at 1657 us" {abs([lindex $sb_points 14] - 1657e-6) < 1e-12}
+check "a 3796-cycle period adapts again in the 17th frame, at 4231 us" {abs([lindex $sb_points 14] - 4231e-6) < 1e-12}
+
+# Check the frame drive against the RTL, edge by edge from the end of RESET
+puts "tests: frame drive against the sequencer RTL"
+proc drive_edges {joined source} {
+    global cycle_s
+    regexp "$source \\S+ 0 pwl\\((\[^)\]*)\\)" $joined -> wave
+    set points [string map {\{vdd\} 1} $wave]
+    set edges {}
+    foreach {t old t_new new} [lrange $points 2 end] {
+        lappend edges [expr {round($t / 1e-6)}] $new
+    }
+    return $edges
+}
+proc relative_edges {edges start} {
+    set shifted {}
+    foreach {cycle level} $edges {
+        lappend shifted [expr {$cycle - $start}] $level
+    }
+    return $shifted
+}
+set image [file join $scratch frames_schedule.vvp]
+file delete $image
+catch {exec iverilog -g2012 -o $image [file join $root rtl jesrange_seq.sv] [file join $root tests cases frames_schedule_tb.sv] 2>@1}
+set rtl_edges [dict create sb {} sleep {}]
+if {[file exists $image] && ![catch {exec vvp -n $image 2>@1} output]} {
+    foreach line [split $output "\n"] {
+        if {[regexp {^edge (\w+) (\d+) (\d)$} $line -> signal cycle level]} {
+            dict lappend rtl_edges $signal $cycle $level
+        }
+    }
+}
+set drive [file join $scratch frames_rtl.spice]
+frames_status -frames 20 $drive
+set handle [open $drive]
+regsub -all {\n\+} [read $handle] { } joined
+close $handle
+set drive_sb [drive_edges $joined Vsb]
+set drive_sleep [drive_edges $joined Vsleep]
+set rtl_sb [dict get $rtl_edges sb]
+set rtl_sleep [dict get $rtl_edges sleep]
+check "the RTL ran 20 frames" {[llength $rtl_sleep] >= 80}
+if {[llength $rtl_sb] >= 2 && [llength $drive_sb] >= 2} {
+    set rtl_start [lindex $rtl_sb 0]
+    set drive_start [lindex $drive_sb 0]
+    set rtl_sb [relative_edges $rtl_sb $rtl_start]
+    set rtl_sleep [lrange [relative_edges $rtl_sleep $rtl_start] 0 [expr {[llength $drive_sleep] - 1}]]
+    set drive_sb [relative_edges $drive_sb $drive_start]
+    set drive_sleep [relative_edges $drive_sleep $drive_start]
+}
+check "sb of the drive follows the RTL in every frame" {[llength $drive_sb] >= 8 && $drive_sb eq $rtl_sb}
+check "sleep of the drive follows the RTL in every frame" {[llength $drive_sleep] >= 80 && $drive_sleep eq $rtl_sleep}
 
 # Check the leakage drift on outputs of known rate, with both signs, a missing output and a short run
 puts "tests: leakage drift measure"

@@ -10,7 +10,7 @@ module jesrange_seq_tb;
     localparam int WAKE_CYCLES   = 32;
     localparam int STABLE_CYCLES = 4;
     localparam int ADAPT_CYCLES  = 50;
-    localparam int ADAPT_EVERY   = 16;
+    localparam int ADAPT_PERIOD  = 1000;
     localparam int PERIOD        = 1000;
     localparam int FRAMES        = 18;
 
@@ -34,7 +34,7 @@ module jesrange_seq_tb;
         .WAKE_CYCLES  (WAKE_CYCLES),
         .STABLE_CYCLES(STABLE_CYCLES),
         .ADAPT_CYCLES (ADAPT_CYCLES),
-        .ADAPT_EVERY  (ADAPT_EVERY)
+        .ADAPT_PERIOD (ADAPT_PERIOD)
     ) dut (.*);
 
     always #(PERIOD / 2) clk = !clk;
@@ -70,8 +70,8 @@ module jesrange_seq_tb;
         $timeformat(-9, 0, " ns", 0);
         boost_end = 0;
         reset_end = 0;
-        $display("logic: RESET %0d, boost %0d, SLEEP %0d, WAKE %0d, ADAPT %0d every %0d frames",
-                 RESET_CYCLES, BOOST_CYCLES, SLEEP_CYCLES, WAKE_CYCLES, ADAPT_CYCLES, ADAPT_EVERY);
+        $display("logic: RESET %0d, boost %0d, SLEEP %0d, WAKE %0d, ADAPT %0d at least %0d cycles apart",
+                 RESET_CYCLES, BOOST_CYCLES, SLEEP_CYCLES, WAKE_CYCLES, ADAPT_CYCLES, ADAPT_PERIOD);
         #100;
         check("sleep low and boost, sb and sc high while rst_n is low",
               sleep === 1'b0 && boost === 1'b1 && sb === 1'b1 && sc === 1'b1);
@@ -97,12 +97,15 @@ module jesrange_seq_tb;
     string current = "";
     int length = 0;
     int frame = -1;
+    int cycle = 0;
+    int last_adapt = -1;
+    bit adapt_due = 1'b0;
 
     task automatic close_frame;
         string expected;
         if (frame < 0)
             expected = $sformatf("RESET %0d, HOLD 1", RESET_CYCLES + 2);
-        else if (frame % ADAPT_EVERY == 0)
+        else if (adapt_due)
             expected = $sformatf("SLEEP %0d, WAKE %0d, LATCH 1, GAP_IN 1, ADAPT %0d, GAP_OUT 1, HOLD 1",
                                  SLEEP_CYCLES, WAKE_CYCLES, ADAPT_CYCLES);
         else
@@ -136,6 +139,14 @@ module jesrange_seq_tb;
                              name, $time, sleep, boost, sb, sc);
                 output_errors++;
             end
+
+            // Judge at the latch whether ADAPT is due, from the start of the last one
+            // ADAPT would begin two cycles after the first cycle of LATCH.
+            if (name == "LATCH" && current != "LATCH")
+                adapt_due = last_adapt < 0 || cycle + 2 - last_adapt >= ADAPT_PERIOD;
+            if (name == "ADAPT" && current != "ADAPT")
+                last_adapt = cycle;
+            cycle++;
 
             // Add the finished phase to the frame
             if (name == current) begin
@@ -214,7 +225,7 @@ module jesrange_seq_tb;
         run_frame("row 2, then row 6 in the last synchronised cycle", 8'b0000_0010, 8'b0010_0000,
                   (WAKE_CYCLES - 3) * PERIOD + 300, 1'b0, 8'd7);
 
-        // Cross the next ADAPT frame
+        // Run on past the ADAPT of frame 15
         run_frame("row 6", 8'b0010_0000, '0, 0, 1'b1, 8'd8);
         run_frame("row 1", 8'b0000_0001, '0, 0, 1'b1, 8'd3);
 
