@@ -29,7 +29,7 @@ build/rtl/jesrange_seq_short.vvp: rtl/jesrange_seq.sv
 	$(IVERILOG) -g2012 -P jesrange_seq.SLEEP_CYCLES=20 -P jesrange_seq.ADAPT_CYCLES=10 -o $@ $<
 
 # Rebuild the scenes next to the committed cases
-scenes: $(foreach s,$(SCENES),build/scenes/scene_$(s).spice)
+scenes: $(foreach s,$(SCENES),build/scenes/scene_$(s).spice) build/scenes/frames_still.spice
 
 build/scenes/scene_%.spice: scripts/scene.tcl
 	mkdir -p build/scenes
@@ -50,9 +50,14 @@ build/scenes/scene_bright.spice: scripts/scene.tcl
 	mkdir -p build/scenes
 	$(TCLSH) scripts/scene.tcl -background $(BRIGHT_A) 3.0 $(STEP_US) $@
 
+# The still scene of the many-frames bench, driven as the sequencer's RTL schedules it
+build/scenes/frames_still.spice: scripts/frames.tcl scripts/scene.tcl rtl/jesrange_seq.sv
+	mkdir -p build/scenes
+	$(TCLSH) scripts/frames.tcl $@
+
 # Refresh the committed scenes
-cases: scenes
-	cp build/scenes/scene_*.spice tests/cases/
+cases: scenes build/scenes/frames_still.spice
+	cp build/scenes/scene_*.spice build/scenes/frames_still.spice tests/cases/
 
 # Draw the row slice
 MAGIC    ?= magic
@@ -201,3 +206,17 @@ build/rtl/jesrange_seq_1ms.vvp: rtl/jesrange_seq.sv
 
 record_points: all build/rtl/jesrange_seq_1ms.vvp
 	$(SIGNOFF) sim sim/records.toml wake_1ms --corner tt --out build/records/wake_1ms
+
+# Row slice through 48 frames of a still scene at every corner
+# Each corner takes about 12 CPU-minutes, too long for CI. FRAMES_VIEW=--schematic runs the
+# schematic while the drawn slice does not match it.
+FRAMES_VIEW ?=
+FRAMES_CORNERS := fast tt slow
+
+.PHONY: frames
+
+frames: all
+	@for corner in $(FRAMES_CORNERS); do \
+	  echo "make frames: many_frames at $$corner"; \
+	  $(SIGNOFF) sim sim/frames.toml many_frames --corner $$corner $(FRAMES_VIEW) --out build/frames/$$corner || exit 1; \
+	done

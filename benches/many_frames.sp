@@ -56,6 +56,9 @@ Ivo8 xrow.vo8 0 {leak_vo}
 
 * Set gmin to 1e-15. The default 1e-12 across each junction on vf leaks about 1 pA, far above the kit's junction leakage.
 .option gmin=1e-15
+* Tighten abstol to 1e-15 and reltol to 1e-4. At the defaults each step may leave about 1 pA
+* unbalanced on vf, far above its leakage, and the charge of each ADAPT came out 50% off.
+.option abstol=1e-15 reltol=1e-4
 
 .control
 set num_threads=1
