@@ -208,7 +208,7 @@ record_points: all build/rtl/jesrange_seq_1ms.vvp
 	$(SIGNOFF) sim sim/records.toml wake_1ms --corner tt --out build/records/wake_1ms
 
 # Row slice through 48 frames of a still scene at every corner
-# Each corner takes about 12 CPU-minutes, too long for CI. FRAMES_VIEW=--schematic runs the
+# Each corner takes about 16 CPU-minutes, too long for CI. FRAMES_VIEW=--schematic runs the
 # schematic while the drawn slice does not match it.
 FRAMES_VIEW ?=
 FRAMES_CORNERS := fast tt slow
@@ -216,7 +216,7 @@ FRAMES_CORNERS := fast tt slow
 .PHONY: frames
 
 frames: all
-	@for corner in $(FRAMES_CORNERS); do \
+	@status=0; for corner in $(FRAMES_CORNERS); do \
 	  echo "make frames: many_frames at $$corner"; \
-	  $(SIGNOFF) sim sim/frames.toml many_frames --corner $$corner $(FRAMES_VIEW) --out build/frames/$$corner || exit 1; \
-	done
+	  $(SIGNOFF) sim sim/frames.toml many_frames --corner $$corner $(FRAMES_VIEW) --out build/frames/$$corner || status=1; \
+	done; exit $$status
