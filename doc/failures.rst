@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures come from
-schematic simulations with ``signoff sim`` at the corner named.
+Each entry gives what failed, its cause and the fix. Every figure names the
+bench and the corner of its ``signoff sim`` run, and whether that run
+simulated the schematic or the extracted row slice.
 
 Receptor output above 1.1 V at the slow corner
 ----------------------------------------------
@@ -342,6 +343,28 @@ standing response in each ADAPT (``adapt_charge``, extracted slice). The
 bench now runs the model with that share (``+adapt_share=0.055``), as the
 long records do, and the case latches code 9.
 
+Receptor outputs floating in sleep
+----------------------------------
+
+The first power-down cut each row's receptors above the loads and below the
+amplifiers, so vo floated. The slice tails jumped about 120 mV within 50 ns of
+sleep and lifted vo by about 40 mV through the input gates, and the row's
+floating load node then drained into vo. vo ended 0.45 to 0.56 V high in
+mid-sleep and came back through the receptor loop with a time constant of
+about 14 us, so at the latch it was still 17 to 25 mV high (``wake_held``,
+schematic) against the project's own 10 mV row. Five attempts failed:
+masters that drive vbp through sleep (vo 409 mV low), floating master nodes
+for vrn and vrp (lines leak 0.37 to 0.82 V), the row's load node parked low in
+sleep (vo still 22 mV high), every receptor kept running through sleep (vo
+within 11.3 mV at tt, but 1.09 uA of sleep current at fast against 1 uA), and
+a doubled amplifier current (10.0 mV at tt, and the highest vo at 5 nA 1.106 V
+at slow against 1.1 V, both ``wake_held`` and ``row_op``, schematic).
+
+The fix cuts every receptor at the drains of its loads and of its amplifier,
+so the vbp line never sees a moving source (see the three entries that
+follow), and cuts every slice at its tail with a dummy on each input (see
+"Receptor outputs lifted by the slice inputs in sleep").
+
 Amplifier cut at its source
 ---------------------------
 
@@ -374,34 +397,60 @@ closed at wake-up it shared that charge with the line, so vtail fell to
 about 0.33 V and the slices started weak (``wake_held``, schematic, fast).
 The pass now closes only once the master is back.
 
+Receptor outputs lifted by the slice inputs in sleep
+----------------------------------------------------
+
+With the receptors cut at their load and amplifier drains, vo still rose by
+about 72 mV in sleep at the fast corner (retention row slice at 1 nA,
+schematic) and by 105 mV on the held 3 m scene (``wake_held``, schematic,
+fast), against the 30 mV of the project's float row. Each focus slice's tail
+node floats up to its inputs once the tail is cut, the input channels empty,
+and every floating vo is lifted by about 20 mV for each slice input that it
+drives. The edge outputs drive three inputs, the second ones five and the
+others four, so they floated by 51, 92 and 72 mV at tt. The float is undone
+at wake-up, so retention was met, but a held node that swings by 100 mV in
+sleep depends on it being undone exactly.
+
+A capacitor of 4 fF from every vo to ``sleep_n`` (an ideal element in the
+bench) left the interior outputs within 2 mV, but the edge and second
+outputs at -26 and +27 mV at fast and at +4 and +34 mV at slow, because it
+does not scale with the inputs that an output drives. Each slice input now
+has a dummy lvt nfet with its gate on the input and both diffusions on
+``awake``. In sleep the dummy's channel forms and takes back the charge
+that the input's channel gives up, so the compensation follows the number of
+inputs and the threshold of the corner. With dummies of 1/0.5 um the outputs
+fell 6 to 18 mV in sleep at fast, with 1/1 um by 59 mV, and the dummies are
+1/0.4 um (2/0.4 um for the two centre inputs). The row float is then -9.4,
+-6.7 and +7.2 mV at fast, tt and slow, and the whole-channel float 11.7 mV at
+fast and 7.2 mV at slow (``wake_held``, schematic).
+
+Model restart fitted through the wake-up surge
+----------------------------------------------
+
+With the bias lines held and every slice cut at its tail, the transistor
+channel wakes up in 0.69 us at tt, 0.78 us at fast and 1.64 us at slow
+(``model``, schematic), against about 14 us before. The model then woke up
+38% early at tt. Its restart came from the sharp row's current over its slice
+law, and in the first 0.5 us both rows carry a surge of up to 2.9 uA that the
+law does not have, so the fit read an immediate restart. The model also
+stepped every 100 ns, a seventh of the whole wake-up.
+
+Three changes were tried. A two-cell winner-take-all bench with six more
+cells 5% below the second gave a smaller resolution (0.05% against 0.1%), and
+was dropped. A restart fitted to the lead in amps, which weighs lightly the
+samples where the laws hardly differ, left the model 32% early at tt and 35%
+late at slow. The restart is now fitted to the sharp row's lead over the flat
+row against the lead of their slice laws, on samples every 50 ns through the
+first 4 us of WAKE where the laws lead by at least 2% of their final lead, so
+the surge and the zero-contrast current cancel, and the model steps every
+10 ns through the first 2 us after the wake. The model then wakes up 2.9%
+late at tt and 10.8% late at fast, but 34.7% late at slow (``model``,
+schematic), where the slice law's dead zone of 5.45 mV holds the model's rows
+level until the contrast passes it, while the transistor rows, whose
+rectifiers have a soft knee, lead by 3% at half of it.
+
 Open failures
 -------------
-
-Receptor outputs float up in sleep
-    In sleep the row cuts its receptor branches above the loads and below
-    the amplifiers, so vo floats. Within 50 ns of sleep the slice tails jump
-    about 120 mV and lift vo by about 40 mV through the input gates, and the
-    row's floating load node then drains into vo. vo ends 0.45 to 0.56 V
-    high in mid-sleep and comes back through the receptor loop with a time
-    constant of about 14 us, so at the latch it is still 17 to 25 mV high
-    (``wake_held``, schematic) against the project's own 10 mV row. Three
-    attempts were made: masters that drive vbp through sleep (vo 409 mV low),
-    floating master nodes for vrn and vrp (lines leak 0.37 to 0.82 V), and
-    the row's load node parked low in sleep (mid-sleep rise cut to 0.16 V,
-    vo still 22 mV high). A fourth attempt kept every receptor running
-    through sleep, with the row's load and foot switches on and the vbp and
-    vcas passes closed. The outputs then moved by at most 11.3 mV
-    (``wake_held``, schematic, tt), still above 10 mV, and the sleep current
-    rose to 1.09 uA at the fast corner (``supply``, schematic) against 1 uA,
-    so it was not taken. A fifth attempt doubled every receptor's amplifier
-    current (four vbp master units instead of eight, the cascode and
-    rectifier masters kept at 9 nA) so that the loop brings vo back faster.
-    The held outputs improved to 10.0 mV at tt on the schematic
-    (``wake_held``), still not within 10 mV, and the highest vo at 5 nA rose
-    to 1.106 V at the slow corner (``row_op``, schematic) against 1.1 V, so
-    it was not taken either. A row power-down that holds vo is needed. The wake
-    row of the specification is met, because the winner settles long before
-    the latch.
 
 Charge of S_b at each ADAPT
     S_b and its dummy were expected to leave up to 0.94 fC on vf in every

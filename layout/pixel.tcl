@@ -20,6 +20,7 @@ namespace eval pixel {
     variable amplifier_cut {0.42 1}
     variable amplifier_dummy {1 2}
     variable tail_cut {1 0.5}
+    variable input_dummy {1 0.4}
 
     variable x0 0
     variable y0 0
@@ -373,9 +374,18 @@ proc pixel::loads {} {
     rect m1 17.33 49.6 17.56 50.74
 
     # vbp out to its trunk
-    hwire m1 46.75 18.3 22.3
-    via1 22.3 46.75
-    vwire m2 22.3 18.79 46.75 0.3
+    # Keep the trunk 1.7 um clear of the sb line: at 0.2 um it took 29 fF of sb a row, and the fall
+    # of sb one cycle before sleep left the held line 13 mV off at the latch.
+    hwire m1 46.75 18.3 24.52
+    via1 24.52 46.75
+    vwire m2 24.52 18.79 46.75 0.3
+
+    # Shield the trunk from the sb line with a metal-2 line on the grounded metal-3 fill.
+    # Run it up to the T-switch, so that it screens the vcas trunk from sb too.
+    vwire m2 23.66 19.9 53.5 0.3
+    foreach y {27.8 36.3 44.8 53.0} {
+        via2 23.66 $y
+    }
 
     # Cut right of the load_2 drain, in an extension of the load well.
     # The pfet cell is centred on its well, so its diffusion lands 0.085 um below the point given.
@@ -486,6 +496,7 @@ proc pixel::stub {x y_top track} {
 # Metal 1 runs vertically and metal 2 horizontally in the slice, so no two of its nets cross on one layer.
 proc pixel::slice {} {
     variable tail_cut
+    variable input_dummy
     set bottom 21.0
 
     # Place the input row, gates at the bottom
@@ -497,6 +508,30 @@ proc pixel::slice {} {
     foreach x {0.8 17.8} {
         rect m1 [expr {$x + 0.03}] 21.05 [expr {$x + 2.55}] 21.44
     }
+
+    # Hang a charge dummy from the gate contact of every input, the centre one split in two.
+    # Each dummy's poly runs down from its own input's gate pad, so vo gains no wire and the
+    # four dummies keep the centroid of the inputs.
+    lassign $input_dummy w l
+    set high 20.6
+    set low [expr {$high - $w}]
+    set join 19.135
+    foreach x {5.49 8.89 12.29 15.69} {
+        rect poly [expr {$x - $l / 2.0}] [expr {$low - 0.13}] [expr {$x + $l / 2.0}] 21.0
+        rect nfetlvt [expr {$x - $l / 2.0}] $low [expr {$x + $l / 2.0}] $high
+        foreach side {-1 1} {
+            set edge [expr {$x + $side * $l / 2.0}]
+            set outer [expr {$edge + $side * 0.29}]
+            rect ndiff [expr {min($edge, $outer)}] $low [expr {max($edge, $outer)}] $high
+            set contact [expr {$edge + $side * 0.145}]
+            rect ndiffc [expr {$contact - 0.085}] [expr {$low + 0.06}] [expr {$contact + 0.085}] [expr {$high - 0.06}]
+            rect li [expr {$contact - 0.085}] [expr {$join - 0.085}] [expr {$contact + 0.085}] [expr {$high - 0.06 + 0.08}]
+        }
+    }
+
+    # Join the dummy diffusions on local interconnect to the sleep_n stub of the tail cut
+    hwire li $join [expr {5.49 - $l / 2.0 - 0.23}] 17.39 0.17
+    mcon 17.39 $join
 
     # Join the centre gates and take them to vo on metal 2
     rect m1 9.87 21.05 11.31 21.28
@@ -670,7 +705,7 @@ proc pixel::stubs {} {
     }
 
     # Change the receptor lines to metal 1 above the band
-    foreach {x track} [list 0.5 vdda $tap_vo $own 19.9 sc 22.805 sb 20.465 sb_n 22.3 vbp \
+    foreach {x track} [list 0.5 vdda $tap_vo $own 19.9 sc 22.805 sb 20.465 sb_n 24.52 vbp \
                            27.9 vcas 28.6 sleep_n 29.3 asleep] {
         via1 $x 18.95
         stub $x 18.95 $track
@@ -680,6 +715,10 @@ proc pixel::stubs {} {
     stub $tap_vl 21.28 $other
     stub $tap_vr 21.28 $other
     stub 2.09 21.28 vssa
+
+    # Shield the vrn stub from the sb stub across the band with a grounded one between them.
+    # Without it the fall of sb one cycle before sleep kicked the held vrn line by about 45 mV.
+    stub 23.4 20.9 vssa
 }
 
 # Draw one column with its lower-left corner at (x, y) um
