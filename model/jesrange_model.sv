@@ -361,7 +361,7 @@ module jesrange_channel_model #(
     parameter int WAKE_CYCLES   = 32,
     parameter int STABLE_CYCLES = 4,
     parameter int ADAPT_CYCLES  = 50,
-    parameter int ADAPT_EVERY   = 16
+    parameter int ADAPT_PERIOD  = 1000
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -390,7 +390,7 @@ module jesrange_channel_model #(
         .WAKE_CYCLES(WAKE_CYCLES),
         .STABLE_CYCLES(STABLE_CYCLES),
         .ADAPT_CYCLES(ADAPT_CYCLES),
-        .ADAPT_EVERY(ADAPT_EVERY)
+        .ADAPT_PERIOD(ADAPT_PERIOD)
     ) sequencer (
         .clk(clk),
         .rst_n(rst_n),

@@ -9,9 +9,7 @@ module jesrange_seq #(
     parameter int WAKE_CYCLES   = 32,
     parameter int STABLE_CYCLES = 4,
     parameter int ADAPT_CYCLES  = 50,
-    parameter int ADAPT_PERIOD  = 1000,
-    // Unused: the channel model still names it in its instance, and Icarus rejects an unknown parameter
-    parameter int ADAPT_EVERY   = 16
+    parameter int ADAPT_PERIOD  = 1000
 ) (
     input  logic       clk,
     input  logic       rst_n,
