@@ -449,19 +449,116 @@ schematic), where the slice law's dead zone of 5.45 mV holds the model's rows
 level until the contrast passes it, while the transistor rows, whose
 rectifiers have a soft knee, lead by 3% at half of it.
 
+Held bias lines kicked by sb in the layout
+------------------------------------------
+
+On the first drawing of the power-down devices the receptor outputs were
+42.9 mV off at the latch on the extracted slice at fast, against -4.3 mV on
+the schematic of the same revision (``wake_held``). In every pixel the vbp
+trunk ran 0.2 um beside the ``sb`` line to the T-switch dummy (29 fF a row),
+the ``sb`` stub ran 1 um beside the vrn stub across the band (3.2 fF a row),
+and ``sb`` reached the vcas trunk. ``sb`` falls one cycle before SLEEP, and the
+masters of 9 to 72 nA could not take the kick back before their passes
+opened, so vbp slept 12.9 mV, vcas 35 mV and vrn 47 mV high. The vbp trunk now
+runs 1.7 um from ``sb``, a grounded metal-2 line on the metal-3 fill screens the
+vbp and vcas trunks from it, and a grounded stub runs between the ``sb`` and
+vrn stubs. The lines are then within 0.5 mV at the latch and the outputs
+within 3.3 mV at every corner (``wake_held``, extracted, before the node-a
+dummy).
+
+Compensation capacitors over the bias band
+------------------------------------------
+
+The clamps' MIM bottom plates, which are their nulling nodes and swing at
+wake-up, lay over the bias band and took about 0.75 fF from every band track.
+They now sit above the nulling resistors, and vrn 5 us after the wake moved
+from 6.63 to 5.98 mV (``wake_held``, extracted, fast).
+
+Old GDS kept after a layout script error
+----------------------------------------
+
+Magic carries on after a Tcl error and exits without one, so ``make layout``
+left the previous GDS in place and LVS judged the old layout. The layout
+script now deletes the GDS before drawing, so a failed drawing leaves no file
+and the checks fail.
+
+Switching line beside vf
+------------------------
+
+The first drawing of the node-a dummy put its gate contact above S_b and ran
+``sb`` on metal 2 over the T-switch, which raised the coupling from vf to ``sb``
+from 0.072 to 0.166 fF on the extraction. The contact now sits below, joined
+by a metal-1 link under the grounded fill, and the vf plate ends before the
+link, which gives 0.097 fF.
+
+Rectifier lines slow to return from their sleep float
+-----------------------------------------------------
+
+In sleep the slices' x nodes float up and carry the held vrn line with them
+(1.124 to 1.299 V at fast). At wake-up the line came back with x, but the last
+20 to 40 mV, with the kick of its master node resting near vdda, were taken
+up by the replica's own 9 nA, so on the extraction vrn was 6.0, 7.0 and 6.3 mV
+high 5 us after the wake at fast, tt and slow (``wake_held``). Ten copies of
+9 nA on the vbp and amplifier masters brought vrn back but kicked those
+masters as the replica drains swung (vcas 1.94 mV off at the latch, vo 16 mV,
+fast, extracted). Both replicas now run at 0.1 uA at the same current
+density, from a copy of the vtp master and from the winner-take-all line,
+which restart at wake-up anyway. The worst line is then within 0.77 mV at
+5 us at every corner (``wake_held``, extracted), for 0.18 uA more awake and
+nothing more in sleep.
+
+Charge of switch_c at each ADAPT
+--------------------------------
+
+With S_b and its dummy as pfets, a still pixel moved by about +5 mV in every
+ADAPT at fast, and its standing level came out 99 to 198 mV from where it
+adapted (``adapt_charge``, 30 samples, schematic). S_c leaves part of its
+channel on node a as ``sc`` falls, and node a hands it to vf when ADAPT begins.
+A pfet dummy of 0.74/0.35 um on node a, gated by ``sb``, turns off as ADAPT
+begins and refills node a with its holes. Over 0.42 to 0.95 um it moves the
+charge of each ADAPT by about -8.9 mV a micrometre, and at 0.74 um a still
+scene balances (``many_frames``, schematic).
+
+ADAPT every 16th frame
+----------------------
+
+With ADAPT in every 16th frame, a still scene at fast rose 32.5 mV in 48
+frames and still moved 9.7 mV over the last 16 (``many_frames``, schematic).
+ADAPT is now scheduled by time, at the first latch 1000 cycles after the last
+ADAPT began, which is every fifth frame with the default SLEEP.
+
+Default tolerances on a held node
+---------------------------------
+
+At ngspice's default abstol of 1e-12 and reltol of 1e-3, the many-frame bench
+drifted 0.24 mV a frame where its 56 fA of residual photocurrent gives about
+0.15 mV, and the charge of one ADAPT moved by up to 50% with the tolerance.
+The bench runs at abstol 1e-15 and reltol 1e-4. The charge of one ADAPT is
+then -2.25, -3.28 and -2.76 mV at reltol 1e-3, 1e-4 and 1e-5 (fast, node-a
+dummy of 0.95 um), so about 0.5 mV of it is uncertain.
+
 Open failures
 -------------
 
-Charge of S_b at each ADAPT
-    S_b and its dummy were expected to leave up to 0.94 fC on vf in every
-    ADAPT. Measured over eight ADAPT cycles with a still object on one pixel
-    (``adapt_charge``), a still pixel moves by 1.0 to 1.6 mV a cycle on the
-    schematic and by 0.1 to 0.8 mV on the extracted slice, whose S_b and
-    dummy share one diffusion. Each ADAPT takes back 3.8 to 7.6% of the
-    standing error, so a still scene settles at the shift divided by that
-    share, 2 to 16 mV from its adapted level. Its spread adds at most 1.9% to
-    the row offset over 30 samples at tt, so it is held to its own row and
-    not mended further.
+Spread of the ADAPT charge
+    The ADAPT charge of the pfet S_b, its dummies and S_c spreads by about
+    0.3 mV a cycle (sigma). Each ADAPT takes back about 7% of the standing
+    error, so the settled level spreads by about 5 mV, which gives a row offset
+    of 9.9% on average and 20.9% in the worst of 30 samples at tt
+    (``adapt_charge``, schematic) against the project's 5.5%. The nfet S_b
+    gave 1.92%, but it leaked 0.35 pA from vf at fast. How often ADAPT runs
+    does not change the spread. Less switch charge or more capacitance on
+    node a would lower it, and neither was tried.
+
+Node-a dummy and the held outputs
+    The node-a dummy turns on as ``sb`` falls at the end of RESET, one cycle
+    before the first SLEEP, and kicks vo through S_c. The receptor loop is
+    still settling at the latch, so the outputs are 11.0 mV off at fast on the
+    extracted slice against the project's 10 mV (8.6 mV at tt and 6.1 mV at
+    slow, ``wake_held``), where they were 3.3 mV without the dummy. The same
+    kick follows every ADAPT, whose end is one cycle before SLEEP too. A HOLD
+    long enough to settle after RESET and after ADAPT would remove it, and it
+    is not built.
 
 Photodiode cell flagged by the KLayout deck
     The kit's KLayout deck reports 32 errors of its deep n-well spacing rule
