@@ -5,7 +5,7 @@ Row slice through many frames of a still scene
 .include $ROOT/tests/cases/frames_still.spice
 
 * Residual photocurrent on the held node and the output, as in the retention bench
-.param leak_vf=56f leak_vo=56f
+.param leak_vf=-424f leak_vo=56f
 .csparam v_half={vdd/2}
 
 * Supplies

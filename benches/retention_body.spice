@@ -13,9 +13,11 @@
 .csparam t_end={t_end}
 
 * Residual photocurrent on the held node and the output
-* Lit junctions collect about 28 pA/um2 at 1 nA (140 pA/um2 at 5 nA). Two exposed diffusions of 0.1 um2
-* on each node give 5.6 pA unshielded, and the defaults take 1% of that under a metal light shield.
-.param leak_vf=56f leak_vo=56f
+* Lit junctions collect about 28 pA/um2 at 1 nA (140 pA/um2 at 5 nA), and the defaults take 1% of that
+* under the metal light shield. On vf the 1.60 um2 of p+ of S_b and its dummy push 0.448 pA in from
+* their n-well and the 0.084 um2 n+ diode takes 0.024 pA out, so 0.424 pA flows into vf. On vo two
+* diffusions of 0.1 um2 give 56 fA out.
+.param leak_vf=-424f leak_vo=56f
 
 * Supplies
 Vdda vdda 0 {vdd}
