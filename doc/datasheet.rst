@@ -29,10 +29,13 @@ The channel then runs frames of SLEEP (200 cycles), WAKE (32 cycles) and
 LATCH. At the end of WAKE the code is latched, and ``valid`` is asserted if
 the synchronised winner word held one one-hot value for its last 4 cycles.
 Otherwise ``miss`` is asserted and ``code`` keeps its previous value, so you
-must read ``code`` only while ``valid`` is high. The first frame after RESET
-and every 16th frame after it run an ADAPT phase of 50 cycles before the
-next sleep, which lets a still object fade into the background over some
-70 to 80 ms.
+must read ``code`` only while ``valid`` is high. The first frame after RESET,
+and after that the first frame that latches at least 1000 cycles after the
+last ADAPT began, run an ADAPT phase of 50 cycles before the next sleep. With
+the default SLEEP this is every fifth frame. Each ADAPT takes back about 7%
+of a still object's response, so a still object's response halves in about
+12 ms and falls to a tenth in about 40 ms (``many_frames``, schematic, fast and
+tt), after which the object is part of the background.
 
 The code is the distance in half metres:
 
@@ -120,11 +123,11 @@ Frame timing
      - 0
      - 1
      - 0
-     - 50
+     - 50, in the first frame 1000 cycles after the last ADAPT began
 
 The frame lengths are module parameters of ``jesrange_seq``
-(``SLEEP_CYCLES``, ``ADAPT_CYCLES`` and the others), and the channel
-testbenches shorten SLEEP to 20 cycles and ADAPT to 10.
+(``SLEEP_CYCLES``, ``ADAPT_CYCLES``, ``ADAPT_PERIOD`` and the others), and the
+channel testbenches shorten SLEEP to 20 cycles and ADAPT to 10.
 
 Pins
 ----
@@ -211,7 +214,7 @@ Operating conditions
    * - Photocurrent of a pixel
      - 0.1 to 5 nA
 
-Every figure below was simulated at three corners:
+The figures below come from these three corners:
 
 .. list-table::
    :header-rows: 1

@@ -266,11 +266,12 @@ IBIAS stays in its master through sleep, so the pin voltage hardly moves.
 | WAKE | 0 | 0 | 0 | 1 | 32 |
 | LATCH | 0 | 0 | 0 | 1 | 1 |
 | GAP | 0 | 0 | 0 | 0 | 1 |
-| ADAPT | 0 | 0 | 1 | 0 | 50 |
+| ADAPT | 0 | 0 | 1 | 0 | 50, in the first frame 1000 cycles after the last ADAPT began |
 
-A frame runs SLEEP, WAKE and LATCH, then HOLD and SLEEP again. Every 16th
-frame, and the first one after RESET, goes through GAP, ADAPT and GAP before
-HOLD. At the end of WAKE the code is latched as row + 2 and `valid` rises if
+A frame runs SLEEP, WAKE and LATCH, then HOLD and SLEEP again. The first
+frame after RESET, and after that the first frame that latches at least
+`ADAPT_PERIOD` (1000) cycles after the last ADAPT began, goes through GAP,
+ADAPT and GAP before HOLD. With the default SLEEP this is every fifth frame. At the end of WAKE the code is latched as row + 2 and `valid` rises if
 the synchronised winner word has held one one-hot value for the last 4
 cycles. Otherwise `miss` rises and the code keeps its value. The channel
 benches shorten SLEEP to 20 cycles and ADAPT to 10 through module parameters.
@@ -278,12 +279,23 @@ benches shorten SLEEP to 20 cycles and ADAPT to 10 through module parameters.
 ### Adaptation
 
 Each ADAPT joins node a, charged to vo in HOLD, to vf, so it takes back a
-share of any standing error (5 to 8% on the extracted slice) and leaves the
-switch's net charge. A still scene therefore settles at the shift of one
-ADAPT divided by that share. `adapt_charge` measures both with a still
-object on one pixel, and the spread of the settled level between pixels is
-held to its own row. ADAPT runs every 16 frames, which sets how long a still
-object stays visible (a decay of roughly 70 to 80 ms at 5.5% a cycle).
+share of any standing error (about 7%) and leaves the switches' net charge.
+S_b and its dummy are lvt pfets in an n-well on vdda, so every diffusion on
+vf is p+, and the smallest contacted n+ diode on vf takes their leakage back
+out (0.4 fA net at fast, 1.7 to 2.5 fA at tt and slow, schematic). A pfet
+dummy on node a, gated by `sb`, refills node a with the charge that S_c leaves
+on it before each ADAPT. Between ADAPTs a still output then moves only with
+the residual light and leakage on vf, and a still scene settles where the
+drift between two ADAPTs equals what one ADAPT takes back. `many_frames`
+(`make frames`) runs a row slice through 48 frames of a still bar scene and
+prints the standing shift from the first frame and the change over the last
+16 frames. `adapt_charge` measures the share and the shift of one ADAPT with
+a still object on one pixel, and the spread of the settled level between
+pixels is held to its own row, which is open (see the design failures).
+
+A still object fades into the background as ADAPT takes back its response.
+At 7% every 1.22 ms it halves in about 12 ms and falls to a tenth in about
+40 ms (schematic).
 
 ## Real-number model
 
