@@ -65,7 +65,7 @@ CI is marked as such, with the revision it was made on.
    * - 9
      - Every ADAPT leaves the switch's net charge on vf and takes back only a share of the standing error, so a still scene settles away from its adapted level, and the spread of that level between pixels is a row offset that no single-frame bench shows.
      - high
-     - Measured rather than assumed. S_b and its dummy are pfets whose leakage is cancelled on vf, and the spread of the settled level is held to its own row.
+     - Measured rather than assumed. S_b and its dummy are pfets whose leakage is cancelled on vf, a dummy on node a takes back the charge of S_c, and the spread of the settled level is held to its own row, which is open (``signoff/pending``).
      - ``adapt_charge`` runs eight ADAPT cycles on a row slice with a still object on one pixel and 30 mismatch samples (``adapt_offset``). The many-frame run of case 21 shows the settling itself.
    * - 10
      - A first-order receptor model with a time constant proportional to 1/I reaches 8% and 20% of its step 53% and 34% too early, and has no term for the time in which the lines return and no slice conducts.
@@ -110,7 +110,7 @@ CI is marked as such, with the revision it was made on.
    * - 18
      - The rectifier line vrn falls to 0.41 V within 2 us of wake and is still 0.47 V low at the latch, because the bus reference ladder needs about 8 us once its current is back and the vrn and vrp passes close before it is.
      - medium
-     - The ladder runs at 10 uA with a tenth of the resistance on a held line of its own, and the vrn and vrp passes close once the ladder is back.
+     - The ladder runs at 10 uA with a tenth of the resistance on a held line of its own, the vrn and vrp passes close once the ladder is back, and the rectifier replicas run at 0.1 uA, so the lines take up their float in sleep within a microsecond.
      - ``wake_held`` prints vrn and vrp at 5 us and at the latch.
    * - 19
      - The whole-channel benches kept ngspice's default gmin of 1e-12, so every junction on vf leaked about 1 pA through gmin.
@@ -126,7 +126,7 @@ CI is marked as such, with the revision it was made on.
      - The leakage of vf never stops and has one sign, so vo drifts over many frames and each ADAPT takes back only a share of the standing error. At fast a still scene was 47.6 mV above its first frame after 64 frames and still rising.
      - high
      - S_b and its dummy are lvt pfets in an n-well on vdda, so every diffusion on vf is p+, and the smallest contacted n+ diode on vf takes their leakage back out. ADAPT is scheduled by time in cycles of the 1 MHz clock. The model carries the leakage of vf as a fitted drift.
-     - The many-frame row-slice run with a still bar scene (see the README for where it runs), and the model's still-scene record of 1 s at 70 C (``make record_still``, outside CI).
+     - ``many_frames`` runs a row slice through 48 frames of a still bar scene at every corner and prints vo at every latch, the standing shift and the change over the last 16 frames (``make frames``, outside CI, because a corner takes about 16 CPU-minutes, with its figures in the README). The model's still-scene record of 1 s at 70 C is ``make record_still_hot``, outside CI.
    * - 22
      - The "5 us return" rule and the 1 uA sleep limit conflict if the bus reference ladder and the vtail master are simply kept on in sleep.
      - medium
