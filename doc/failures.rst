@@ -550,6 +550,23 @@ Spread of the ADAPT charge
     does not change the spread. Less switch charge or more capacitance on
     node a would lower it, and neither was tried.
 
+Still scene under residual light
+    The benches estimate the light that reaches the held node under the
+    metal-5 shield as 1% of the 28 pA/um2 that a lit junction collects at
+    1 nA. With S_b and its dummy as pfets, vf carries 1.60 um2 of p+ in an
+    n-well, which pushes that light into vf, and only 0.084 um2 of n+, which
+    takes it out, so 0.42 pA flows into vf where the nfet switches had taken
+    56 fA out. The n+ diode balances the dark leakage of the p+, not its
+    light. With that estimate a still scene at fast is 20.9 mV below its first
+    frame after 48 frames and still falls 5.8 mV over the last 16 (12.1 and
+    4.0 mV at tt, 7.8 and 3.2 mV at slow, ``many_frames``, extracted), where the
+    schematic with the old estimate stayed within 1.1 and 0.3 mV at fast. The
+    attempts so far are the three of the entries above (ADAPT by time, the
+    pfet switches with the n+ diode, the node-a dummy). A light balance needs
+    n+ on vf in proportion to the p+, which then upsets the dark balance, or
+    a tighter shield over the switches, or a larger share taken back in each
+    ADAPT, and none of these was tried.
+
 Node-a dummy and the held outputs
     The node-a dummy turns on as ``sb`` falls at the end of RESET, one cycle
     before the first SLEEP, and kicks vo through S_c. The receptor loop is
