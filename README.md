@@ -353,10 +353,23 @@ Under `load_unit_length` the bench stops at the receptor fit, because the
 ## What is not done
 
 Everything that is not met is listed in `signoff/pending` with its reason,
-and `make check` prints it. The receptor outputs float in sleep between the
-row's load and foot cuts, so the retention row read at the end of WAKE and
-the project's own held-output row are unmet on the extracted slice. Five
-attempts are recorded in the design failures (`doc/failures.rst`), and a row power-down that holds
-vo is needed. The kit's KLayout deck flags the kit's own photodiode cell
-(`dnwell.2`), which Magic's rules accept. `make check` ends in SIGNOFF OPEN
-until these are done.
+and `make check` prints it. These items are open:
+
+- The spread of the ADAPT charge between pixels gives a row offset of 9.9% on
+  average and up to 20.9% over 30 samples against the project's 5.5%
+  (`adapt_offset`). The pfet switches that cancel the leakage of vf carry more
+  charge spread than the nfet switch did.
+- At fast the receptor outputs are 11.0 mV off at the latch on the extracted
+  slice against 10 mV (`wake_held_vo`), because the node-a dummy kicks vo as
+  `sb` falls one cycle before the first SLEEP. A HOLD that settles after RESET
+  and ADAPT is not built.
+- Under the estimated residual light the p+ of the switches on vf push
+  0.42 pA into vf, which the n+ diode does not cancel, so a still scene at
+  fast is 20.9 mV from its first frame after 48 frames and still moving
+  (`frames_shift` and `frames_drift16`, `make frames`, outside CI).
+- The kit's KLayout deck flags the kit's own photodiode cell (`dnwell.2`),
+  which Magic's rules accept.
+- The frame modes (design review cases 23 and 24) and the drawn bias
+  generator are not built.
+
+`make check` ends in SIGNOFF OPEN until these are done.
