@@ -31,74 +31,78 @@ channel wakes already adapted.
 
 Every figure in the extracted and model columns comes from the `signoff run`
 of both configurations in `signoff/` that `.ci/run` made on a clean clone of
-commit f1ea4e4, with fixed seeds. Later commits change only documents. The
-benches that hold a row slice simulate its extraction (Magic, capacitance
-only) in the columns headed extracted, with the bias generator, the kit
-buffers and the sequencer as schematic or RTL. The schematic columns come
-from `signoff sim signoff/jesrange.toml BENCH --schematic` runs of the same
-benches on the same revision, where they are given. The corners are tt
-(1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V,
-70 C, low res and cap).
+commit a69de7b, with fixed seeds. Later commits change only documents. Every
+bench that holds a row slice simulates its Magic extraction (capacitance
+only), with the bias generator, the kit buffers and the sequencer as
+schematic or RTL, which is why `signoff` labels its rows "on the schematic".
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high res and cap)
+and fast (ff, 1.98 V, 70 C, low res and cap). The rows marked unmet stand in
+`signoff/pending`.
 
-| Row | Limit | Extracted tt | slow | fast | Schematic tt | slow | fast | Bench |
-|---|---|---|---|---|---|---|---|---|
-| code of the 3 m scene | 6 | 6 | | | | | | `scene_3m0` |
-| row of the 1.5 m, 3 m and 4.5 m scenes | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | | | | `scene_*` |
-| row of the 3 m scene on a 4.5 nA background | 4 | 4 | 4 | 4 | | | | `scene_bright` |
-| code after a move from 5 m to 4.5 m in sleep | 9 | 9 | 9 | 9 | | | | `scene_move` |
-| wake-up to a valid winner, full SLEEP (us) | at most 40 | 14.4 | 15.3 | 13.2 | 6.53 | 7.49 | 5.92 | `wake` |
-| valid flag of that frame | 1 | 1 | 1 | 1 | 1 | 1 | 1 | `wake` |
-| wake-up of the model against the transistors (%) | within 15 | +1.68 | +2.42 | +1.68 | | | | `model` |
-| receptor step on 1 nA (mV) | 20 to 60 | 49.3 | 44.6 | 56.6 | 48.3 | 43.9 | 55.4 | `step` |
-| row offset, sigma of 30 samples (%) | at most 8 | 6.75 | | | | | | `row_offset` |
-| row offset, sigma of 200 samples (%), outside CI | at most 8 | | | | 7.40 | | | `make offset200` |
-| still scene through ADAPT, row offset of its spread, worst of 30 samples (%) | at most 5.5 | 1.92 | | | | | | `adapt_charge` |
-| retention through 200 us of sleep, read at the latch (mV) | within 10 at fast | | | 27.2, unmet | | | 7.40 | `retention` |
-| retention through 2 ms of sleep (mV, stretch) | within 10 at fast | | | 44.9, unmet | | | | `retention_2ms` |
-| receptor outputs at the latch after the full SLEEP (mV) | within 10 | -19.1, unmet | -19.2, unmet | -8.56 | 13.6, unmet | 14.9, unmet | 19.7, unmet | `wake_held` |
-| active supply current (uA) | at most 120 at tt | 40.5 | | 43.4 | | | | `supply` |
-| sleep supply current (uA) | at most 1 at fast | | | 0.457 | | | | `supply` |
-| IBIAS pin, asleep and awake (V) | | 0.682 | | 0.640 | | | | `supply` |
-| start-up to every vo within 10 mV (us) | at most 100 | 70.9 | 74.2 | 71.0 | | | | `startup` |
-| lowest vo at 0.1 nA (V) | at least 0.55 | 0.847 | 0.945 | 0.715 | | | | `row_op` |
-| highest vo at 5 nA (V) | at most 1.1 | 0.983 | 1.072 | 0.868 | | | | `row_op` |
-| lowest slice tail voltage at 0.1 nA (V) | at least 0.15 | 0.366 | 0.413 | 0.301 | | | | `row_op` |
-| receptor loop phase margin, 0.1 to 5 nA (deg) | at least 45 | | | | 73.0 | 73.9 | 72.3 | `receptor_loop` |
-| bus clamp phase margin (deg) | at least 45 | | | | 69.1 | 74.6 | 68.2 | `clamp_loop` |
-| failed checks of the sequencer bench around the model (model) | 0 | 0 | | | | | | `logic_bench` |
-| sequencer outputs unknown after reset | 0 | | | | 0 | | | `logic_reset` |
-| sequencer setup and hold slack (ns) | at least 0 | | | | 796.9, 0.118 | | | `flow` |
-| sequencer routing and DRC violations | 0 | | | | 0 | | | `flow` |
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| code of the 3 m scene | 6 | 6 | 6 | 6 | `scene_3m0` |
+| row of the 1.5 m, 3 m and 4.5 m scenes | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | `scene_*` |
+| row of the 3 m scene on a 4.5 nA background | 4 | 4 | 4 | 4 | `scene_bright` |
+| code after a move from 5 m to 4.5 m in sleep | 9 | 9 | 9 | 9 | `scene_move` |
+| wake-up to a valid winner, full SLEEP (us) | at most 40, stretch 10 | 1.32 | 1.85 | 1.31 | `wake` |
+| valid flag of that frame | 1 | 1 | 1 | 1 | `wake` |
+| wake-up of the model against the transistors (%) | within 15 | -0.85 | +3.18 | -11.4 | `model` |
+| receptor step on 1 nA (mV) | 20 to 60 | 49.5 | 44.6 | 56.7 | `step` |
+| row offset, sigma of 30 samples (%) | at most 8 | 6.65 | | | `row_offset` |
+| still scene through ADAPT, row offset of its spread, worst of 30 samples (%) | at most 5.5 | 8.47, unmet | | | `adapt_charge` |
+| retention through 200 us of sleep, read at the latch (mV) | within 10 at fast | | | 2.96 | `retention` |
+| retention through 2 ms of sleep (mV, stretch) | within 10 at fast | | | -7.72 | `retention_2ms` |
+| receptor outputs at the latch after the full SLEEP (mV) | within 10 | 8.58 | 6.07 | 11.0, unmet | `wake_held` |
+| float of the receptor outputs at the end of SLEEP (mV) | within 30 | -24.3 | -19.8 | -24.1 | `wake_held` |
+| worst bias line 5 us after the wake (mV) | within 5 | 0.27 | 0.51 | 0.62 | `wake_held` |
+| worst bias line at the latch (mV) | within 1 | 0.17 | 0.17 | 0.22 | `wake_held` |
+| active supply current (uA) | at most 120 at tt | 50.7 | | | `supply` |
+| sleep supply current with 1 nA on every pixel (uA) | at most 1 at fast | | | 0.532 | `supply` |
+| start-up to every vo within 10 mV (us) | at most 100 | 69.6 | 69.3 | 69.7 | `startup` |
+| lowest vo at 0.1 nA (V) | at least 0.55 | 0.847 | 0.945 | 0.715 | `row_op` |
+| highest vo at 5 nA (V) | at most 1.1 | 0.983 | 1.072 | 0.868 | `row_op` |
+| lowest slice tail voltage (V) | at least 0.15 | 0.366 | 0.414 | 0.301 | `row_op` |
+| row current at zero contrast (uA) | at most 0.2 | 0.038 | 0.152 | 0.093 | `row_sml` |
+| receptor loop phase margin, 0.1 to 5 nA (deg), schematic | at least 45 | 70.4 | 71.4 | 69.5 | `receptor_loop` |
+| bus clamp phase margin (deg), schematic | at least 45 | 68.9 | 74.6 | 68.0 | `clamp_loop` |
+| sequencer boost lead, WAKE and plain frame (us), code | 150, 32, 54, 6 | 150, 32, 54, 6 | 150, 32, 54, 6 | 150, 32, 54, 6 | `sequencer_check` |
+| failed checks of the sequencer bench around the model (model) | 0 | 0 | | | `logic_bench` |
+| sequencer outputs unknown after reset | 0 | 0 | | | `logic_reset` |
+| sequencer setup and hold slack (ns) | at least 0 | 796.8, 0.089 | | | `flow` |
+| sequencer routing and DRC violations | 0 | 0 | | | `flow` |
 
-The receptor loop and the bus clamp are simulated as schematic blocks, so
-their figures stand for the schematic. The 200-sample row offset ran on the
-schematic before the slice was drawn. A whole-channel run on the extraction
-takes about 2 to 2.5 minutes of CPU, and the model bench about 6 minutes a
-corner. The whole of CI took 18 minutes on 8 cores on a clean clone of
-the revision whose figures these are.
+Two rows of the project are run outside CI by `make frames`, because a corner
+takes about 16 CPU-minutes. They ran on the extracted slice of the design of
+commit bf24ce7, the same circuits as a69de7b:
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| still bar scene at 1 nA, shift of vo after 48 frames (mV) | within 15 | -12.1 | -7.8 | -20.9, unmet |
+| change of vo over the last 16 of those frames (mV) | within 2 | -4.0, unmet | -3.2, unmet | -5.8, unmet |
+
+The receptor loop and the bus clamp are simulated as schematic blocks. The
+whole of CI took about 30 minutes on 8 cores on a clean clone.
 
 The model bench prints both wake-ups at each corner (model against the
-extracted slice, same run):
+extracted slice, same CI run):
 
 | Figure (us) | Model tt | Transistors tt | Model slow | Transistors slow | Model fast | Transistors fast |
 |---|---|---|---|---|---|---|
-| winner valid, t_valid | 14.6 | 14.4 | 15.6 | 15.3 | 13.4 | 13.2 |
-| sharp row at 10% of its final current | 10.9 | 9.42 | 11.7 | 10.4 | 10.5 | 8.68 |
-| sharp row at 50% of its final current | 16.5 | 20.3 | 17.6 | 17.2 | 13.4 | 15.9 |
+| winner valid, t_valid | 1.31 | 1.32 | 1.91 | 1.85 | 1.17 | 1.32 |
+| sharp row at 10% of its final current | 0.42 | 0.25 | 0.46 | 0.30 | 0.26 | 0.18 |
+| sharp row at 50% of its final current | 9.23 | 8.41 | 9.81 | 8.69 | 9.52 | 0.24 |
 
-The rows marked unmet stand in `signoff/pending` with their reason, and
-`make check` ends in SIGNOFF OPEN. The stretch rows (wake-up in 10 us,
-retention through 2 ms) are printed and gate nothing.
+The transistor times to 10% and 50% of the final current fall partly inside
+the surge that every row carries in the first microsecond of WAKE.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating
-conditions, the plots of the step, the wake-up, the supply current and the
-code against distance, and the model's long records. Over 1.3 to 5.5 m in
-5 cm steps the model latches the expected code at every distance from 1.35 m
-except 1.70 m, where rows 1 and 2 tie. Its wake-up time is 14.6 us for every
-SLEEP from 200 us to 2 ms, against 14.4 us on the transistors after both
-200 us and 1 ms (`make record_points`, extracted, tt). A still object at 3 m
-stays latched for 320 frames with ADAPT every 16 frames, which the model,
-having no mismatch, shows more kindly than the transistors would.
+conditions, the plots and the model's long records. In the model's still
+record of 1 s at the fast corner and 70 C (`make record_still_hot`, model
+fitted on the extracted slice), the 64 outputs settle 9.9 mV below their first
+latch within 500 frames and stay there, and the still object at 3 m is latched
+for the first 151 frames (about 37 ms) before it fades into the background and
+the latch reports `miss`.
 
 ## Getting started
 
@@ -134,6 +138,8 @@ Other targets:
 | `make model_wake` | runs the real-number model on the wake-up of the `wake` bench (`PARAMS=FILE` picks the parameters) |
 | `make logic_bench` | runs the self-checking sequencer bench around the model |
 | `make record_distance`, `record_sleep`, `record_still` | write the model's long records into `build/records` |
+| `make record_still_hot` | writes the model's still record of 1 s at the fast corner (about 40 CPU-minutes) |
+| `make frames` | runs a row slice through 48 frames of a still scene at every corner, outside CI |
 | `make record_points` | runs the transistor wake-up after a 1 ms SLEEP at tt, a point of the sleep record |
 | `make datasheet` | draws the plots of `doc/datasheet.rst` (installs gnuplot-nox as root) |
 
