@@ -156,7 +156,7 @@ record_still: $(MODEL_SOURCES) model/record.tcl model/record_tb.sv model/scene_d
 	$(TCLSH) model/record.tcl still $(RECORDS)/still.txt -params $(PARAMS) -frames $(FRAMES) \
 	  -adapt_shift $(ADAPT_SHIFT) -adapt_share $(ADAPT_SHARE)
 
-# Record a still object for 1 s at the fast corner (ff, 1.98 V, 70 C), about 30 CPU-minutes
+# Record a still object for 1 s at the fast corner (ff, 1.98 V, 70 C), about 40 CPU-minutes
 record_still_hot:
 	$(MAKE) -s record_still PARAMS=model/params_fast.txt FRAMES=4300
 	mv $(RECORDS)/still.txt $(RECORDS)/still_hot.txt

@@ -94,7 +94,7 @@ The records are too long for the transistors. Each target writes a text file int
 | `make record_distance` | the code latched at the first wake-up after the scene appears, for objects from 1.3 to 5.5 m in 5 cm steps (code 0 means no valid latch) | distance_m, code |
 | `make record_sleep` | t_valid of the wake-up run over WAKE and the latch (a 34 us window) for SLEEP lengths from 200 us to 2 ms in 100 us steps | sleep_us, t_valid_us |
 | `make record_still` | a still object at 3 m over `FRAMES` frames (320 by default, about 75 ms) as the sequencer schedules ADAPT | frame, code, valid, shift_mv (the mean change of the 64 outputs since the first latch), sml_pct (the sharp row's current against the first latch) |
-| `make record_still_hot` | the same over 4300 frames (just over 1 s) with `model/params_fast.txt` (ff, 1.98 V, 70 C), into `still_hot.txt`, about 30 CPU-minutes | as `record_still` |
+| `make record_still_hot` | the same over 4300 frames (just over 1 s) with `model/params_fast.txt` (ff, 1.98 V, 70 C), into `still_hot.txt`, about 40 CPU-minutes | as `record_still` |
 
 The records pass the ADAPT share and shift of the parameter file to the model. You can override `PARAMS`, `FRAMES`, `ADAPT_SHIFT` and `ADAPT_SHARE` on the make command line.
 
