@@ -8,8 +8,9 @@ adaptive photoreceptor and a focus slice, each row sums its rectified
 second derivatives as a current, and a winner-take-all picks the sharpest
 row. The sequencer wakes the channel, latches the winner as a distance code
 and puts the channel to sleep again. The adaptive node of every receptor is
-held through sleep by a switch whose charge injection is cancelled by a
-half-size dummy, so the channel wakes already adapted and sees only what
+held through sleep by a pfet switch whose charge injection is cancelled by
+a half-size dummy and whose leakage is cancelled by an n+ diode, so the
+channel wakes already adapted and sees only what
 changed since it last adapted.
 
 The channel is built in SKY130 from 1.8 V devices. It is delivered as the
@@ -243,13 +244,11 @@ The figures below come from these three corners:
 Performance
 -----------
 
-The extracted and model columns come from the ``signoff run`` of both
-configurations under ``signoff/`` that CI made on a clean clone of commit
-f1ea4e4, with fixed seeds. The benches that hold a row slice simulate its
-extraction (Magic, capacitance only), with the bias generator, the kit
-buffers and the sequencer as schematic or RTL. The schematic columns come
-from ``signoff sim signoff/jesrange.toml BENCH --schematic`` runs of the same
-benches on the same revision. The receptor loop and the bus clamp are
+The figures come from the ``signoff run`` of both configurations under
+``signoff/`` that CI made on a clean clone of commit a69de7b, with fixed
+seeds. Every bench that holds a row slice simulates its extraction (Magic,
+capacitance only), with the bias generator, the kit buffers and the
+sequencer as schematic or RTL. The receptor loop and the bus clamp are
 simulated as schematic blocks. The model figures come from the model bench,
 which fits the real-number model at each corner from block runs on the
 extracted slice and runs it on the wake-up of the ``wake`` bench. The rows
@@ -260,50 +259,40 @@ through 2 ms) gate nothing.
    :header: "Row", "Limit", "View", "tt", "slow", "fast", "Bench"
    :widths: 34, 12, 10, 10, 10, 10, 14
 
-   "code of the 3 m scene", "6", "extracted", "6", "", "", "``scene_3m0``"
+   "code of the 3 m scene", "6", "extracted", "6", "6", "6", "``scene_3m0``"
    "row of the 1.5 m, 3 m and 4.5 m scenes", "1, 4, 7", "extracted", "1, 4, 7", "1, 4, 7", "1, 4, 7", "``scene_*``"
    "row of the 3 m scene on 4.5 nA", "4", "extracted", "4", "4", "4", "``scene_bright``"
    "code after a move from 5 m to 4.5 m in sleep", "9", "extracted", "9", "9", "9", "``scene_move``"
-   "wake-up to a valid winner (us)", "at most 40", "extracted", "14.4", "15.3", "13.2", "``wake``"
-   "", "", "schematic", "6.53", "7.49", "5.92", "``wake``"
-   "", "", "model", "14.6", "15.6", "13.4", "``model``"
-   "model against transistors (%)", "within 15", "model", "+1.68", "+2.42", "+1.68", "``model``"
+   "wake-up to a valid winner (us)", "at most 40, stretch 10", "extracted", "1.32", "1.85", "1.31", "``wake``"
+   "", "", "model", "1.31", "1.91", "1.17", "``model``"
+   "model against transistors (%)", "within 15", "model", "-0.85", "+3.18", "-11.4", "``model``"
    "valid flag of that frame", "1", "extracted", "1", "1", "1", "``wake``"
-   "receptor step on 1 nA (mV)", "20 to 60", "extracted", "49.3", "44.6", "56.6", "``step``"
-   "", "", "schematic", "48.3", "43.9", "55.4", "``step``"
-   "row offset, sigma of 30 samples (%)", "at most 8", "extracted", "6.75", "", "", "``row_offset``"
-   "row offset, sigma of 200 samples (%)", "at most 8", "schematic", "7.40", "", "", "``make offset200``"
-   "still scene through ADAPT, row offset of its spread (%)", "at most 5.5", "extracted", "1.92", "", "", "``adapt_charge``"
-   "retention through 200 us, read at the latch (mV)", "within 10 at fast", "extracted", "", "", "27.2, unmet", "``retention``"
-   "", "", "schematic", "", "", "7.40", "``retention``"
-   "retention through 2 ms (mV, stretch)", "within 10 at fast", "extracted", "", "", "44.9, unmet", "``retention_2ms``"
-   "receptor outputs at the latch after SLEEP (mV)", "within 10", "extracted", "-19.1, unmet", "-19.2, unmet", "-8.56", "``wake_held``"
-   "", "", "schematic", "13.6, unmet", "14.9, unmet", "19.7, unmet", "``wake_held``"
-   "active supply current (uA)", "at most 120 at tt", "extracted", "40.5", "", "43.4", "``supply``"
-   "sleep supply current (uA)", "at most 1 at fast", "extracted", "", "", "0.457", "``supply``"
-   "start-up to every vo within 10 mV (us)", "at most 100", "extracted", "70.9", "74.2", "71.0", "``startup``"
+   "receptor step on 1 nA (mV)", "20 to 60", "extracted", "49.5", "44.6", "56.7", "``step``"
+   "row offset, sigma of 30 samples (%)", "at most 8", "extracted", "6.65", "", "", "``row_offset``"
+   "still scene through ADAPT, row offset of its spread (%)", "at most 5.5", "extracted", "8.47, unmet", "", "", "``adapt_charge``"
+   "retention through 200 us, read at the latch (mV)", "within 10 at fast", "extracted", "", "", "2.96", "``retention``"
+   "retention through 2 ms (mV, stretch)", "within 10 at fast", "extracted", "", "", "-7.72", "``retention_2ms``"
+   "receptor outputs at the latch after SLEEP (mV)", "within 10", "extracted", "8.58", "6.07", "11.0, unmet", "``wake_held``"
+   "float of the receptor outputs in SLEEP (mV)", "within 30", "extracted", "-24.3", "-19.8", "-24.1", "``wake_held``"
+   "worst bias line 5 us after the wake (mV)", "within 5", "extracted", "0.27", "0.51", "0.62", "``wake_held``"
+   "worst bias line at the latch (mV)", "within 1", "extracted", "0.17", "0.17", "0.22", "``wake_held``"
+   "still scene, shift after 48 frames (mV)", "within 15", "extracted", "-12.1", "-7.8", "-20.9, unmet", "``make frames``"
+   "still scene, change over the last 16 frames (mV)", "within 2", "extracted", "-4.0, unmet", "-3.2, unmet", "-5.8, unmet", "``make frames``"
+   "active supply current (uA)", "at most 120 at tt", "extracted", "50.7", "", "", "``supply``"
+   "sleep supply current (uA)", "at most 1 at fast", "extracted", "", "", "0.532", "``supply``"
+   "start-up to every vo within 10 mV (us)", "at most 100", "extracted", "69.6", "69.3", "69.7", "``startup``"
    "lowest vo at 0.1 nA (V)", "at least 0.55", "extracted", "0.847", "0.945", "0.715", "``row_op``"
    "highest vo at 5 nA (V)", "at most 1.1", "extracted", "0.983", "1.072", "0.868", "``row_op``"
-   "lowest slice tail voltage (V)", "at least 0.15", "extracted", "0.366", "0.413", "0.301", "``row_op``"
-   "receptor loop phase margin (deg)", "at least 45", "schematic", "73.0", "73.9", "72.3", "``receptor_loop``"
-   "bus clamp phase margin (deg)", "at least 45", "schematic", "69.1", "74.6", "68.2", "``clamp_loop``"
+   "lowest slice tail voltage (V)", "at least 0.15", "extracted", "0.366", "0.414", "0.301", "``row_op``"
+   "row current at zero contrast (uA)", "at most 0.2", "extracted", "0.038", "0.152", "0.093", "``row_sml``"
+   "receptor loop phase margin (deg)", "at least 45", "schematic", "70.4", "71.4", "69.5", "``receptor_loop``"
+   "bus clamp phase margin (deg)", "at least 45", "schematic", "68.9", "74.6", "68.0", "``clamp_loop``"
    "failed checks of the sequencer bench", "0", "model", "0", "", "", "``logic_bench``"
    "sequencer outputs unknown after reset", "0", "RTL", "0", "", "", "``logic_reset``"
-   "sequencer setup and hold slack (ns)", "at least 0", "routed", "796.9, 0.118", "", "", "``flow``"
+   "sequencer setup and hold slack (ns)", "at least 0", "routed", "796.8, 0.089", "", "", "``flow``"
 
-The model bench also times the sharp row's current, so that a fit that is
-right only by chance shows:
-
-.. csv-table::
-   :header: "Time from the wake (us)", "View", "tt", "slow", "fast"
-   :widths: 40, 20, 13, 13, 13
-
-   "winner valid", "model", "14.6", "15.6", "13.4"
-   "", "extracted", "14.4", "15.3", "13.2"
-   "sharp row at 10% of its final current", "model", "10.9", "11.7", "10.5"
-   "", "extracted", "9.42", "10.4", "8.68"
-   "sharp row at 50% of its final current", "model", "16.5", "17.6", "13.4"
-   "", "extracted", "20.3", "17.2", "15.9"
+The ``make frames`` rows ran outside CI on the extracted slice of the design
+of commit bf24ce7, whose circuits are those of a69de7b.
 
 Plots
 -----
@@ -368,8 +357,9 @@ Long records from the model
 ---------------------------
 
 Records too long for the transistors come from the real-number model with
-the typical parameters that the model bench fitted (``model/params_tt.txt``).
-Each is compared with a few transistor points on the extracted row slice.
+the parameters that the model bench fitted on the extracted slice at tt
+(``model/params_tt.txt``) and at fast (``model/params_fast.txt``). Each is
+compared with a few transistor points on the extracted row slice.
 
 .. list-table::
    :header-rows: 1
@@ -377,18 +367,16 @@ Each is compared with a few transistor points on the extracted row slice.
    * - Record
      - Model
      - Transistor points
-   * - code against distance, 1.3 to 5.5 m in 5 cm steps (``make record_distance``)
-     - every distance from 1.35 to 5.5 m latches a valid code, except 1.70 m, where rows 1 and 2 tie and ``miss`` is asserted; the code changes at 1.75, 2.25, 2.75, 3.25, 3.75, 4.25 and 4.75 m; 1.30 m, outside the range, latches nothing
+   * - code against distance, 1.3 to 5.5 m in 5 cm steps (``make record_distance``, tt)
+     - see the plot above
      - rows 1, 4 and 7 for 1.5, 3 and 4.5 m at every corner (``scene_*``), and code 9 after a move from 5 m to 4.5 m (``scene_move``)
-   * - wake-up time against SLEEP length, 200 us to 2 ms (``make record_sleep``)
-     - 14.6 us at every length, because the float in sleep is common to every output and cancels in the slices
-     - 14.4 us after 200 us (``wake``, tt) and 14.4 us after 1 ms (``make record_points``, tt)
-   * - still object at 3 m over 320 frames, about 75 ms, ADAPT every 16 frames with the extracted slice's share of 5.5% and a 1 mV shift (``make record_still``)
-     - code 6 and ``valid`` in every frame
-     - each ADAPT takes back 3.8 to 7.6% of the standing response, and the spread of the settled level adds at most 1.92% to the row offset (``adapt_charge``, 30 samples)
+   * - still object at 3 m for 1 s at the fast corner and 70 C, 4300 frames, ADAPT as the sequencer schedules it (``make record_still_hot``)
+     - the 64 outputs settle 9.9 mV below their first latch within 500 frames and stay there to the end of the record. The object is latched as code 6 for the first 151 frames (about 37 ms), and after that its contrast has faded into the background and the latch reports ``miss``.
+     - a row slice through 48 frames at fast moves -20.9 mV under the estimated residual light and is still moving (``make frames``, unmet), which the model, whose leakage is fitted in the dark, does not show
 
-The model has no mismatch and no noise, so it keeps a still object visible
-longer than the transistors would, whose row offset hides a small residue.
+The model has no mismatch and no noise, and its leakage of vf is fitted in
+the dark, so it shows the held state more kindly than the transistors under
+residual light would.
 
 What is not done
 ----------------
@@ -396,15 +384,19 @@ What is not done
 The following items are open, and ``make check`` ends in SIGNOFF OPEN until
 they are done.
 
-- The receptor outputs float in sleep between the row's load and foot cuts
-  and return through the receptor loop. At the latch they are up to 19.2 mV
-  off on the extracted slice against the 10 mV row (up to 19.7 mV on the
-  schematic), and retention read at the end of WAKE is 27.2 mV at the fast
-  corner on the extracted slice (7.4 mV on the schematic), against 10 mV.
-  Five variants were tried, and a row power-down that holds vo is needed.
+- The spread of the ADAPT charge between pixels gives a row offset of up to
+  8.47% over 30 samples at tt on the extracted slice, against the project's
+  5.5%.
+- At the fast corner the receptor outputs are 11.0 mV off at the latch after
+  the first full SLEEP, against 10 mV, because the node-a dummy kicks them as
+  ``sb`` falls one cycle before SLEEP.
+- Under the estimated residual light a still scene does not settle within
+  48 frames (``make frames``), because the p+ of the switches on vf collect
+  light that the n+ diode, sized for the dark leakage, does not cancel.
 - The kit's KLayout DRC deck reports 32 ``dnwell.2`` errors, all inside the 8
   kit photodiode cells. The deck applies the general 6.3 um deep n-well
   spacing inside the kit's own photodiode cell, whose photo deep n-well the
   kit's Magic generator draws 5.3 um from its guard ring. Magic's full DRC of
   the same layout finds no error.
-- The array is not drawn. Its area is estimated from the row slice.
+- The array and the bias generator are not drawn. The array's area is
+  estimated from the row slice.

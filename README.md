@@ -9,7 +9,8 @@ second derivatives as a current, and a winner-take-all picks the sharpest row.
 A SystemVerilog sequencer wakes the channel, latches the winner, maps row k to
 the code k + 2 (the distance in half metres, 1.5 to 5 m) and puts the channel
 to sleep again. The adaptive node of every receptor is held through sleep by
-a switch whose charge injection is cancelled by a half-size dummy, so the
+a pfet switch whose charge injection is cancelled by a half-size dummy and
+whose leakage is cancelled by an n+ diode, so the
 channel wakes already adapted.
 
 ```
