@@ -443,11 +443,15 @@ late at slow. The restart is now fitted to the sharp row's lead over the flat
 row against the lead of their slice laws, on samples every 50 ns through the
 first 4 us of WAKE where the laws lead by at least 2% of their final lead, so
 the surge and the zero-contrast current cancel, and the model steps every
-10 ns through the first 2 us after the wake. The model then wakes up 2.9%
+10 ns through the first 2 us after the wake. The model then woke up 2.9%
 late at tt and 10.8% late at fast, but 34.7% late at slow (``model``,
-schematic), where the slice law's dead zone of 5.45 mV holds the model's rows
-level until the contrast passes it, while the transistor rows, whose
-rectifiers have a soft knee, lead by 3% at half of it.
+schematic), where the slice law's dead zone of 5.45 mV held the model's rows
+level until the contrast passed it, while the transistor rows, whose
+rectifiers have a soft knee, led by 3% at half of it. The slice law now
+rounds its dead zone with a knee fitted from the sweep point nearest below
+it (0.86 mV at slow, none at tt and fast). The model then wakes up -0.85%,
++3.18% and -11.4% from the transistors at tt, slow and fast (``model``,
+extracted, CI run of a69de7b).
 
 Held bias lines kicked by sb in the layout
 ------------------------------------------
