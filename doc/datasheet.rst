@@ -310,15 +310,15 @@ the extracted tt column above.
 
    Receptor step (``plot_step``, as ``step``). Pixel 4 of an extracted row
    slice steps from 1 nA to 1.1 nA in HOLD, and its neighbour stays at 1 nA.
-   The step settles at 49.3 mV.
+   The step settles at 49.5 mV.
 
 .. figure:: wake.png
 
    Wake-up of the whole channel (``plot_wake``, as ``wake``). The 3 m scene
    on a 1 nA background appears during the first full SLEEP. The receptor
-   outputs return from floating in sleep, the winner word goes from no bit
-   to win3 (row 4) 14.4 us after the fall of sleep, and ``valid`` is
-   asserted at the latch 32 us after it. ``other_win`` is the highest of the
+   outputs wake within a few millivolts of their held values, the winner word
+   goes from no bit to win3 (row 4) 1.32 us after the fall of sleep, and
+   ``valid`` is asserted at the latch 32 us after it. ``other_win`` is the highest of the
    seven other winner bits. All eight rows are extracted row slices.
 
 .. figure:: supply.png
@@ -326,16 +326,18 @@ the extracted tt column above.
    Supply current of VDDA through one frame (``plot_supply``, as
    ``supply``), with 1 nA on every pixel and the 20-cycle SLEEP of the
    channel testbenches. The current is averaged over each 1 us clock cycle.
-   It is 40.5 uA awake and 0.227 uA in sleep, and the IBIAS pin stays at
-   0.682 V. The current reaches its awake level about 17 us after the fall of
-   sleep.
+   It is 50.7 uA awake and 0.185 uA in sleep at tt, and the IBIAS pin stays
+   at 0.682 V. The current is back at its awake level within about 2 us of
+   the fall of sleep.
 
 .. figure:: code_distance.png
 
    Code against distance from the real-number model in 5 cm steps
    (``make record_distance``, model, typical parameters), drawn by
-   ``scripts/plot_table.tcl``. The dip at 1.70 m is a tie between rows 1
-   and 2, where ``miss`` is asserted, and 1.30 m lies outside the range.
+   ``scripts/plot_table.tcl``. The code changes at 1.75, 2.25, 2.75, 3.25,
+   3.75, 4.25 and 4.75 m. The dip at 1.70 m is a tie between rows 1 and 2,
+   where ``miss`` is asserted, and at 1.30 and 1.35 m, outside the range, no
+   code is latched.
 
 Area
 ----
