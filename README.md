@@ -32,7 +32,8 @@ channel wakes already adapted.
 
 Every figure in the extracted and model columns comes from the `signoff run`
 of both configurations in `signoff/` that `.ci/run` made on a clean clone of
-commit a69de7b, with fixed seeds. Later commits change only documents. Every
+commit a69de7b, with fixed seeds. Later commits change only documents and
+comments. Every
 bench that holds a row slice simulates its Magic extraction (capacitance
 only), with the bias generator, the kit buffers and the sequencer as
 schematic or RTL, which is why `signoff` labels its rows "on the schematic".
@@ -83,7 +84,7 @@ commit bf24ce7, the same circuits as a69de7b:
 | change of vo over the last 16 of those frames (mV) | within 2 | -4.0, unmet | -3.2, unmet | -5.8, unmet |
 
 The receptor loop and the bus clamp are simulated as schematic blocks. The
-whole of CI took about 30 minutes on 8 cores on a clean clone.
+whole of CI took 34 minutes on 8 cores on a clean clone.
 
 The model bench prints both wake-ups at each corner (model against the
 extracted slice, same CI run):
