@@ -39,6 +39,11 @@ blocks. No mismatch was simulated. The crossings are:
 Results
 -------
 
+The table holds the run of ``make crossings`` on the design of commit
+a69de7b (the circuits of the CI run that the README names), with the row
+slice extracted. No mismatch was simulated, so the still-object figures of
+``adapt_charge`` carry no spread between pixels.
+
 .. list-table::
    :header-rows: 1
 
@@ -48,10 +53,10 @@ Results
      - ss_low_rc
      - ff_high_rc
    * - receptor phase margin, worst of 0.1 to 5 nA (at least 45 deg)
-     - 73.2
-     - 72.5
-     - 72.4
-     - 73.8
+     - 70.6
+     - 69.9
+     - 69.8
+     - 71.1
    * - lowest vo at 0.1 nA (at least 0.55 V)
      - 0.945
      - 0.716
@@ -59,44 +64,64 @@ Results
      - 0.715
    * - highest vo at 5 nA (at most 1.1 V)
      - 1.072
-     - 0.868
+     - 0.869
      - 1.072
      - 0.868
    * - lowest slice tail voltage (at least 0.15 V)
      - 0.413
      - 0.300
-     - 0.412
+     - 0.413
      - 0.302
-   * - row SML at zero contrast and at 36 mV (uA)
-     - 0.104, 1.215
-     - 0.045, 1.165
-     - 0.050, 1.200
-     - 0.047, 1.202
+   * - row current at zero contrast (at most 0.2 uA)
+     - 0.099
+     - 0.043
+     - 0.048
+     - 0.044
    * - bus clamp phase margin (at least 45 deg)
-     - 69.2
-     - 66.9
+     - 69.1
+     - 66.7
      - 65.5
-     - 72.2
+     - 72.1
    * - receptor step on 1 nA (20 to 60 mV)
-     - 45.9
+     - 46.0
      - 56.6
-     - 47.2
+     - 47.3
      - 53.0
    * - start-up (at most 100 us)
-     - 73.3
-     - 71.1
-     - 73.4
-     - 73.1
-   * - still scene through ADAPT, row offset of its spread (at most 5.5%)
-     - 1.48
-     - 2.17
-     - 2.39
-     - 2.28
+     - 68.3
+     - 69.8
+     - 67.9
+     - 71.7
+   * - still object through ADAPT: shift a cycle (mV), share (%), standing level (mV)
+     - 1.15, 10.1, 11.4
+     - -0.25, 10.7, -2.3
+     - 1.17, 11.6, 10.1
+     - -0.38, 7.1, -5.4
+   * - retention through 200 us, read at the latch (within 10 mV)
+     - -0.35
+     - 0.52
+     - -0.67
+     - 4.16
+   * - receptor outputs at the latch after the full SLEEP (within 10 mV)
+     - 6.61
+     - 8.03
+     - 7.16
+     - 6.95
+   * - float of the outputs at the end of SLEEP (within 30 mV)
+     - -20.4
+     - -13.4
+     - -20.6
+     - -22.9
+   * - worst bias line 5 us after the wake and at the latch (within 5 and 1 mV)
+     - 0.94, 0.16
+     - -1.45, -0.32
+     - -1.46, 0.15
+     - 1.41, 0.39
    * - active and sleep supply current (uA)
-     - 38.7, 0.55
-     - 40.3, 0.76
-     - 38.7, 1.46 (39.3, 0.219 after the fix)
-     - 41.6, 0.65
+     - 51.8, 0.177
+     - 50.6, 0.380
+     - 50.4, 0.177
+     - 51.9, 0.532
    * - code and row of the 3 m scene (6 and 4)
      - 6, 4
      - 6, 4
@@ -106,22 +131,16 @@ Results
 Findings
 --------
 
-The first run of the whole channel stopped at every crossing with a time
-reversal in the co-simulation bridge. The sequencer's outputs now follow the
-clock edge by 200 ns (see the design failures), and the 3 m scene and the
-supply bench were run again at the crossings with that change. The table
-holds the second runs.
+Every figure stays within its limit at every crossing, and the script found
+no line with a miss or a failure (``build/crossings/summary.txt``). The held
+outputs at the latch, which miss the 10 mV row at the fast corner
+(11.0 mV), stay within 8.0 mV at the four crossings, and the worst of them is
+hot_fast_low (ff, 1.62 V, 70 C). ``retention`` and ``wake_held`` were added to
+the crossings with the power-down of the rows.
 
-The sleep current at ss_low_rc was 1.46 uA, above the 1 uA that the
-specification sets at the fast corner alone. In sleep the bus clamps lost
-their tails, their output gates floated, and a path ran from VDDA through the
-bus2 clamp device, the slices' rectifiers and the bus1 clamp device to ground
-(168 nA a row at ss_low_rc, 38 nA at cold_slow). Each clamp now turns its
-output devices off in sleep (see the design failures, "Bus clamps conducting
-in sleep"). ``supply`` at ss_low_rc, rerun alone on the extracted slice after
-the fix, gives 0.219 uA asleep and 39.3 uA awake. The other figures in the
-table come from the runs before the fix. Every figure stays within its limit
-at every crossing.
+An earlier run of the crossings, before the power-down, found 1.46 uA of
+sleep current at ss_low_rc from the bus clamps, which led to the clamps'
+sleep switches (see the design failures, "Bus clamps conducting in sleep").
 
 Row offset with 200 samples
 ---------------------------
