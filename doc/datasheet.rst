@@ -10,8 +10,8 @@ row. The sequencer wakes the channel, latches the winner as a distance code
 and puts the channel to sleep again. The adaptive node of every receptor is
 held through sleep by a pfet switch whose charge injection is cancelled by
 a half-size dummy and whose leakage is cancelled by an n+ diode, so the
-channel wakes already adapted and sees only what
-changed since it last adapted.
+channel wakes already adapted and sees only what changed since it last
+adapted.
 
 The channel is built in SKY130 from 1.8 V devices. It is delivered as the
 analog top ``jesrange`` (SPICE, with one drawn row slice) and the sequencer

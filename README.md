@@ -10,8 +10,8 @@ A SystemVerilog sequencer wakes the channel, latches the winner, maps row k to
 the code k + 2 (the distance in half metres, 1.5 to 5 m) and puts the channel
 to sleep again. The adaptive node of every receptor is held through sleep by
 a pfet switch whose charge injection is cancelled by a half-size dummy and
-whose leakage is cancelled by an n+ diode, so the
-channel wakes already adapted.
+whose leakage is cancelled by an n+ diode, so the channel wakes already
+adapted.
 
 ```
  pd_r1_c1 .. pd_r8_c8 (64 photodiodes)
@@ -30,11 +30,10 @@ channel wakes already adapted.
 
 ## Results
 
-Every figure in the extracted and model columns comes from the `signoff run`
-of both configurations in `signoff/` that `.ci/run` made on a clean clone of
-commit a69de7b, with fixed seeds. Later commits change only documents and
-comments. Every
-bench that holds a row slice simulates its Magic extraction (capacitance
+Every figure in the table below comes from the `signoff run` of both
+configurations in `signoff/` that `.ci/run` made on a clean clone of commit
+a69de7b, with fixed seeds. Later commits change only documents and comments.
+Every bench that holds a row slice simulates its Magic extraction (capacitance
 only), with the bias generator, the kit buffers and the sequencer as
 schematic or RTL, which is why `signoff` labels its rows "on the schematic".
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high res and cap)
