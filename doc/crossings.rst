@@ -145,12 +145,10 @@ sleep switches (see the design failures, "Bus clamps conducting in sleep").
 Row offset with 200 samples
 ---------------------------
 
-``make offset200`` ran ``row_offset`` with 200 mismatch samples at tt on the
-schematic, before the slice was drawn. The sigma of the offset is 7.40%
-against the 8% limit, where the first 30 of the same samples give 5.72% and
-the 30 samples of the sign-off gave 5.82%. The uniform-light offset has a
-sigma of 3.22%, and the sharp row carries 1.53 to 2.02 uA (sigma 0.098 uA).
-On the extracted slice, the 30 samples of the sign-off give 7.47%, with a
-sharp row of 1.60 uA at the nominal point against 1.76 uA on the schematic.
-The 200-sample run was not repeated on the extraction. After the bus clamps'
-sleep switches the 30 samples of the sign-off give 6.75% (CI run of f1ea4e4).
+``row_offset`` ran with 200 mismatch samples at tt on the extracted slice of
+the design of commit a69de7b, with the command of ``make offset200`` and 8
+jobs instead of 2 (``signoff sim signoff/jesrange.toml row_offset --corner tt
+--samples 200 -j 8``). The sigma of the offset is 6.60% against the 8% limit,
+where the 30 samples of the CI run give 6.65%. The uniform-light offset has a
+sigma of 2.97%, and the sharp row carries 1.38 to 1.84 uA (sigma 0.087 uA).
+Before the slice was drawn, the same run on the schematic gave 7.40%.

@@ -269,6 +269,7 @@ through 2 ms) gate nothing.
    "valid flag of that frame", "1", "extracted", "1", "1", "1", "``wake``"
    "receptor step on 1 nA (mV)", "20 to 60", "extracted", "49.5", "44.6", "56.7", "``step``"
    "row offset, sigma of 30 samples (%)", "at most 8", "extracted", "6.65", "", "", "``row_offset``"
+   "row offset, sigma of 200 samples (%)", "at most 8", "extracted", "6.60", "", "", "``make offset200``"
    "still scene through ADAPT, row offset of its spread (%)", "at most 5.5", "extracted", "8.47, unmet", "", "", "``adapt_charge``"
    "retention through 200 us, read at the latch (mV)", "within 10 at fast", "extracted", "", "", "2.96", "``retention``"
    "retention through 2 ms (mV, stretch)", "within 10 at fast", "extracted", "", "", "-7.72", "``retention_2ms``"

@@ -51,6 +51,7 @@ and fast (ff, 1.98 V, 70 C, low res and cap). The rows marked unmet stand in
 | wake-up of the model against the transistors (%) | within 15 | -0.85 | +3.18 | -11.4 | `model` |
 | receptor step on 1 nA (mV) | 20 to 60 | 49.5 | 44.6 | 56.7 | `step` |
 | row offset, sigma of 30 samples (%) | at most 8 | 6.65 | | | `row_offset` |
+| row offset, sigma of 200 samples (%), outside CI | at most 8 | 6.60 | | | `make offset200` |
 | still scene through ADAPT, row offset of its spread, worst of 30 samples (%) | at most 5.5 | 8.47, unmet | | | `adapt_charge` |
 | retention through 200 us of sleep, read at the latch (mV) | within 10 at fast | | | 2.96 | `retention` |
 | retention through 2 ms of sleep (mV, stretch) | within 10 at fast | | | -7.72 | `retention_2ms` |
@@ -73,7 +74,9 @@ and fast (ff, 1.98 V, 70 C, low res and cap). The rows marked unmet stand in
 | sequencer setup and hold slack (ns) | at least 0 | 796.8, 0.089 | | | `flow` |
 | sequencer routing and DRC violations | 0 | 0 | | | `flow` |
 
-Two rows of the project are run outside CI by `make frames`, because a corner
+The 200-sample row offset ran outside CI on the extracted slice of the design
+of a69de7b (see the corner crossings). Two rows of the project are run
+outside CI by `make frames`, because a corner
 takes about 16 CPU-minutes. They ran on the extracted slice of the design of
 commit bf24ce7, the same circuits as a69de7b:
 
