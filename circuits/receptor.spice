@@ -67,10 +67,11 @@ Xswitch_b a sb_n vf vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.
 * 0.42/0.35: half of switch_b, cancels its channel charge
 * Draw each diffusion 1.6 um long (0.68 um2), so the p+ on vf balances the smallest n+ diode below.
 Xdummy vf sb vf vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.68 as=0.68 pd=4.04 ps=4.04
-* 0.74/0.35: balances the charge of each ADAPT against the drift of a still scene (many_frames)
+* 0.74/0.35: balances the charge of each ADAPT against the drift of a still scene (many_frames,
+* schematic, with the earlier estimate of the residual light)
 * Switch_c leaves part of its channel on node a as sc falls, and a hands it to vf when ADAPT
-* begins. This dummy opens as sb rises, before switch_b closes, so its holes refill a first, and
-* it closes again only after switch_b has opened.
+* begins. This dummy opens as sb rises, an inverter delay before switch_b closes on sb_n, so its
+* holes refill a first. It closes again as sb falls, an inverter delay before switch_b opens.
 Xdummy_a a sb a vdda sky130_fd_pr__pfet_01v8_lvt w=0.74 l=0.35 ad=0.21 as=0.21 pd=2.06 ps=2.06
 * 0.42/0.35: minimum, lvt to conduct at the slow corner
 Xswitch_c vo sc a vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42

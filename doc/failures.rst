@@ -541,6 +541,28 @@ The bench runs at abstol 1e-15 and reltol 1e-4. The charge of one ADAPT is
 then -2.25, -3.28 and -2.76 mV at reltol 1e-3, 1e-4 and 1e-5 (fast, node-a
 dummy of 0.95 um), so about 0.5 mV of it is uncertain.
 
+Hold repair out of buffers after the ADAPT timer
+------------------------------------------------
+
+With ADAPT scheduled by time, the sequencer gained a 10-bit counter of the
+cycles since the last ADAPT. In the first CI run of that RTL the flow stopped
+after the clock tree: the hold repair at the fast corner inserted 101 buffers
+and reached the flow's default limit of 20% of the cells (RSZ-0060), so no
+slack was reported. The post-CTS repair now allows 40%. The routed sequencer
+then has 796.8 ns of setup slack at slow and 0.089 ns of hold slack at fast,
+with no routing or DRC violation (``flow``, CI run of a69de7b).
+
+Planted faults that no longer applied
+-------------------------------------
+
+After the vbp pass became a T closed by ``ready``, the patches of the faults
+``hold_bp_phase`` and ``load_unit_length`` no longer applied to the bias
+generator, so their rows could not have run. Both patches now act on the
+ready-gated pass. On patched copies at fast (schematic) ``op_vo_high`` reads
+1.377 V against 1.1 V and ``startup`` 387.7 us against 100 us, so both are
+caught. Note that ``git apply`` run inside a subfolder of a clone applies
+nothing and says nothing, where ``patch -p1`` works.
+
 Open failures
 -------------
 

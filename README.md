@@ -158,7 +158,7 @@ the following around them.
 | VDDA, VSSA | 1.62 to 1.98 V, the analog supply of every block | `benches/channel_body.spice` |
 | VDDD, VSSD | the logic supply of the sequencer and of the pin buffers, at the level of VDDA | same |
 | Pin buffers | `sleep`, `boost`, `sb` and `sc` driven from the sequencer by a kit buffer each (`sky130_fd_sc_hd__buf_2` in the benches) on VDDD | `benches/sequencer.spice` |
-| IBIAS | 1 uA sunk into the pin from a source of your own, which must comply down to about 0.6 V (0.640 to 0.682 V asleep and awake) | `supply` prints the pin voltage |
+| IBIAS | 1 uA sunk into the pin from a source of your own, which must comply down to about 0.6 V (0.640 V at fast and 0.682 V at tt, asleep and awake, extracted, CI run of a69de7b) | `supply` prints the pin voltage |
 | Clock | 1 MHz into the sequencer | the benches' digital clock source |
 | win[7:0] | the winner word, read by the sequencer's two-flop synchroniser | 5 fF a line |
 
@@ -219,8 +219,8 @@ both devices, so the extraction carries about 1.13 um2 of p+ on node a against
 0.64 um2 drawn, and the extracted runs overstate the leakage of node a. The two vf diffusions are drawn 2.0 and 1.6 um long, so that the p+ on vf
 is the 1.60 um2 of the receptor netlist. The lines `sb`, `sb_n` and `sc` run
 under the grounded metal-3 sheet that carries the bottom plates of C1, so they
-never face the vf plate on metal 4. On the extraction, vf couples at most
-0.098 fF to each switching line (`asleep`, `sleep_n`, `sb`, `sb_n`, `sc`) against
+never face the vf plate on metal 4. On the extraction of revision 8fef898, vf
+couples at most 0.098 fF to each switching line (`asleep`, `sleep_n`, `sb`, `sb_n`, `sc`) against
 about 1.3 pF to ground.
 
 | Check | Result | Run |
@@ -292,7 +292,8 @@ Each ADAPT joins node a, charged to vo in HOLD, to vf, so it takes back a
 share of any standing error (about 7%) and leaves the switches' net charge.
 S_b and its dummy are lvt pfets in an n-well on vdda, so every diffusion on
 vf is p+, and the smallest contacted n+ diode on vf takes their leakage back
-out (0.4 fA net at fast, 1.7 to 2.5 fA at tt and slow, schematic). A pfet
+out (0.4 fA net at fast, 1.7 to 2.5 fA at tt and slow, operating point of each
+device with vf at 0.8 V, schematic, revision 528cdca). A pfet
 dummy on node a, gated by `sb`, refills node a with the charge that S_c leaves
 on it before each ADAPT. Between ADAPTs a still output then moves only with
 the residual light and leakage on vf, and a still scene settles where the
@@ -305,7 +306,8 @@ pixels is held to its own row, which is open (see the design failures).
 
 A still object fades into the background as ADAPT takes back its response.
 At 7% every 1.22 ms it halves in about 12 ms and falls to a tenth in about
-40 ms (schematic).
+40 ms (calculated from the share of `many_frames`, schematic, revision
+385c7ec). The model's 1 s record at fast keeps it latched for about 37 ms.
 
 ## Real-number model
 
@@ -379,6 +381,8 @@ and `make check` prints it. These items are open:
   (`frames_shift` and `frames_drift16`, `make frames`, outside CI).
 - The kit's KLayout deck flags the kit's own photodiode cell (`dnwell.2`),
   which Magic's rules accept.
+- The many-frame run with 30 mismatch samples at fast was not made (about
+  8 CPU-hours). The spread of the ADAPT charge comes from `adapt_charge` instead.
 - The frame modes (design review cases 23 and 24) and the drawn bias
   generator are not built.
 
