@@ -128,7 +128,22 @@ Frame timing
 
 The frame lengths are module parameters of ``jesrange_seq``
 (``SLEEP_CYCLES``, ``ADAPT_CYCLES``, ``ADAPT_PERIOD`` and the others), and the
-channel testbenches shorten SLEEP to 20 cycles and ADAPT to 10.
+channel testbenches shorten SLEEP to 20 cycles and ADAPT to 10. An object
+that moves between rows during SLEEP is resolved later than one that
+appears, because the previous frame's row keeps the winner word at first, so
+you must not shorten ``WAKE_CYCLES`` on the strength of the wake-up figure.
+
+HOLD lasts one cycle, so the receptors go to sleep before their outputs have
+settled from the switching of ``sb`` and ``sc``. The retention figures are
+for one row at 1 nA that rests in HOLD for 38 us before SLEEP. In the frame
+after RESET the receptor outputs at the fast corner are still settling at
+the latch and miss the 10 mV bound (11.0 mV, ``wake_held``). In a frame after
+ADAPT, S_c moves the outputs just before SLEEP and the loop takes this back
+after the wake, so against their values at the start of that SLEEP the
+outputs at the latch fail the 10 mV bound. At 0.1 nA the outputs have not
+settled back by the latch and fail the 10 mV bound there. These two cases
+were run outside CI at the fast corner on the design of a69de7b, and no
+bench of the sign-off runs them.
 
 Pins
 ----
@@ -249,11 +264,12 @@ The figures come from the ``signoff run`` of both configurations under
 seeds. Every bench that holds a row slice simulates its extraction (Magic,
 capacitance only), with the bias generator, the kit buffers and the
 sequencer as schematic or RTL. The receptor loop and the bus clamp are
-simulated as schematic blocks. The model figures come from the model bench,
-which fits the real-number model at each corner from block runs on the
-extracted slice and runs it on the wake-up of the ``wake`` bench. The rows
-marked unmet are open, and the stretch rows (wake-up in 10 us, retention
-through 2 ms) gate nothing.
+simulated as schematic blocks, and ``row_sml`` runs schematic focus slices,
+a clamp and a summer on bench bias currents, with no row slice. The model
+figures come from the model bench, which fits the real-number model at each
+corner from block runs on the extracted slice and runs it on the wake-up of
+the ``wake`` bench. The rows marked unmet are open, and the stretch rows
+(wake-up in 10 us, retention through 2 ms) gate nothing.
 
 .. csv-table::
    :header: "Row", "Limit", "View", "tt", "slow", "fast", "Bench"
@@ -263,7 +279,7 @@ through 2 ms) gate nothing.
    "row of the 1.5 m, 3 m and 4.5 m scenes", "1, 4, 7", "extracted", "1, 4, 7", "1, 4, 7", "1, 4, 7", "``scene_*``"
    "row of the 3 m scene on 4.5 nA", "4", "extracted", "4", "4", "4", "``scene_bright``"
    "code after a move from 5 m to 4.5 m in sleep", "9", "extracted", "9", "9", "9", "``scene_move``"
-   "wake-up to a valid winner (us)", "at most 40, stretch 10", "extracted", "1.32", "1.85", "1.31", "``wake``"
+   "wake-up to a valid winner, object that appears on a plain background (us)", "at most 40, stretch 10", "extracted", "1.32", "1.85", "1.31", "``wake``"
    "", "", "model", "1.31", "1.91", "1.17", "``model``"
    "model against transistors (%)", "within 15", "model", "-0.85", "+3.18", "-11.4", "``model``"
    "valid flag of that frame", "1", "extracted", "1", "1", "1", "``wake``"
@@ -271,8 +287,9 @@ through 2 ms) gate nothing.
    "row offset, sigma of 30 samples (%)", "at most 8", "extracted", "6.65", "", "", "``row_offset``"
    "row offset, sigma of 200 samples (%)", "at most 8", "extracted", "6.60", "", "", "``make offset200``"
    "still scene through ADAPT, row offset of its spread (%)", "at most 5.5", "extracted", "8.47, unmet", "", "", "``adapt_charge``"
-   "retention through 200 us, read at the latch (mV)", "within 10 at fast", "extracted", "", "", "2.96", "``retention``"
-   "retention through 2 ms (mV, stretch)", "within 10 at fast", "extracted", "", "", "-7.72", "``retention_2ms``"
+   "retention through 200 us, one row at 1 nA, read at the latch against vo settled after a 38 us HOLD (mV)", "within 10 at fast", "extracted", "", "", "2.96", "``retention``"
+   "the same with the sequencer's one-cycle HOLD, whole channel, frame after RESET", "within 10 at fast", "extracted", "", "", "11.0, unmet", "``wake_held``"
+   "retention through 2 ms, one row at 1 nA after a 38 us HOLD (mV, stretch)", "within 10 at fast", "extracted", "", "", "-7.72", "``retention_2ms``"
    "receptor outputs at the latch after SLEEP (mV)", "within 10", "extracted", "8.58", "6.07", "11.0, unmet", "``wake_held``"
    "float of the receptor outputs in SLEEP (mV)", "within 30", "extracted", "-24.3", "-19.8", "-24.1", "``wake_held``"
    "worst bias line 5 us after the wake (mV)", "within 5", "extracted", "0.27", "0.51", "0.62", "``wake_held``"
@@ -285,7 +302,7 @@ through 2 ms) gate nothing.
    "lowest vo at 0.1 nA (V)", "at least 0.55", "extracted", "0.847", "0.945", "0.715", "``row_op``"
    "highest vo at 5 nA (V)", "at most 1.1", "extracted", "0.983", "1.072", "0.868", "``row_op``"
    "lowest slice tail voltage (V)", "at least 0.15", "extracted", "0.366", "0.414", "0.301", "``row_op``"
-   "row current at zero contrast (uA)", "at most 0.2", "extracted", "0.038", "0.152", "0.093", "``row_sml``"
+   "row current at zero contrast, receptor outputs at 0.8 V (uA)", "at most 0.2", "schematic", "0.038", "0.152", "0.093", "``row_sml``"
    "receptor loop phase margin (deg)", "at least 45", "schematic", "70.4", "71.4", "69.5", "``receptor_loop``"
    "bus clamp phase margin (deg)", "at least 45", "schematic", "68.9", "74.6", "68.0", "``clamp_loop``"
    "failed checks of the sequencer bench", "0", "model", "0", "", "", "``logic_bench``"
@@ -392,7 +409,8 @@ they are done.
   5.5%.
 - At the fast corner the receptor outputs are 11.0 mV off at the latch after
   the first full SLEEP, against 10 mV, because the node-a dummy kicks them as
-  ``sb`` falls one cycle before SLEEP.
+  ``sb`` falls one cycle before SLEEP. This is the retention row through
+  200 us of sleep, run with the sequencer's timing.
 - Under the estimated residual light a still scene does not settle within
   48 frames (``make frames``), because the p+ of the switches on vf collect
   light that the n+ diode, sized for the dark leakage, does not cancel.

@@ -46,15 +46,15 @@ and fast (ff, 1.98 V, 70 C, low res and cap). The rows marked unmet stand in
 | row of the 1.5 m, 3 m and 4.5 m scenes | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | `scene_*` |
 | row of the 3 m scene on a 4.5 nA background | 4 | 4 | 4 | 4 | `scene_bright` |
 | code after a move from 5 m to 4.5 m in sleep | 9 | 9 | 9 | 9 | `scene_move` |
-| wake-up to a valid winner, full SLEEP (us) | at most 40, stretch 10 | 1.32 | 1.85 | 1.31 | `wake` |
+| wake-up to a valid winner, full SLEEP, object that appears on a plain background (us) | at most 40, stretch 10 | 1.32 | 1.85 | 1.31 | `wake` |
 | valid flag of that frame | 1 | 1 | 1 | 1 | `wake` |
 | wake-up of the model against the transistors (%) | within 15 | -0.85 | +3.18 | -11.4 | `model` |
 | receptor step on 1 nA (mV) | 20 to 60 | 49.5 | 44.6 | 56.7 | `step` |
 | row offset, sigma of 30 samples (%) | at most 8 | 6.65 | | | `row_offset` |
 | row offset, sigma of 200 samples (%), outside CI | at most 8 | 6.60 | | | `make offset200` |
 | still scene through ADAPT, row offset of its spread, worst of 30 samples (%) | at most 5.5 | 8.47, unmet | | | `adapt_charge` |
-| retention through 200 us of sleep, read at the latch (mV) | within 10 at fast | | | 2.96 | `retention` |
-| retention through 2 ms of sleep (mV, stretch) | within 10 at fast | | | -7.72 | `retention_2ms` |
+| retention through 200 us of sleep, one row at 1 nA, read at the latch against vo settled after a 38 us HOLD (mV) | within 10 at fast | | | 2.96, but 11.0, unmet, with the sequencer's one-cycle HOLD (`wake_held_vo`) | `retention`, `wake_held` |
+| retention through 2 ms of sleep, one row at 1 nA after a 38 us HOLD (mV, stretch) | within 10 at fast | | | -7.72 | `retention_2ms` |
 | receptor outputs at the latch after the full SLEEP (mV) | within 10 | 8.58 | 6.07 | 11.0, unmet | `wake_held` |
 | float of the receptor outputs at the end of SLEEP (mV) | within 30 | -24.3 | -19.8 | -24.1 | `wake_held` |
 | worst bias line 5 us after the wake (mV) | within 5 | 0.27 | 0.51 | 0.62 | `wake_held` |
@@ -65,7 +65,7 @@ and fast (ff, 1.98 V, 70 C, low res and cap). The rows marked unmet stand in
 | lowest vo at 0.1 nA (V) | at least 0.55 | 0.847 | 0.945 | 0.715 | `row_op` |
 | highest vo at 5 nA (V) | at most 1.1 | 0.983 | 1.072 | 0.868 | `row_op` |
 | lowest slice tail voltage (V) | at least 0.15 | 0.366 | 0.414 | 0.301 | `row_op` |
-| row current at zero contrast (uA) | at most 0.2 | 0.038 | 0.152 | 0.093 | `row_sml` |
+| row current at zero contrast, receptor outputs held at 0.8 V (uA), schematic | at most 0.2 | 0.038 | 0.152 | 0.093 | `row_sml` |
 | receptor loop phase margin, 0.1 to 5 nA (deg), schematic | at least 45 | 70.4 | 71.4 | 69.5 | `receptor_loop` |
 | bus clamp phase margin (deg), schematic | at least 45 | 68.9 | 74.6 | 68.0 | `clamp_loop` |
 | sequencer boost lead, WAKE and plain frame (us), code | 150, 32, 54, 6 | 150, 32, 54, 6 | 150, 32, 54, 6 | 150, 32, 54, 6 | `sequencer_check` |
@@ -85,8 +85,10 @@ commit bf24ce7, the same circuits as a69de7b:
 | still bar scene at 1 nA, shift of vo after 48 frames (mV) | within 15 | -12.1 | -7.8 | -20.9, unmet |
 | change of vo over the last 16 of those frames (mV) | within 2 | -4.0, unmet | -3.2, unmet | -5.8, unmet |
 
-The receptor loop and the bus clamp are simulated as schematic blocks. The
-whole of CI took 34 minutes on 8 cores on a clean clone.
+The receptor loop and the bus clamp are simulated as schematic blocks, and
+`row_sml` runs schematic focus slices, a clamp and a summer on bench bias
+currents, with no row slice. The whole of CI took 34 minutes on 8 cores on a
+clean clone.
 
 The model bench prints both wake-ups at each corner (model against the
 extracted slice, same CI run):
@@ -266,6 +268,20 @@ bias line keeps its charge on its own gates:
 
 IBIAS stays in its master through sleep, so the pin voltage hardly moves.
 
+The sequencer's HOLD lasts one cycle, so the receptors go to sleep before
+their outputs have settled from the switching of `sb` and `sc`. The
+`retention` figures are for one row at 1 nA that rests in HOLD for 38 us
+before SLEEP. In the frame after RESET the receptor outputs at fast are still
+settling at the latch and miss the 10 mV bound (11.0 mV, `wake_held_vo`). In
+a frame after ADAPT, S_c joins node a to vo one cycle before SLEEP and moves
+every output, and the loop takes this back after the wake, so against their
+values at the start of that SLEEP the outputs at the latch fail the 10 mV
+bound. At 0.1 nA the loop is about ten times slower and the outputs have not
+settled back by the latch, where they fail the 10 mV bound too. These two
+cases have no bench. They were run outside CI on the design of a69de7b, at
+fast with the sequencer RTL and gmin 1e-15, the frame after ADAPT on the
+whole channel and the 0.1 nA case on one extracted row slice.
+
 ### Sequencer
 
 | State | sleep | boost | sb | sc | Cycles at 1 MHz |
@@ -285,6 +301,9 @@ ADAPT and GAP before HOLD. With the default SLEEP this is every fifth frame. At 
 the synchronised winner word has held one one-hot value for the last 4
 cycles. Otherwise `miss` rises and the code keeps its value. The channel
 benches shorten SLEEP to 20 cycles and ADAPT to 10 through module parameters.
+An object that moves between rows during SLEEP is resolved later than the
+`wake` figure, because the previous frame's row keeps the winner word at
+first, so `WAKE_CYCLES` must not be shortened on the strength of that figure.
 
 ### Adaptation
 
@@ -373,8 +392,9 @@ and `make check` prints it. These items are open:
   charge spread than the nfet switch did.
 - At fast the receptor outputs are 11.0 mV off at the latch on the extracted
   slice against 10 mV (`wake_held_vo`), because the node-a dummy kicks vo as
-  `sb` falls one cycle before the first SLEEP. A HOLD that settles after RESET
-  and ADAPT is not built.
+  `sb` falls one cycle before the first SLEEP. This is also the
+  specification's retention row through 200 us of sleep, run with the
+  sequencer's timing. A HOLD that settles after RESET and ADAPT is not built.
 - Under the estimated residual light the p+ of the switches on vf push
   0.42 pA into vf, which the n+ diode does not cancel, so a still scene at
   fast is 20.9 mV from its first frame after 48 frames and still moving
