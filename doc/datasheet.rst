@@ -142,8 +142,8 @@ ADAPT, S_c moves the outputs just before SLEEP and the loop takes this back
 after the wake, so against their values at the start of that SLEEP the
 outputs at the latch fail the 10 mV bound. At 0.1 nA the outputs have not
 settled back by the latch and fail the 10 mV bound there. These two cases
-were run outside CI at the fast corner on the design of a69de7b, and no
-bench of the sign-off runs them.
+were run once outside CI at the fast corner, no bench of the sign-off runs
+them, and their revision was not kept, so no figure of them is given.
 
 Pins
 ----

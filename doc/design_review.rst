@@ -158,7 +158,7 @@ The project found four more cases of its own:
      - high
      - The drawn slice is covered by grounded metal 5 that is open only over each photodiode, with the kit's guard rings around each photodiode and no diffusion of vf or node a under an opening.
      - DRC and LVS of the row slice, and ``retention`` and ``retention_2ms`` with an estimated residual photocurrent at vf and vo.
-   * - Result rows omitted their conditions: retention after a 38 us HOLD at 1 nA, wake-up for an appearing object, zero-contrast current on schematic slices at 0.8 V.
+   * - Rows omitted their conditions: retention after a 38 us HOLD at 1 nA, wake-up for an appearing object, zero-contrast current on schematic slices at 0.8 V.
      - medium
-     - Rows name them. Retention is unmet at fast with the one-cycle HOLD.
-     - ``wake_held_vo``
+     - Named. Retention is unmet at fast with the one-cycle HOLD.
+     - ``wake_held_vo``, ``wake``, ``row_sml``

@@ -276,11 +276,12 @@ settling at the latch and miss the 10 mV bound (11.0 mV, `wake_held_vo`). In
 a frame after ADAPT, S_c joins node a to vo one cycle before SLEEP and moves
 every output, and the loop takes this back after the wake, so against their
 values at the start of that SLEEP the outputs at the latch fail the 10 mV
-bound. At 0.1 nA the loop is about ten times slower and the outputs have not
-settled back by the latch, where they fail the 10 mV bound too. These two
-cases have no bench. They were run outside CI on the design of a69de7b, at
-fast with the sequencer RTL and gmin 1e-15, the frame after ADAPT on the
-whole channel and the 0.1 nA case on one extracted row slice.
+bound. At 0.1 nA the loop is slower, because its bandwidth follows the
+photocurrent, and the outputs have not settled back by the latch, where they
+fail the 10 mV bound too. These two cases have no bench. They were run once
+outside CI at fast with the sequencer RTL and gmin 1e-15, the frame after
+ADAPT on the whole channel and the 0.1 nA case on one extracted row slice.
+Their revision and waveforms were not kept, so no figure of them is given.
 
 ### Sequencer
 
