@@ -12,7 +12,7 @@ MOVE_US  := 280
 HELD_US  := 100
 BRIGHT_A := 4.5e-9
 
-.PHONY: all channel check scenes rtl sim signoff tests clean crossings offset200 layout picture
+.PHONY: all channel check scenes rtl sim signoff tests clean crossings offset200 layout kitrules picture
 
 all: scenes rtl layout
 
@@ -67,6 +67,12 @@ layout: build/layout/row_slice.gds
 build/layout/row_slice.gds: layout/row_slice.tcl layout/tracks.tcl layout/pixel.tcl layout/row_end.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/row_slice.tcl </dev/null
 
+# Run the front-end rules of the kit's KLayout deck that the sign-off deck does not carry
+# poly.7 is the least source and drain length, 0.25 um.
+KIT_RULES ?= poly.7
+kitrules: build/layout/row_slice.gds
+	$(TCLSH) scripts/kit_rule.tcl $< $(KIT_RULES)
+
 # Draw the picture of the row slice for the documents
 PYTHON_EXE ?= python3
 picture: build/layout/row_slice.gds
@@ -102,7 +108,7 @@ signoff: all
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: tests logic signoff
+check: tests logic kitrules signoff
 
 clean:
 	rm -rf build

@@ -365,7 +365,8 @@ Area
    The drawn row slice, with the metal-5 shield hidden (``make picture``).
 
 The row slice is 280 by 80 um (22,400 um2), the sign-off's figure for its
-layout, which passes LVS and Magic's DRC. Eight pixel columns of 30 um sit
+layout, which passes LVS, Magic's DRC and the kit's front-end rule poly.7
+(``make kitrules``), which the sign-off's KLayout deck does not carry. Eight pixel columns of 30 um sit
 left of a 40 um row end that holds the clamps, the summer, the
 winner-take-all cell and the row's sleep switches. Because the sensor plane is
 tilted, the rows of the array lie about 1.73 mm apart from the first to the

@@ -563,6 +563,18 @@ ready-gated pass. On patched copies at fast (schematic) ``op_vo_high`` reads
 caught. Note that ``git apply`` run inside a subfolder of a clone applies
 nothing and says nothing, where ``patch -p1`` works.
 
+S_b diffusion short of its gate on vf
+-------------------------------------
+
+In every pixel the lower half of the 0.84 um wide S_b ended 0.20 um past its
+gate on the vf side, where the upper half ran on to the dummy, so the kit's
+rule poly.7 (0.25 um source and drain length) failed 8 times. The sign-off's
+KLayout deck (``sky130A_mr.drc``) has no such rule and Magic's DRC did not
+flag it. The lower half now runs 0.25 um past the gate and the dummy stands
+0.05 um nearer, so the vf diffusions keep their 0.92 and 0.68 um2. The rule
+now runs on the drawn slice in ``make kitrules``, and the planted patch
+``short_source_drain`` gives its 8 errors in ``make tests``.
+
 Open failures
 -------------
 

@@ -249,12 +249,13 @@ proc pixel::tswitch {} {
 
     # The two vf diffusions are drawn long, 0.92 and 0.68 um2, so that the p+ on vf matches the
     # netlist's junctions and balances the cancelling diode.
-    set dummy [expr {$left + 2.63}]
+    set dummy [expr {$left + 2.58}]
     set right [expr {$dummy + 0.35 + 1.62}]
 
-    # Diffusion, 0.84 um tall around S_b
+    # Diffusion, 0.84 um tall around S_b: 0.29 um on node a for its contact, the 0.35 um gate,
+    # and 0.25 um on vf, the least source and drain length (poly.7), over the whole width
     rect pdiff $left [expr {$top - 0.42}] $right $top
-    rect pdiff $left [expr {$top - 0.84}] [expr {$left + 0.84}] $top
+    rect pdiff $left [expr {$top - 0.84}] [expr {$left + 0.89}] $top
 
     # Gates with their contacts below: S_b on sb_n, the dummy on sb.
     # The contacts sit 0.245 um below the diffusion, the spacing that the p implant around it needs.

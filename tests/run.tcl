@@ -950,5 +950,58 @@ check "a table of comments only fails" {$status != 0}
 lassign [plot_table [file join $root tests cases table_code.txt] $bad_png -title "Code" -name code] status
 check "a plot without axis names fails" {$status != 0}
 
+# Check the kit rule reader on known reports and on bad input
+puts "tests: kit rule"
+proc kit_rule {args} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts kit_rule.tcl] {*}$args 2>@1} output]
+    if {$status} {
+        set status [lindex $::errorCode 2]
+    }
+    set counts [dict create]
+    set places {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^kit_rule: (\S+) (\d+)$} $line -> rule count]} {
+            dict set counts $rule $count
+        } elseif {[regexp {^kit_rule:   polygon: \(([-0-9.]+),([-0-9.]+);} $line -> x y]} {
+            lappend places [list $x $y]
+        }
+    }
+    return [list $status $counts $places]
+}
+set known [file join $root tests cases kit_rule_known.lyrdb]
+lassign [kit_rule -report $known poly.7 licon.7 poly.8] status counts places
+check "a report with errors exits 1" {$status == 1}
+check "the known report holds 2 poly.7, 1 licon.7 and no poly.8" {$counts eq {poly.7 2 licon.7 1 poly.8 0}}
+check "the poly.7 places are read in order" {[lrange $places 0 1] eq {{20.64 53.66} {50.64 53.66}}}
+lassign [kit_rule -report $known poly.8] status counts
+check "a rule without errors exits 0" {$status == 0 && $counts eq {poly.8 0}}
+lassign [kit_rule -report [file join $root tests cases kit_rule_garbled.lyrdb] poly.8] status
+check "a cut-off report fails" {$status == 2}
+lassign [kit_rule -report [file join $root tests cases kit_rule_other.lyrdb] poly.7] status
+check "a report without the rule fails" {$status == 2}
+lassign [kit_rule -report [file join $scratch missing.lyrdb] poly.7] status
+check "a missing report fails" {$status == 2}
+lassign [kit_rule [file join $scratch missing.gds] poly.7] status
+check "a missing layout fails" {$status == 2}
+lassign [kit_rule -report $known] status
+check "a report without a rule fails" {$status == 2}
+
+# The planted short source and drain, drawn from a patched copy of the layout scripts
+set planted [file join $scratch planted_poly7]
+file delete -force $planted
+file mkdir $planted
+file copy [file join $root layout] $planted
+set status [catch {
+    exec patch -s -p1 -d $planted < [file join $root tests faults short_source_drain.patch]
+    exec magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+        [file join $planted layout row_slice.tcl] < /dev/null 2>@1
+} output]
+check "the planted layout draws" {$status == 0 && [file exists [file join $planted build layout row_slice.gds]]}
+lassign [kit_rule [file join $planted build layout row_slice.gds] poly.7] status counts places
+check "the planted short diffusion gives one poly.7 in each of 8 pixels" {$status == 1 && $counts eq {poly.7 8}}
+set columns [lsort -real [lmap place $places {lindex $place 0}]]
+check "the first three places lie on the vf side of S_b at y 53.66" {[llength $places] == 3 && [lsort -unique [lmap place $places {lindex $place 1}]] eq {53.66} && [lsearch -not -exact -all [lmap x $columns {expr {fmod($x - 20.64 + 1e-6, 30.0) < 2e-6}}] 1] eq {}}
+
 puts "tests: $passed passed, $missed known misses, $failed failed"
 exit [expr {$failed > 0}]

@@ -114,7 +114,7 @@ the latch reports `miss`.
 
 ```
 make channel     # whole channel on the 3 m scene at typical, prints the code
-make check       # the project's tests and signoff run on each configuration
+make check       # the project's tests, the kit rule poly.7 and signoff run on each configuration
 ```
 
 `.ci/run` installs what the project needs and runs `make check`. The tools
@@ -139,6 +139,7 @@ Other targets:
 | `make tests` | runs the project's own tests |
 | `make layout` | draws the row slice into `build/layout/row_slice.gds` |
 | `make picture` | draws `doc/row_slice.png` from the layout |
+| `make kitrules` | runs the kit rule `poly.7`, from the kit's KLayout deck `sky130A.lydrc`, on the drawn row slice |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (results in `doc/crossings.rst`) |
 | `make offset200` | runs the row offset with 200 mismatch samples at tt |
 | `make model_wake` | runs the real-number model on the wake-up of the `wake` bench (`PARAMS=FILE` picks the parameters) |
@@ -218,8 +219,10 @@ vf sides facing the same way, S_b and the dummy in an n-well of their own on
 vdda. The node-a dummy sits left of S_b in the same well and shares its node-a
 diffusion, so node a gains no wire. Magic gives the shared diffusion's area to
 both devices, so the extraction carries about 1.13 um2 of p+ on node a against
-0.64 um2 drawn, and the extracted runs overstate the leakage of node a. The two vf diffusions are drawn 2.0 and 1.6 um long, so that the p+ on vf
-is the 1.60 um2 of the receptor netlist. The lines `sb`, `sb_n` and `sc` run
+0.64 um2 drawn, and the extracted runs overstate the leakage of node a. The two vf diffusions are drawn 0.92 and 0.68 um2, so that the p+ on vf
+is the 1.60 um2 of the receptor netlist. Each keeps at least 0.25 um of
+diffusion beyond its gate over the gate's whole width (the kit's rule
+`poly.7`). The lines `sb`, `sb_n` and `sc` run
 under the grounded metal-3 sheet that carries the bottom plates of C1, so they
 never face the vf plate on metal 4. On the extraction of revision 8fef898, vf
 couples at most 0.098 fF to each switching line (`asleep`, `sleep_n`, `sb`, `sb_n`, `sc`) against
@@ -230,6 +233,7 @@ about 1.3 pF to ground.
 | LVS, Netgen against `circuits/row_slice.spice` | match | `signoff run signoff/row_slice.toml` |
 | Magic DRC, full rules | 0 errors | same |
 | KLayout DRC, the kit's deck | 32 errors, all `dnwell.2` inside the 8 kit photodiode cells; pending with its reason | same |
+| KLayout DRC, the kit's front-end rule `poly.7` (0.25 um source and drain length), which the sign-off's deck does not carry | 0 errors | `make kitrules` |
 | Area of the slice | 280 x 80 um, 22,400 um2 | same |
 | Layout fault (an unjoined receptor output) | caught by LVS | same |
 
@@ -365,7 +369,9 @@ synchroniser), and reset in each of the 8 states. It prints `failures`.
 ### Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy
-of the project. Its first lines say that it is a deliberate test bug.
+of the project, or for `short_source_drain` that `make tests` applies to a
+copy of the layout scripts. Its first lines say that it is a deliberate test
+bug.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -373,6 +379,7 @@ of the project. Its first lines say that it is a deliberate test bug.
 | `hold_bp_phase` | the vbp hold pass gated by `sleep` instead of `sleep_n`, so the receptor loads float while awake | the `op_vo_high` row |
 | `load_unit_length` | the eight vbp master units typed 2/1.6 for 2/16, so every receptor amplifier runs at a tenth of its current | the `startup` row |
 | `settle_count` | the latch accepts a winner word one cycle short of its settling count | the `logic_bench` row |
+| `short_source_drain` | the S_b diffusion ends 0.2 um past its gate on vf over half its width | the kit rule `poly.7`, 8 errors, one a pixel (`make tests`) |
 
 `hold_bp_phase` moves the model's receptor figures. Under it the model bench
 at tt measured the 1 nA step at 22.6 mV instead of 50.1 mV and its 50% time at
