@@ -40,9 +40,10 @@ Results
 -------
 
 The table holds the run of ``make crossings`` on the design of commit
-a69de7b (the circuits of the CI run that the README names), with the row
-slice extracted. No mismatch was simulated, so the still-object figures of
-``adapt_charge`` carry no spread between pixels.
+1c91caf (the circuits of the CI run that the README names), with the row
+slice extracted. It took 8 minutes on 8 cores. No mismatch was simulated,
+so the still-object figures of ``adapt_charge`` carry no spread between
+pixels.
 
 .. list-table::
    :header-rows: 1
@@ -93,30 +94,30 @@ slice extracted. No mismatch was simulated, so the still-object figures of
      - 67.9
      - 71.7
    * - still object through ADAPT: shift a cycle (mV), share (%), standing level (mV)
-     - 1.15, 10.1, 11.4
-     - -0.25, 10.7, -2.3
-     - 1.17, 11.6, 10.1
-     - -0.38, 7.1, -5.4
+     - 1.14, 10.1, 11.3
+     - -0.23, 10.7, -2.1
+     - 1.16, 11.6, 10.0
+     - -0.39, 7.1, -5.5
    * - retention through 200 us, read at the latch (within 10 mV)
-     - -0.35
-     - 0.52
-     - -0.67
-     - 4.16
+     - 0.39
+     - 0.70
+     - -0.66
+     - 4.21
    * - receptor outputs at the latch after the full SLEEP (within 10 mV)
-     - 6.61
-     - 8.03
-     - 7.16
-     - 6.95
+     - 6.71
+     - 7.99
+     - 6.60
+     - 7.63
    * - float of the outputs at the end of SLEEP (within 30 mV)
      - -20.4
      - -13.4
      - -20.6
      - -22.9
    * - worst bias line 5 us after the wake and at the latch (within 5 and 1 mV)
-     - 0.94, 0.16
-     - -1.45, -0.32
-     - -1.46, 0.15
-     - 1.41, 0.39
+     - -0.33, 0.16
+     - -1.38, -0.33
+     - -1.25, 0.18
+     - 0.76, 0.44
    * - active and sleep supply current (uA)
      - 51.8, 0.177
      - 50.6, 0.380
@@ -134,7 +135,7 @@ Findings
 Every figure stays within its limit at every crossing, and the script found
 no line with a miss or a failure (``build/crossings/summary.txt``). The held
 outputs at the latch, which miss the 10 mV row at the fast corner
-(11.0 mV), stay within 8.0 mV at the four crossings, and the worst of them is
+(11.5 mV), stay within 8.0 mV at the four crossings, and the worst of them is
 hot_fast_low (ff, 1.62 V, 70 C). ``retention`` and ``wake_held`` were added to
 the crossings with the power-down of the rows.
 
@@ -146,9 +147,9 @@ Row offset with 200 samples
 ---------------------------
 
 ``row_offset`` ran with 200 mismatch samples at tt on the extracted slice of
-the design of commit a69de7b, with the command of ``make offset200`` and 8
+the design of commit 1c91caf, with the command of ``make offset200`` and 4
 jobs instead of 2 (``signoff sim signoff/jesrange.toml row_offset --corner tt
---samples 200 -j 8``). The sigma of the offset is 6.60% against the 8% limit,
-where the 30 samples of the CI run give 6.65%. The uniform-light offset has a
-sigma of 2.97%, and the sharp row carries 1.38 to 1.84 uA (sigma 0.087 uA).
+--samples 200 -j 4``). The sigma of the offset is 6.93% against the 8% limit,
+where the 30 samples of the CI run give 7.84%. The uniform-light offset has a
+sigma of 2.85%, and the sharp row carries 1.38 to 1.84 uA (sigma 0.084 uA).
 Before the slice was drawn, the same run on the schematic gave 7.40%.

@@ -137,7 +137,7 @@ HOLD lasts one cycle, so the receptors go to sleep before their outputs have
 settled from the switching of ``sb`` and ``sc``. The retention figures are
 for one row at 1 nA that rests in HOLD for 38 us before SLEEP. In the frame
 after RESET the receptor outputs at the fast corner are still settling at
-the latch and miss the 10 mV bound (11.0 mV, ``wake_held``). In a frame after
+the latch and miss the 10 mV bound (11.5 mV, ``wake_held``). In a frame after
 ADAPT, S_c moves the outputs just before SLEEP and the loop takes this back
 after the wake, so against their values at the start of that SLEEP the
 outputs at the latch fail the 10 mV bound. At 0.1 nA the outputs have not
@@ -260,7 +260,7 @@ Performance
 -----------
 
 The figures come from the ``signoff run`` of both configurations under
-``signoff/`` that CI made on a clean clone of commit a69de7b, with fixed
+``signoff/`` that CI made on a clean clone of commit 1c91caf, with fixed
 seeds. Every bench that holds a row slice simulates its extraction (Magic,
 capacitance only), with the bias generator, the kit buffers and the
 sequencer as schematic or RTL. The receptor loop and the bus clamp are
@@ -279,22 +279,22 @@ the ``wake`` bench. The rows marked unmet are open, and the stretch rows
    "row of the 1.5 m, 3 m and 4.5 m scenes", "1, 4, 7", "extracted", "1, 4, 7", "1, 4, 7", "1, 4, 7", "``scene_*``"
    "row of the 3 m scene on 4.5 nA", "4", "extracted", "4", "4", "4", "``scene_bright``"
    "code after a move from 5 m to 4.5 m in sleep", "9", "extracted", "9", "9", "9", "``scene_move``"
-   "wake-up to a valid winner, object that appears on a plain background (us)", "at most 40, stretch 10", "extracted", "1.32", "1.85", "1.31", "``wake``"
-   "", "", "model", "1.31", "1.91", "1.17", "``model``"
-   "model against transistors (%)", "within 15", "model", "-0.85", "+3.18", "-11.4", "``model``"
+   "wake-up to a valid winner, object that appears on a plain background (us)", "at most 40, stretch 10", "extracted", "1.31", "1.84", "1.31", "``wake``"
+   "", "", "model", "1.61", "1.91", "1.17", "``model``"
+   "model against transistors (%)", "within 15", "model", "+22.8, unmet", "+3.51", "-10.9", "``model``"
    "valid flag of that frame", "1", "extracted", "1", "1", "1", "``wake``"
    "receptor step on 1 nA (mV)", "20 to 60", "extracted", "49.5", "44.6", "56.7", "``step``"
-   "row offset, sigma of 30 samples (%)", "at most 8", "extracted", "6.65", "", "", "``row_offset``"
-   "row offset, sigma of 200 samples (%)", "at most 8", "extracted", "6.60", "", "", "``make offset200``"
-   "still scene through ADAPT, row offset of its spread (%)", "at most 5.5", "extracted", "8.47, unmet", "", "", "``adapt_charge``"
-   "retention through 200 us, one row at 1 nA, read at the latch against vo settled after a 38 us HOLD (mV)", "within 10 at fast", "extracted", "", "", "2.96", "``retention``"
-   "the same with the sequencer's one-cycle HOLD, whole channel, frame after RESET", "within 10 at fast", "extracted", "", "", "11.0, unmet", "``wake_held``"
-   "retention through 2 ms, one row at 1 nA after a 38 us HOLD (mV, stretch)", "within 10 at fast", "extracted", "", "", "-7.72", "``retention_2ms``"
-   "receptor outputs at the latch after SLEEP (mV)", "within 10", "extracted", "8.58", "6.07", "11.0, unmet", "``wake_held``"
+   "row offset, sigma of 30 samples (%)", "at most 8", "extracted", "7.84", "", "", "``row_offset``"
+   "row offset, sigma of 200 samples (%)", "at most 8", "extracted", "6.93", "", "", "``make offset200``"
+   "still scene through ADAPT, row offset of its spread (%)", "at most 5.5", "extracted", "8.75, unmet", "", "", "``adapt_charge``"
+   "retention through 200 us, one row at 1 nA, read at the latch against vo settled after a 38 us HOLD (mV)", "within 10 at fast", "extracted", "", "", "2.93", "``retention``"
+   "the same with the sequencer's one-cycle HOLD, whole channel, frame after RESET", "within 10 at fast", "extracted", "", "", "11.5, unmet", "``wake_held``"
+   "retention through 2 ms, one row at 1 nA after a 38 us HOLD (mV, stretch)", "within 10 at fast", "extracted", "", "", "-7.66", "``retention_2ms``"
+   "receptor outputs at the latch after SLEEP (mV)", "within 10", "extracted", "8.52", "6.83", "11.5, unmet", "``wake_held``"
    "float of the receptor outputs in SLEEP (mV)", "within 30", "extracted", "-24.3", "-19.8", "-24.1", "``wake_held``"
-   "worst bias line 5 us after the wake (mV)", "within 5", "extracted", "0.27", "0.51", "0.62", "``wake_held``"
-   "worst bias line at the latch (mV)", "within 1", "extracted", "0.17", "0.17", "0.22", "``wake_held``"
-   "still scene, shift after 48 frames (mV)", "within 15", "extracted", "-12.1", "-7.8", "-20.9, unmet", "``make frames``"
+   "worst bias line 5 us after the wake (mV)", "within 5", "extracted", "0.28", "0.76", "0.54", "``wake_held``"
+   "worst bias line at the latch (mV)", "within 1", "extracted", "0.18", "0.13", "0.18", "``wake_held``"
+   "still scene, shift after 48 frames (mV)", "within 15", "extracted", "-12.1", "-7.8", "-20.8, unmet", "``make frames``"
    "still scene, change over the last 16 frames (mV)", "within 2", "extracted", "-4.0, unmet", "-3.2, unmet", "-5.8, unmet", "``make frames``"
    "active supply current (uA)", "at most 120 at tt", "extracted", "50.7", "", "", "``supply``"
    "sleep supply current (uA)", "at most 1 at fast", "extracted", "", "", "0.532", "``supply``"
@@ -310,12 +310,13 @@ the ``wake`` bench. The rows marked unmet are open, and the stretch rows
    "sequencer setup and hold slack (ns)", "at least 0", "routed", "796.8, 0.089", "", "", "``flow``"
 
 The ``make frames`` rows ran outside CI on the extracted slice of the design
-of commit bf24ce7, whose circuits are those of a69de7b.
+of commit 1c91caf.
 
 Plots
 -----
 
-The plots are drawn by ``make datasheet`` at the tt corner. Each plot bench
+The plots are drawn by ``make datasheet`` at the tt corner, here on the
+design of commit 1c91caf. Each plot bench
 of ``sim/datasheet.toml`` is run with
 ``signoff sim sim/datasheet.toml BENCH --corner tt``, so it simulates the
 extraction of the drawn row slice with the kit models, just as the sign-off
@@ -335,7 +336,7 @@ the extracted tt column above.
    Wake-up of the whole channel (``plot_wake``, as ``wake``). The 3 m scene
    on a 1 nA background appears during the first full SLEEP. The receptor
    outputs wake within a few millivolts of their held values, the winner word
-   goes from no bit to win3 (row 4) 1.32 us after the fall of sleep, and
+   goes from no bit to win3 (row 4) 1.31 us after the fall of sleep, and
    ``valid`` is asserted at the latch 32 us after it. ``other_win`` is the highest of the
    seven other winner bits. All eight rows are extracted row slices.
 
@@ -379,7 +380,9 @@ Long records from the model
 
 Records too long for the transistors come from the real-number model with
 the parameters that the model bench fitted on the extracted slice at tt
-(``model/params_tt.txt``) and at fast (``model/params_fast.txt``). Each is
+(``model/params_tt.txt``) and at fast (``model/params_fast.txt``). Both
+files were fitted in commit 5b8895b, before the S_b diffusion was lengthened
+to 0.25 um past its gate, and were not refitted after it. Each record is
 compared with a few transistor points on the extracted row slice.
 
 .. list-table::
@@ -393,7 +396,7 @@ compared with a few transistor points on the extracted row slice.
      - rows 1, 4 and 7 for 1.5, 3 and 4.5 m at every corner (``scene_*``), and code 9 after a move from 5 m to 4.5 m (``scene_move``)
    * - still object at 3 m for 1 s at the fast corner and 70 C, 4300 frames, ADAPT as the sequencer schedules it (``make record_still_hot``)
      - the 64 outputs settle 9.9 mV below their first latch within 500 frames and stay there to the end of the record. The object is latched as code 6 for the first 151 frames (about 37 ms), and after that its contrast has faded into the background and the latch reports ``miss``.
-     - a row slice through 48 frames at fast moves -20.9 mV under the estimated residual light and is still moving (``make frames``, unmet), which the model, whose leakage is fitted in the dark, does not show
+     - a row slice through 48 frames at fast moves -20.8 mV under the estimated residual light and is still moving (``make frames``, unmet), which the model, whose leakage is fitted in the dark, does not show
 
 The model has no mismatch and no noise, and its leakage of vf is fitted in
 the dark, so it shows the held state more kindly than the transistors under
@@ -406,15 +409,20 @@ The following items are open, and ``make check`` ends in SIGNOFF OPEN until
 they are done.
 
 - The spread of the ADAPT charge between pixels gives a row offset of up to
-  8.47% over 30 samples at tt on the extracted slice, against the project's
+  8.75% over 30 samples at tt on the extracted slice, against the project's
   5.5%.
-- At the fast corner the receptor outputs are 11.0 mV off at the latch after
+- At the fast corner the receptor outputs are 11.5 mV off at the latch after
   the first full SLEEP, against 10 mV, because the node-a dummy kicks them as
   ``sb`` falls one cycle before SLEEP. This is the retention row through
   200 us of sleep, run with the sequencer's timing.
 - Under the estimated residual light a still scene does not settle within
   48 frames (``make frames``), because the p+ of the switches on vf collect
   light that the n+ diode, sized for the dark leakage, does not cancel.
+- At tt the real-number model's winner is valid 22.8% later than the
+  transistors', against 15%. The row passes a share of its slice law before it
+  restarts, which the model's restart law, with no current before the
+  restart, does not have, so the restart fit has two near-equal minima and
+  takes the later one.
 - The kit's KLayout DRC deck reports 32 ``dnwell.2`` errors, all inside the 8
   kit photodiode cells. The deck applies the general 6.3 um deep n-well
   spacing inside the kit's own photodiode cell, whose photo deep n-well the

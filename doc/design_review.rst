@@ -36,7 +36,7 @@ CI is marked as such, with the revision it was made on.
      - With a 2-pixel bar period each receptor's offset enters its row coherently with a weight of 2, and a 1/1 um feedback nfet gives two rows about 15% apart (sigma) against 8%.
      - high
      - Long feedback, amplifier and load devices, 2/2 um slice inputs, and a design aim of 6%, because 30 samples estimate sigma only to about 13%.
-     - ``row_offset`` with 30 samples at tt, and ``make offset200`` with 200 samples on the extracted slice, outside CI (6.60%, recorded in the corner crossings).
+     - ``row_offset`` with 30 samples at tt, and ``make offset200`` with 200 samples on the extracted slice, outside CI (6.93%, recorded in the corner crossings).
    * - 4
      - A bus clamp is a two-stage loop whose right-half-plane zero sits at gm2/Cc, and a blurred row carries too little current for gm2, so the clamp oscillates.
      - high

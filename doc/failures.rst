@@ -583,7 +583,8 @@ Spread of the ADAPT charge
     0.3 mV a cycle (sigma). Each ADAPT takes back about 7% of the standing
     error, so the settled level spreads by about 5 mV, which gives a row offset
     of 9.9% on average and 20.9% in the worst of 30 samples at tt
-    (``adapt_charge``, schematic) against the project's 5.5%. The nfet S_b
+    (``adapt_charge``, schematic) against the project's 5.5%, and 2.4 to 8.7%
+    on the extracted slice (CI run of 1c91caf). The nfet S_b
     gave 1.92%, but it leaked 0.35 pA from vf at fast. How often ADAPT runs
     does not change the spread. Less switch charge or more capacitance on
     node a would lower it, and neither was tried.
@@ -595,11 +596,11 @@ Still scene under residual light
     n-well, which pushes that light into vf, and only 0.084 um2 of n+, which
     takes it out, so 0.42 pA flows into vf where the nfet switches had taken
     56 fA out. The n+ diode balances the dark leakage of the p+, not its
-    light. With that estimate a still scene at fast is 20.9 mV below its first
+    light. With that estimate a still scene at fast is 20.8 mV below its first
     frame after 48 frames and still falls 5.8 mV over the last 16 (12.1 and
-    4.0 mV at tt, 7.8 and 3.2 mV at slow, ``many_frames``, extracted), where the
-    schematic with the old estimate stayed within 1.1 and 0.3 mV at fast. The
-    attempts so far are the three of the entries above (ADAPT by time, the
+    4.0 mV at tt, 7.8 and 3.2 mV at slow, ``many_frames``, extracted, run of
+    1c91caf), where the schematic with the old estimate stayed within 1.1 and
+    0.3 mV at fast. The attempts so far are the three of the entries above (ADAPT by time, the
     pfet switches with the n+ diode, the node-a dummy). A light balance needs
     n+ on vf in proportion to the p+, which then upsets the dark balance, or
     a tighter shield over the switches, or a larger share taken back in each
@@ -608,12 +609,24 @@ Still scene under residual light
 Node-a dummy and the held outputs
     The node-a dummy turns on as ``sb`` falls at the end of RESET, one cycle
     before the first SLEEP, and kicks vo through S_c. The receptor loop is
-    still settling at the latch, so the outputs are 11.0 mV off at fast on the
-    extracted slice against the project's 10 mV (8.6 mV at tt and 6.1 mV at
-    slow, ``wake_held``), where they were 3.3 mV without the dummy. The same
-    kick follows every ADAPT, whose end is one cycle before SLEEP too. A HOLD
-    long enough to settle after RESET and after ADAPT would remove it, and it
-    is not built.
+    still settling at the latch, so the outputs are 11.5 mV off at fast on the
+    extracted slice against the project's 10 mV (8.5 mV at tt and 6.8 mV at
+    slow, ``wake_held``, CI run of 1c91caf), where they were 3.3 mV without
+    the dummy. The same kick follows every ADAPT, whose end is one cycle
+    before SLEEP too. A HOLD long enough to settle after RESET and after
+    ADAPT would remove it, and it is not built.
+
+Row restart of the model between two fits
+    On the extracted row wake-up at tt the row passes 12 to 20% of its slice
+    law from 0.85 us after the wake and the rest from about 1.5 us. The
+    model's restart law passes nothing before its restart, so the fit has two
+    near-equal minima, a restart at 1.3 us with a step of 0.06 and one at
+    1.5 us with a step of 0.62. With the S_b diffusion 0.25 um past its gate
+    the fit takes the later one (1.54 us, step 0.71, 1.0 us), and the model's
+    winner is valid at 1.605 us against 1.307 us, 22.8% late against 15%
+    (``model``, CI run of 1c91caf), where the CI run of a69de7b gave -0.85%.
+    A restart law with a share before the restart would follow the row, and
+    it is not built.
 
 Photodiode cell flagged by the KLayout deck
     The kit's KLayout deck reports 32 errors of its deep n-well spacing rule

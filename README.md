@@ -32,7 +32,8 @@ adapted.
 
 Every figure in the table below comes from the `signoff run` of both
 configurations in `signoff/` that `.ci/run` made on a clean clone of commit
-a69de7b, with fixed seeds. Later commits change only documents and comments.
+1c91caf, with fixed seeds. Later commits change only documents, comments and
+the pending list.
 Every bench that holds a row slice simulates its Magic extraction (capacitance
 only), with the bias generator, the kit buffers and the sequencer as
 schematic or RTL, which is why `signoff` labels its rows "on the schematic".
@@ -46,19 +47,19 @@ and fast (ff, 1.98 V, 70 C, low res and cap). The rows marked unmet stand in
 | row of the 1.5 m, 3 m and 4.5 m scenes | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | 1, 4, 7 | `scene_*` |
 | row of the 3 m scene on a 4.5 nA background | 4 | 4 | 4 | 4 | `scene_bright` |
 | code after a move from 5 m to 4.5 m in sleep | 9 | 9 | 9 | 9 | `scene_move` |
-| wake-up to a valid winner, full SLEEP, object that appears on a plain background (us) | at most 40, stretch 10 | 1.32 | 1.85 | 1.31 | `wake` |
+| wake-up to a valid winner, full SLEEP, object that appears on a plain background (us) | at most 40, stretch 10 | 1.31 | 1.84 | 1.31 | `wake` |
 | valid flag of that frame | 1 | 1 | 1 | 1 | `wake` |
-| wake-up of the model against the transistors (%) | within 15 | -0.85 | +3.18 | -11.4 | `model` |
+| wake-up of the model against the transistors (%) | within 15 | +22.8, unmet | +3.51 | -10.9 | `model` |
 | receptor step on 1 nA (mV) | 20 to 60 | 49.5 | 44.6 | 56.7 | `step` |
-| row offset, sigma of 30 samples (%) | at most 8 | 6.65 | | | `row_offset` |
-| row offset, sigma of 200 samples (%), outside CI | at most 8 | 6.60 | | | `make offset200` |
-| still scene through ADAPT, row offset of its spread, worst of 30 samples (%) | at most 5.5 | 8.47, unmet | | | `adapt_charge` |
-| retention through 200 us of sleep, one row at 1 nA, read at the latch against vo settled after a 38 us HOLD (mV) | within 10 at fast | | | 2.96, but 11.0, unmet, with the sequencer's one-cycle HOLD (`wake_held_vo`) | `retention`, `wake_held` |
-| retention through 2 ms of sleep, one row at 1 nA after a 38 us HOLD (mV, stretch) | within 10 at fast | | | -7.72 | `retention_2ms` |
-| receptor outputs at the latch after the full SLEEP (mV) | within 10 | 8.58 | 6.07 | 11.0, unmet | `wake_held` |
+| row offset, sigma of 30 samples (%) | at most 8 | 7.84 | | | `row_offset` |
+| row offset, sigma of 200 samples (%), outside CI | at most 8 | 6.93 | | | `make offset200` |
+| still scene through ADAPT, row offset of its spread, worst of 30 samples (%) | at most 5.5 | 8.75, unmet | | | `adapt_charge` |
+| retention through 200 us of sleep, one row at 1 nA, read at the latch against vo settled after a 38 us HOLD (mV) | within 10 at fast | | | 2.93, but 11.5, unmet, with the sequencer's one-cycle HOLD (`wake_held_vo`) | `retention`, `wake_held` |
+| retention through 2 ms of sleep, one row at 1 nA after a 38 us HOLD (mV, stretch) | within 10 at fast | | | -7.66 | `retention_2ms` |
+| receptor outputs at the latch after the full SLEEP (mV) | within 10 | 8.52 | 6.83 | 11.5, unmet | `wake_held` |
 | float of the receptor outputs at the end of SLEEP (mV) | within 30 | -24.3 | -19.8 | -24.1 | `wake_held` |
-| worst bias line 5 us after the wake (mV) | within 5 | 0.27 | 0.51 | 0.62 | `wake_held` |
-| worst bias line at the latch (mV) | within 1 | 0.17 | 0.17 | 0.22 | `wake_held` |
+| worst bias line 5 us after the wake (mV) | within 5 | 0.28 | 0.76 | 0.54 | `wake_held` |
+| worst bias line at the latch (mV) | within 1 | 0.18 | 0.13 | 0.18 | `wake_held` |
 | active supply current (uA) | at most 120 at tt | 50.7 | | | `supply` |
 | sleep supply current with 1 nA on every pixel (uA) | at most 1 at fast | | | 0.532 | `supply` |
 | start-up to every vo within 10 mV (us) | at most 100 | 69.6 | 69.3 | 69.7 | `startup` |
@@ -75,14 +76,13 @@ and fast (ff, 1.98 V, 70 C, low res and cap). The rows marked unmet stand in
 | sequencer routing and DRC violations | 0 | 0 | | | `flow` |
 
 The 200-sample row offset ran outside CI on the extracted slice of the design
-of a69de7b (see the corner crossings). Two rows of the project are run
-outside CI by `make frames`, because a corner
-takes about 16 CPU-minutes. They ran on the extracted slice of the design of
-commit bf24ce7, the same circuits as a69de7b:
+of 1c91caf (see the corner crossings). Two rows of the project are run
+outside CI by `make frames`, because a corner takes about 16 CPU-minutes.
+They ran on the extracted slice of the design of commit 1c91caf:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| still bar scene at 1 nA, shift of vo after 48 frames (mV) | within 15 | -12.1 | -7.8 | -20.9, unmet |
+| still bar scene at 1 nA, shift of vo after 48 frames (mV) | within 15 | -12.1 | -7.8 | -20.8, unmet |
 | change of vo over the last 16 of those frames (mV) | within 2 | -4.0, unmet | -3.2, unmet | -5.8, unmet |
 
 The receptor loop and the bus clamp are simulated as schematic blocks, and
@@ -95,17 +95,22 @@ extracted slice, same CI run):
 
 | Figure (us) | Model tt | Transistors tt | Model slow | Transistors slow | Model fast | Transistors fast |
 |---|---|---|---|---|---|---|
-| winner valid, t_valid | 1.31 | 1.32 | 1.91 | 1.85 | 1.17 | 1.32 |
+| winner valid, t_valid | 1.61 | 1.31 | 1.91 | 1.84 | 1.17 | 1.31 |
 | sharp row at 10% of its final current | 0.42 | 0.25 | 0.46 | 0.30 | 0.26 | 0.18 |
-| sharp row at 50% of its final current | 9.23 | 8.41 | 9.81 | 8.69 | 9.52 | 0.24 |
+| sharp row at 50% of its final current | 9.24 | 8.41 | 9.72 | 8.68 | 9.44 | 0.24 |
 
 The transistor times to 10% and 50% of the final current fall partly inside
-the surge that every row carries in the first microsecond of WAKE.
+the surge that every row carries in the first microsecond of WAKE. At tt the
+row passes 12 to 20% of its slice law from 0.85 us and the rest from about
+1.5 us, which the model's restart law, with no current before its restart,
+can't follow; its fit takes a restart at 1.54 us, so the model's winner is
+valid 0.30 us late (`model_wake`, unmet).
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating
 conditions, the plots and the model's long records. In the model's still
 record of 1 s at the fast corner and 70 C (`make record_still_hot`, model
-fitted on the extracted slice), the 64 outputs settle 9.9 mV below their first
+fitted on the extracted slice in commit 5b8895b, before the S_b diffusion was
+lengthened, and not refitted since), the 64 outputs settle 9.9 mV below their first
 latch within 500 frames and stay there, and the still object at 3 m is latched
 for the first 151 frames (about 37 ms) before it fades into the background and
 the latch reports `miss`.
@@ -161,7 +166,7 @@ the following around them.
 | VDDA, VSSA | 1.62 to 1.98 V, the analog supply of every block | `benches/channel_body.spice` |
 | VDDD, VSSD | the logic supply of the sequencer and of the pin buffers, at the level of VDDA | same |
 | Pin buffers | `sleep`, `boost`, `sb` and `sc` driven from the sequencer by a kit buffer each (`sky130_fd_sc_hd__buf_2` in the benches) on VDDD | `benches/sequencer.spice` |
-| IBIAS | 1 uA sunk into the pin from a source of your own, which must comply down to about 0.6 V (0.640 V at fast and 0.682 V at tt, asleep and awake, extracted, CI run of a69de7b) | `supply` prints the pin voltage |
+| IBIAS | 1 uA sunk into the pin from a source of your own, which must comply down to about 0.6 V (0.640 V at fast and 0.682 V at tt, asleep and awake, extracted, CI run of 1c91caf) | `supply` prints the pin voltage |
 | Clock | 1 MHz into the sequencer | the benches' digital clock source |
 | win[7:0] | the winner word, read by the sequencer's two-flop synchroniser | 5 fF a line |
 
@@ -276,7 +281,7 @@ The sequencer's HOLD lasts one cycle, so the receptors go to sleep before
 their outputs have settled from the switching of `sb` and `sc`. The
 `retention` figures are for one row at 1 nA that rests in HOLD for 38 us
 before SLEEP. In the frame after RESET the receptor outputs at fast are still
-settling at the latch and miss the 10 mV bound (11.0 mV, `wake_held_vo`). In
+settling at the latch and miss the 10 mV bound (11.5 mV, `wake_held_vo`). In
 a frame after ADAPT, S_c joins node a to vo one cycle before SLEEP and moves
 every output, and the loop takes this back after the wake, so against their
 values at the start of that SLEEP the outputs at the latch fail the 10 mV
@@ -394,19 +399,24 @@ Under `load_unit_length` the bench stops at the receptor fit, because the
 Everything that is not met is listed in `signoff/pending` with its reason,
 and `make check` prints it. These items are open:
 
-- The spread of the ADAPT charge between pixels gives a row offset of 9.9% on
-  average and up to 20.9% over 30 samples against the project's 5.5%
-  (`adapt_offset`). The pfet switches that cancel the leakage of vf carry more
+- The spread of the ADAPT charge between pixels gives a row offset of 2.4 to
+  8.7% over 30 samples at tt on the extracted slice, 14 of them above the
+  project's 5.5% (`adapt_offset`). The pfet switches that cancel the leakage of vf carry more
   charge spread than the nfet switch did.
-- At fast the receptor outputs are 11.0 mV off at the latch on the extracted
+- At fast the receptor outputs are 11.5 mV off at the latch on the extracted
   slice against 10 mV (`wake_held_vo`), because the node-a dummy kicks vo as
   `sb` falls one cycle before the first SLEEP. This is also the
   specification's retention row through 200 us of sleep, run with the
   sequencer's timing. A HOLD that settles after RESET and ADAPT is not built.
 - Under the estimated residual light the p+ of the switches on vf push
   0.42 pA into vf, which the n+ diode does not cancel, so a still scene at
-  fast is 20.9 mV from its first frame after 48 frames and still moving
+  fast is 20.8 mV from its first frame after 48 frames and still moving
   (`frames_shift` and `frames_drift16`, `make frames`, outside CI).
+- At tt the real-number model's winner is valid at 1.61 us against 1.31 us
+  for the transistors, 22.8% late against 15% (`model_wake`), because the
+  restart fit has two near-equal minima and the model's restart law passes
+  nothing before its restart. A law with a share before the restart is not
+  built.
 - The kit's KLayout deck flags the kit's own photodiode cell (`dnwell.2`),
   which Magic's rules accept.
 - The many-frame run with 30 mismatch samples at fast was not made (about
