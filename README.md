@@ -87,7 +87,7 @@ They ran on the extracted slice of the design of commit 1c91caf:
 
 The receptor loop and the bus clamp are simulated as schematic blocks, and
 `row_sml` runs schematic focus slices, a clamp and a summer on bench bias
-currents, with no row slice. The whole of CI took 34 minutes on 8 cores on a
+currents, with no row slice. The whole of CI took 18 minutes on 8 cores on a
 clean clone.
 
 The model bench prints both wake-ups at each corner (model against the
