@@ -41,9 +41,9 @@ Results
 
 The table holds the run of ``make crossings`` on the design of commit
 1c91caf (the circuits of the CI run that the README names), with the row
-slice extracted. It took 8 minutes on 8 cores. No mismatch was simulated,
-so the still-object figures of ``adapt_charge`` carry no spread between
-pixels.
+slice extracted. It took 8 minutes with its 6 jobs on 8 cores, beside other
+runs. No mismatch was simulated, so the still-object figures of
+``adapt_charge`` carry no spread between pixels.
 
 .. list-table::
    :header-rows: 1

@@ -136,7 +136,8 @@ CI is marked as such, with the revision it was made on.
 Cases 23 and 24 belong to the frame modes, which are not built yet, and stand
 in ``signoff/pending``.
 
-The project found four more cases of its own:
+The project found four more cases of its own, and a fifth came from a
+KLayout run of the kit's front-end rules on the drawn slice:
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +163,7 @@ The project found four more cases of its own:
      - medium
      - Named. Retention is unmet at fast with the one-cycle HOLD.
      - ``wake_held_vo``, ``wake``, ``row_sml``
+   * - The lower half of the S_b diffusion ended 0.20 um past its gate on vf in every pixel, below the kit's 0.25 um source and drain length (poly.7), which the sign-off's KLayout deck does not carry.
+     - high
+     - The diffusion runs 0.25 um past the gate over its whole width, and the dummy stands 0.05 um nearer, so the p+ on vf keeps its 1.60 um2.
+     - ``make kitrules`` in ``make check`` (0 errors), and the planted ``short_source_drain`` in ``make tests`` (8 errors).

@@ -600,11 +600,11 @@ Still scene under residual light
     frame after 48 frames and still falls 5.8 mV over the last 16 (12.1 and
     4.0 mV at tt, 7.8 and 3.2 mV at slow, ``many_frames``, extracted, run of
     1c91caf), where the schematic with the old estimate stayed within 1.1 and
-    0.3 mV at fast. The attempts so far are the three of the entries above (ADAPT by time, the
-    pfet switches with the n+ diode, the node-a dummy). A light balance needs
-    n+ on vf in proportion to the p+, which then upsets the dark balance, or
-    a tighter shield over the switches, or a larger share taken back in each
-    ADAPT, and none of these was tried.
+    0.3 mV at fast. The attempts so far are the three of the entries above
+    (ADAPT by time, the pfet switches with the n+ diode, the node-a dummy). A
+    light balance needs n+ on vf in proportion to the p+, which then upsets
+    the dark balance, or a tighter shield over the switches, or a larger share
+    taken back in each ADAPT, and none of these was tried.
 
 Node-a dummy and the held outputs
     The node-a dummy turns on as ``sb`` falls at the end of RESET, one cycle
