@@ -309,8 +309,8 @@ the ``wake`` bench. The rows marked unmet are open, and the stretch rows
    "sequencer outputs unknown after reset", "0", "RTL", "0", "", "", "``logic_reset``"
    "sequencer setup and hold slack (ns)", "at least 0", "routed", "796.8, 0.089", "", "", "``flow``"
 
-The ``make frames`` rows ran outside CI on the extracted slice of the design
-of commit 1c91caf.
+The ``make frames`` and ``make offset200`` rows ran outside CI on the
+extracted slice of the design of commit 1c91caf.
 
 Plots
 -----
@@ -367,9 +367,9 @@ Area
 
 The row slice is 280 by 80 um (22,400 um2), the sign-off's figure for its
 layout, which passes LVS, Magic's DRC and the kit's front-end rule poly.7
-(``make kitrules``), which the sign-off's KLayout deck does not carry. Eight pixel columns of 30 um sit
-left of a 40 um row end that holds the clamps, the summer, the
-winner-take-all cell and the row's sleep switches. Because the sensor plane is
+(``make kitrules``), which the sign-off's KLayout deck does not carry. Eight
+pixel columns of 30 um sit left of a 40 um row end that holds the clamps, the
+summer, the winner-take-all cell and the row's sleep switches. Because the sensor plane is
 tilted, the rows of the array lie about 1.73 mm apart from the first to the
 last. The array of eight slices therefore takes about 0.48 mm2 (1.73 mm by
 0.28 mm), most of it the space between rows. This is an estimate, because
