@@ -663,7 +663,8 @@ proc edge_sleep {i} {
 # Build a row wake-up on a 0.1 us grid, 0.01 us through the first 5 us of WAKE: sleep from 10 to 210 us, fixed bars of +-h on the sharp
 # row's outputs, flat outputs on the other row, each row's current its slice law times a restart
 # share, and a surge common to both rows from 0.2 us after the wake
-proc restart_table {name delay step tau h {surge 0.0}} {
+# A partial share, when given, is passed from partial_time until the restart.
+proc restart_table {name delay step tau h {surge 0.0} {partial_time ""} {partial 0.0}} {
     global law_gm law_dead law_i0
     set times {}
     set sleep {}
@@ -687,6 +688,9 @@ proc restart_table {name delay step tau h {surge 0.0}} {
         lappend sleep [expr {abs($time - 210e-6) < 1e-12 ? 0.9 : ($time >= 10e-6 && $time < 210e-6 ? 1.8 : 0.0)}]
         set running [expr {$time - 210e-6 - $delay}]
         set share [expr {$running < -1e-12 ? 0.0 : 1.0 - (1.0 - $step) * exp(-max(0.0, $running) / $tau)}]
+        if {$partial_time ne "" && $running < -1e-12 && $time - 210e-6 >= $partial_time - 1e-12} {
+            set share $partial
+        }
         set since [expr {$time - 210.2e-6}]
         set common [expr {$since >= -1e-12 && $since < 0.8e-6 ? $surge * exp(-$since / 0.3e-6) : 0.0}]
         lappend current [expr {$law * $share + $common}]
@@ -728,6 +732,9 @@ set fit [fit_restart_table [restart_table restart_b.txt 9e-6 0.6 3e-6 0.03]]
 check "a restart at 9 us with a 60% step and 3 us reads back" {abs([dict get $fit t_restart] - 9e-6) < 0.11e-6 && abs([dict get $fit restart_share] - 0.6) < 0.03 && abs([dict get $fit restart_time] / 3e-6 - 1) < 0.1}
 set fit [fit_restart_table [restart_table restart_d.txt 0.6e-6 0.4 1e-6 0.03 2e-6]]
 check "a restart at 0.6 us with a 40% step and 1 us reads back through a common surge of 2 uA" {abs([dict get $fit t_restart] - 0.6e-6) < 0.03e-6 && abs([dict get $fit restart_share] - 0.4) < 0.03 && abs([dict get $fit restart_time] / 1e-6 - 1) < 0.1}
+# As the extracted row at tt: 15% of the law from 0.85 us, then the restart at 1.5 us
+set fit [fit_restart_table [restart_table restart_f.txt 1.5e-6 0.6 1e-6 0.03 0.0 0.85e-6 0.15]]
+check "a row that passes 15% from 0.85 us and restarts at 1.5 us with a 60% step and 1 us reads back" {[dict exists $fit t_partial] && abs([dict get $fit t_partial] - 0.85e-6) < 0.06e-6 && abs([dict get $fit partial_share] - 0.15) < 0.02 && abs([dict get $fit t_restart] - 1.5e-6) < 0.03e-6 && abs([dict get $fit restart_share] - 0.6) < 0.03 && abs([dict get $fit restart_time] / 1e-6 - 1) < 0.1}
 check "a row whose law never leads fails" {[fails {fit_restart_table [restart_table restart_e.txt 4e-6 0.3 6e-6 0.0]}]}
 check "a row that passes a tenth of its law at the latch fails" {[fails {fit_restart_table [restart_table restart_c.txt 30e-6 0.1 50e-6 0.03]}]}
 
