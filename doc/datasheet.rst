@@ -261,7 +261,8 @@ Performance
 
 The figures come from the ``signoff run`` of both configurations under
 ``signoff/`` that CI made on a clean clone of commit 1c91caf, with fixed
-seeds. Every bench that holds a row slice simulates its extraction (Magic,
+seeds, and the model rows from the CI run of XXCI, after the model's restart
+law and winner-take-all fit changed, with the same circuits and layout. Every bench that holds a row slice simulates its extraction (Magic,
 capacitance only), with the bias generator, the kit buffers and the
 sequencer as schematic or RTL. The receptor loop and the bus clamp are
 simulated as schematic blocks, and ``row_sml`` runs schematic focus slices,
@@ -280,8 +281,8 @@ the ``wake`` bench. The rows marked unmet are open, and the stretch rows
    "row of the 3 m scene on 4.5 nA", "4", "extracted", "4", "4", "4", "``scene_bright``"
    "code after a move from 5 m to 4.5 m in sleep", "9", "extracted", "9", "9", "9", "``scene_move``"
    "wake-up to a valid winner, object that appears on a plain background (us)", "at most 40, stretch 10", "extracted", "1.31", "1.84", "1.31", "``wake``"
-   "", "", "model", "1.61", "1.91", "1.17", "``model``"
-   "model against transistors (%)", "within 15", "model", "+22.8, unmet", "+3.51", "-10.9", "``model``"
+   "", "", "model", "1.12", "2.21", "1.25", "``model``"
+   "model against transistors (%)", "within 15", "model", "-14.7", "+19.8, unmet", "-4.82", "``model``"
    "valid flag of that frame", "1", "extracted", "1", "1", "1", "``wake``"
    "receptor step on 1 nA (mV)", "20 to 60", "extracted", "49.5", "44.6", "56.7", "``step``"
    "row offset, sigma of 30 samples (%)", "at most 8", "extracted", "7.84", "", "", "``row_offset``"
@@ -354,9 +355,10 @@ the extracted tt column above.
    Code against distance from the real-number model in 5 cm steps
    (``make record_distance``, model, typical parameters), drawn by
    ``scripts/plot_table.tcl``. The code changes at 1.75, 2.25, 2.75, 3.25,
-   3.75, 4.25 and 4.75 m. The dip at 1.70 m is a tie between rows 1 and 2,
-   where ``miss`` is asserted, and at 1.30 and 1.35 m, outside the range, no
-   code is latched.
+   3.75, 4.25 and 4.80 m. The dips at 1.70 and 4.75 m are near ties between
+   two rows, which the model's winner-take-all resolution of 2.8% does not
+   part, so no code is latched there, nor at 1.30 and 1.35 m, outside the
+   range.
 
 Area
 ----
@@ -380,9 +382,9 @@ Long records from the model
 
 Records too long for the transistors come from the real-number model with
 the parameters that the model bench fitted on the extracted slice at tt
-(``model/params_tt.txt``) and at fast (``model/params_fast.txt``). Both
-files were fitted in commit 5b8895b, before the S_b diffusion was lengthened
-to 0.25 um past its gate, and were not refitted after it. Each record is
+(``model/params_tt.txt``) and at fast (``model/params_fast.txt``), both
+refitted on the present layout with the partial share and the lead charge of
+the winner-take-all cells. Each record is
 compared with a few transistor points on the extracted row slice.
 
 .. list-table::
@@ -418,11 +420,10 @@ they are done.
 - Under the estimated residual light a still scene does not settle within
   48 frames (``make frames``), because the p+ of the switches on vf collect
   light that the n+ diode, sized for the dark leakage, does not cancel.
-- At tt the real-number model's winner is valid 22.8% later than the
-  transistors', against 15%. The row passes a share of its slice law before it
-  restarts, which the model's restart law, with no current before the
-  restart, does not have, so the restart fit has two near-equal minima and
-  takes the later one.
+- At slow the real-number model's winner is valid 19.8% later than the
+  transistors', against 15%. The model's receptors regain the bar contrast
+  about 15% more slowly in the first 2 us of WAKE, and the 4.85 mV dead zone
+  of the slices at slow amplifies it.
 - The kit's KLayout DRC deck reports 32 ``dnwell.2`` errors, all inside the 8
   kit photodiode cells. The deck applies the general 6.3 um deep n-well
   spacing inside the kit's own photodiode cell, whose photo deep n-well the

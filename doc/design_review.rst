@@ -70,7 +70,7 @@ CI is marked as such, with the revision it was made on.
    * - 10
      - A first-order receptor model with a time constant proportional to 1/I reaches 8% and 20% of its step 53% and 34% too early, and has no term for the time in which the lines return and no slice conducts.
      - high
-     - The model takes the two-pole loop, the zero-contrast current, and a restart with a delay, a share and a time constant fitted from a row wake-up with the array's loads, besides the float of vo in sleep, the restart surge and the leakage of vf. Every parameter is fitted from block runs, none from the channel's own wake-up.
+     - The model takes the two-pole loop, the zero-contrast current, a restart with a partial share before it, a delay, a step and a time constant fitted from a row wake-up with the array's loads, and a winner-take-all resolution, delay and lead charge fitted from eight cells at wake-up currents, besides the float of vo in sleep, the restart surge and the leakage of vf. Every parameter is fitted from block runs, none from the channel's own wake-up.
      - ``model`` prints the model's and the transistors' t_valid and their times to 10% and 50% of the sharp row's current (``model_wake``).
    * - 11
      - The code is latched only if the synchronised word has held for 4 cycles before cycle 32, so a channel that settles after about 26 us passes the wake row and raises ``miss`` in every frame.
@@ -136,7 +136,7 @@ CI is marked as such, with the revision it was made on.
 Cases 23 and 24 belong to the frame modes, which are not built yet, and stand
 in ``signoff/pending``.
 
-The project found four more cases of its own, and a fifth came from a
+The project found five more cases of its own, and a sixth came from a
 KLayout run of the kit's front-end rules on the drawn slice:
 
 .. list-table::
@@ -167,3 +167,7 @@ KLayout run of the kit's front-end rules on the drawn slice:
      - high
      - The diffusion runs 0.25 um past the gate over its whole width, and the dummy stands 0.05 um nearer, so the p+ on vf keeps its 1.60 um2.
      - ``make kitrules`` in ``make check`` (0 errors), and the planted ``short_source_drain`` in ``make tests`` (8 errors).
+   * - The model's restart fit had two near-equal minima, because the row passes part of its law before restarting, and eight winner-take-all cells at wake-up currents need far more lead than the two-cell fit.
+     - high
+     - A partial share before the restart, a fit that fails on a second minimum, and an eight-cell lead-charge fit.
+     - ``model`` (``model_wake``), and the restart-fit cases of ``make tests``.

@@ -619,14 +619,44 @@ Node-a dummy and the held outputs
 Row restart of the model between two fits
     On the extracted row wake-up at tt the row passes 12 to 20% of its slice
     law from 0.85 us after the wake and the rest from about 1.5 us. The
-    model's restart law passes nothing before its restart, so the fit has two
+    model's restart law passed nothing before its restart, so the fit had two
     near-equal minima, a restart at 1.3 us with a step of 0.06 and one at
     1.5 us with a step of 0.62. With the S_b diffusion 0.25 um past its gate
-    the fit takes the later one (1.54 us, step 0.71, 1.0 us), and the model's
-    winner is valid at 1.605 us against 1.307 us, 22.8% late against 15%
-    (``model``, CI run of 1c91caf), where the CI run of a69de7b gave -0.85%.
-    A restart law with a share before the restart would follow the row, and
-    it is not built.
+    the fit took the later one, and the model's winner was valid at 1.605 us
+    against 1.307 us, 22.8% late (``model``, CI run of 1c91caf). The law now
+    has a partial share from t_partial to t_restart, and the fit fails when a
+    second restart delay fits within 30% of the best (three minima on the
+    extracted row at tt, the second 2.5 times the best).
+
+    The partial share alone left the model's winner valid at 0.915 us, 30%
+    early at tt (``model`` on the same row, by hand). The transistor rows lead
+    by some nanoamps from 0.85 us, but the winner-take-all cells decide only
+    at 1.31 us: eight cells at about 100 nA need a lead of 2.8% and, beyond
+    it, about 1.5 fC to discharge the other input nodes, where the two-cell
+    run at 0.5 uA that the model was fitted from gave 0.1% and 57 ns. That run
+    is now eight cells on one common node at 100 nA, with the summer's output
+    cascode and the drawn wiring on each input, and the model needs wta_charge
+    beyond wta_res before a word turns. The model's wake-up was then -14.7%,
+    +25.3% and -1.0% at tt, slow and fast (``model``, three runs of the
+    working tree).
+
+    At slow the row's law leads by less than 2% of its final lead until
+    1.8 us, under the 4.85 mV dead zone, so those samples were left out and
+    the model passed nothing until 1.85 us, while the row passes about half its
+    law from 0.65 us. Samples now weigh the square of their law lead against
+    2% of the final one, and the surge is the flat row's current beyond its
+    own partial share. The model's wake-up is -14.66%, +19.81% and -4.82% at
+    tt, slow and fast (``model``, runs of the working tree that wrote the
+    committed parameter files).
+
+    Slow is still late. There the model's receptors regain the contrast of
+    the bars about 15% more slowly in the first 2 us of WAKE than the
+    transistor row does (2.30 against 2.73 mV at 1 us), and the dead zone
+    halves the law lead that this leaves. With amp_pole 17% higher, which
+    matches the rise, the model's winner is valid at 1.925 us, +4.6% (by hand,
+    not adopted): the loop is fitted to 10% steps, which do not weigh the
+    first microseconds of a wake-up, and a fit of the amplifier pole to the
+    row wake-up's rise is not built.
 
 Photodiode cell flagged by the KLayout deck
     The kit's KLayout deck reports 32 errors of its deep n-well spacing rule

@@ -28,7 +28,7 @@ module jesrange_model (
     // Fitted parameters
     real ut, kappa, c_in, amp_pole, gain, t_restart, slice_gm, slice_dead, slice_i0, wta_res, wta_delay;
     real float_rise, float_time, restart_share, restart_time, surge_current, surge_time, surge_decay;
-    real leak_rate, slice_knee;
+    real leak_rate, slice_knee, t_partial, partial_share, wta_charge;
 
     // ADAPT options
     real adapt_shift, adapt_share;
@@ -51,7 +51,8 @@ module jesrange_model (
     // Row currents and winner
     real sml [0:ROWS-1];
     logic [7:0] word, candidate;
-    realtime t_last, t_wake, t_candidate;
+    realtime t_last, t_wake, t_candidate, t_rows;
+    real lead_charge;
     logic asleep, resetting, adapting;
 
     // Read one parameter file
@@ -59,14 +60,15 @@ module jesrange_model (
     task automatic read_params;
         string path, line, name, text, extra, missing;
         int handle, count, number, hash, index;
-        bit [19:0] given;
+        bit [22:0] given;
         real value;
-        string names [0:19];
+        string names [0:22];
 
         names = '{"ut", "kappa", "c_in", "amp_pole", "gain", "t_restart",
                   "slice_gm", "slice_dead", "slice_i0", "wta_res", "wta_delay",
                   "float_rise", "float_time", "restart_share", "restart_time",
-                  "surge_current", "surge_time", "surge_decay", "leak_rate", "slice_knee"};
+                  "surge_current", "surge_time", "surge_decay", "leak_rate", "slice_knee",
+                  "t_partial", "partial_share", "wta_charge"};
         if (!$value$plusargs("params=%s", path))
             path = "model/params_tt.txt";
         handle = $fopen(path, "r");
@@ -106,14 +108,14 @@ module jesrange_model (
                 $fatal(1, "jesrange_model: %s line %0d gives %s twice", path, number, name);
             given[index] = 1'b1;
 
-            // The float and the leakage drift take either sign. Only the restart delay, the dead zone,
-            // the zero-contrast current, the resolution, the restart step, the surge and the knee may
-            // be zero, and a share is at most 1.
+            // The float and the leakage drift take either sign. Only the restart delays, the dead zone,
+            // the zero-contrast current, the resolution, the restart shares, the surge, the knee and the
+            // lead charge may be zero, and a share is at most 1.
             if ((value < 0.0 && index != 11 && index != 18)
                     || (value == 0.0 && index != 5 && index != 7 && index != 8 && index != 9 && index != 11
                         && index != 13 && index != 15 && index != 16 && index != 17 && index != 18
-                        && index != 19)
-                    || (index == 13 && value > 1.0))
+                        && index != 19 && index != 20 && index != 21 && index != 22)
+                    || ((index == 13 || index == 21) && value > 1.0))
                 $fatal(1, "jesrange_model: %s line %0d: %s = %g is out of range", path, number, name, value);
 
             case (index)
@@ -137,6 +139,9 @@ module jesrange_model (
                 17: surge_decay = value;
                 18: leak_rate = value;
                 19: slice_knee = value;
+                20: t_partial = value;
+                21: partial_share = value;
+                22: wta_charge = value;
             endcase
         end
         $fclose(handle);
@@ -149,6 +154,8 @@ module jesrange_model (
             $fatal(1, "jesrange_model: %s lacks%s", path, missing);
         if (surge_current > 0.0 && surge_decay == 0.0)
             $fatal(1, "jesrange_model: %s gives a surge without a decay", path);
+        if (t_partial > t_restart)
+            $fatal(1, "jesrange_model: %s starts the partial share after the restart", path);
     endtask
 
     // Read the ADAPT options
@@ -227,11 +234,12 @@ module jesrange_model (
     endfunction
 
     // Sum the rows and pick the winner
-    // No row conducts in sleep or before t_restart has passed since the fall of sleep, while the
-    // slice tails and the row ends come back. A row then passes restart_share of its slice current
-    // at once and the rest with restart_time, as the rectifier lines that were kicked at wake-up
-    // return from their masters. Every row also carries the same decaying surge from surge_time on,
-    // as the slice tails come back and the slice outputs settle.
+    // No row conducts in sleep or before t_partial has passed since the fall of sleep, while the
+    // slice tails and the row ends come back. From t_partial a row passes partial_share of its slice
+    // current, as the first rectifier lines return; from t_restart it passes restart_share at once and
+    // the rest with restart_time, as the lines that were kicked at wake-up return from their masters.
+    // Every row also carries the same decaying surge from surge_time on, as the slice tails come back
+    // and the slice outputs settle.
     task update_rows;
         int first, base, left, right;
         real next, laplacian, awake, share, surge;
@@ -239,8 +247,9 @@ module jesrange_model (
         logic conducting;
 
         awake = ($realtime - t_wake) * 1e-9;
-        conducting = !asleep && awake >= t_restart;
-        share = !conducting ? 0.0 : awake - t_restart > 30.0 * restart_time ? 1.0
+        conducting = !asleep && awake >= t_partial && (awake >= t_restart || partial_share > 0.0);
+        share = !conducting ? 0.0 : awake < t_restart ? partial_share
+              : awake - t_restart > 30.0 * restart_time ? 1.0
               : 1.0 - (1.0 - restart_share) * $exp(-(awake - t_restart) / restart_time);
         surge = asleep || surge_current == 0.0 || awake < surge_time || awake - surge_time > 30.0 * surge_decay ? 0.0
               : surge_current * $exp(-(awake - surge_time) / surge_decay);
@@ -272,12 +281,17 @@ module jesrange_model (
                 next = sml[row];
         leader = conducting && sml[first] > (1.0 + wta_res) * next ? 8'(1) << first : '0;
 
-        // Let a new winner word through once it has held for t_wta
+        // Let a new winner word through once it has held for wta_delay and its lead beyond the
+        // resolution has brought wta_charge, which discharges the input nodes of the other cells.
+        // A word without a winner needs no charge.
         if (leader != candidate) begin
             candidate = leader;
             t_candidate = $realtime;
-        end
-        if (($realtime - t_candidate) * 1e-9 >= wta_delay)
+            lead_charge = 0.0;
+        end else if (leader != '0)
+            lead_charge += (sml[first] - (1.0 + wta_res) * next) * ($realtime - t_rows) * 1e-9;
+        t_rows = $realtime;
+        if (($realtime - t_candidate) * 1e-9 >= wta_delay && (candidate == '0 || lead_charge >= wta_charge))
             word = candidate;
     endtask
 

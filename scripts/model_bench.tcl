@@ -14,7 +14,8 @@ set step_fractions {0.1 0.5 0.9}
 
 # Parameters of the model, in the order of its files
 set parameter_names {ut kappa c_in amp_pole gain t_restart slice_gm slice_dead slice_i0 wta_res wta_delay
-    float_rise float_time restart_share restart_time surge_current surge_time surge_decay leak_rate slice_knee}
+    float_rise float_time restart_share restart_time surge_current surge_time surge_decay leak_rate slice_knee
+    t_partial partial_share wta_charge}
 
 # Lines that every row shares, as the row slice names its ports
 set shared_lines {sleep sb sb_n sc vbp vcas vtail vrp vrn vref1 vref2 vtp vtn vfp vfn vbn_wta vdda vssa}
@@ -472,36 +473,91 @@ proc row_law {outputs gm dead i0 {knee 0.0}} {
     return $total
 }
 
-# Squared error of a restart law against the sampled share, with its best step
-proc restart_error {samples ratios delay tau} {
+# Weight of a sampled share
+# The lead of the row current carries an error of some nanoamps in absolute terms, a surge that
+# the two rows do not carry alike, so the error of a share grows as the lead of the laws shrinks.
+# A sample weighs the square of its law lead over 2% of the law lead at the end of WAKE, at most 1,
+# and a sample whose law does not lead weighs nothing.
+proc sample_weight {law_lead final} {
+    if {$law_lead <= 0.0} {
+        return 0.0
+    }
+    return [expr {min(1.0, pow($law_lead / (0.02 * $final), 2))}]
+}
+
+# Weighted squared error of the main restart against the sampled share from its delay on, with its
+# best step
+proc restart_error {samples ratios weights delay tau} {
     set product 0.0
     set square 0.0
-    foreach t $samples r $ratios {
+    foreach t $samples r $ratios w $weights {
         if {$t >= $delay} {
             set left [expr {exp(-($t - $delay) / $tau)}]
-            set product [expr {$product + $left * ($r - 1.0 + $left)}]
-            set square [expr {$square + $left * $left}]
+            set product [expr {$product + $w * $left * ($r - 1.0 + $left)}]
+            set square [expr {$square + $w * $left * $left}]
         }
     }
     set step [expr {$square > 0.0 ? min(1.0, max(0.0, $product / $square)) : 0.0}]
     set error 0.0
-    foreach t $samples r $ratios {
-        set modelled [expr {$t < $delay ? 0.0 : 1.0 - (1.0 - $step) * exp(-($t - $delay) / $tau)}]
-        set error [expr {$error + ($r - $modelled) * ($r - $modelled)}]
+    foreach t $samples r $ratios w $weights {
+        if {$t >= $delay} {
+            set modelled [expr {1.0 - (1.0 - $step) * exp(-($t - $delay) / $tau)}]
+            set error [expr {$error + $w * ($r - $modelled) * ($r - $modelled)}]
+        }
     }
     return [list $error $step]
+}
+
+# Weighted squared error of the samples before a restart, with the best partial share and its start
+# The row passes nothing before the start and the share from the start to the restart. Each sample
+# before the restart is tried as the start, with the weighted mean ratio from it on as the share,
+# held within 0 to 1. Starts between two samples fit alike, and the latest of them is taken. A
+# start at the restart itself means no partial share.
+proc partial_error {samples ratios weights delay} {
+    set weight_sums {0.0}
+    set sums {0.0}
+    set squares {0.0}
+    set before 0
+    foreach t $samples r $ratios w $weights {
+        if {$t >= $delay} {
+            break
+        }
+        lappend weight_sums [expr {[lindex $weight_sums end] + $w}]
+        lappend sums [expr {[lindex $sums end] + $w * $r}]
+        lappend squares [expr {[lindex $squares end] + $w * $r * $r}]
+        incr before
+    }
+    set best ""
+    for {set j 0} {$j <= $before} {incr j} {
+        set weight [expr {[lindex $weight_sums $before] - [lindex $weight_sums $j]}]
+        set sum [expr {[lindex $sums $before] - [lindex $sums $j]}]
+        set square [expr {[lindex $squares $before] - [lindex $squares $j]}]
+        set share [expr {$weight > 0.0 ? min(1.0, max(0.0, $sum / $weight)) : 0.0}]
+        set error [expr {[lindex $squares $j] + $square - 2.0 * $share * $sum + $weight * $share * $share}]
+        if {$best eq "" || $error <= $best * (1.0 + 1e-9) + 1e-30} {
+            set best $error
+            set start [expr {$j < $before ? [lindex $samples $j] : $delay}]
+            set found $share
+        }
+    }
+    return [list $best $start $found]
 }
 
 # Share of the slice law that a row passes after wake-up
 # Samples the sharp row's lead over the row without contrast against the lead of their slice laws,
 # every 0.05 us through the first 4 us of WAKE and every 0.25 us after, so a surge common to both
-# rows and their zero-contrast current cancel. Samples where the laws differ by less than 2% of
-# their difference at the end of WAKE are left out. The share is zero before t_restart and
-# 1 - (1 - s) exp(-(t - t_restart) / restart_time) after it. t_restart and restart_time are searched
-# on a grid of 0.1 us and 0.1 decade, then within half a microsecond of the best pair on 0.02 us
-# (0.1 us past the first 4 us) and on 0.05 decade, and the step s that each pair leaves is found by
-# linear least squares within 0 to 1. Delays between two samples fit alike, and the latest of them is
-# taken, the last time at which the row is seen to pass nothing.
+# rows and their zero-contrast current cancel. Each sample weighs as sample_weight says, so samples
+# where the laws hardly differ count little and those where they do not differ not at all. The
+# share is zero before t_partial, p from
+# t_partial to t_restart, and 1 - (1 - s) exp(-(t - t_restart) / restart_time) after it.
+# t_restart and restart_time are searched on a grid of 0.1 us and 0.1 decade, then within 0.3 us
+# (1.5 us past the first 4 us) and 0.1 decade of the best pair on 0.02 us (0.1 us) and 0.01 decade. For each
+# pair the step s is found by linear least squares within 0 to 1, and t_partial and p by
+# partial_error. Delays between two samples fit alike, and the latest of them is taken, the last
+# time at which the row is seen to pass nothing. The fit must have one clear minimum: the best error
+# of each restart delay on the coarse grid is a profile, and a local minimum of that profile more
+# than 0.25 us from the best whose error is within 30% of the best fails the fit, unless it fits the
+# samples within 2% rms, so that the two shares lie within 4% rms of each other.
 proc restart_fit {times sleep sharp_current sharp flat_current flat supply gm dead i0 wake_length {knee 0.0}} {
     set wake [wake_time $times $sleep $supply]
     set offsets {}
@@ -532,48 +588,113 @@ proc restart_fit {times sleep sharp_current sharp flat_current flat supply gm de
     }
     set samples {}
     set ratios {}
+    set weights {}
     foreach entry $leads {
         lassign $entry offset law_lead lead
-        if {$law_lead >= 0.02 * $final} {
+        set weight [sample_weight $law_lead $final]
+        if {$weight > 0.0} {
             lappend samples $offset
             lappend ratios [expr {$lead / $law_lead}]
+            lappend weights $weight
         }
     }
+    set total [expr [join $weights +]]
     if {[lindex $ratios end] < 0.5} {
         error "the row passes only [format %.2f [lindex $ratios end]] of its slice law at the end of WAKE"
     }
-    # Search a coarse grid first, then refine around its best pair
+    # Search a coarse grid first, keeping the best error of each delay as the profile
     set best ""
-    for {set j 0} {$j <= 30} {incr j} {
-        set tau [expr {1e-7 * pow(10, 3.0 * $j / 30)}]
-        for {set i 0} {$i * 0.1e-6 <= $wake_length} {incr i} {
-            set delay [expr {$i * 0.1e-6}]
-            lassign [restart_error $samples $ratios $delay $tau] error step
+    set profile {}
+    set delays {}
+    for {set i 0} {$i * 0.1e-6 <= $wake_length} {incr i} {
+        set delay [expr {$i * 0.1e-6}]
+        lassign [partial_error $samples $ratios $weights $delay] before start partial
+        set lowest ""
+        for {set j 0} {$j <= 30} {incr j} {
+            set tau [expr {1e-7 * pow(10, 3.0 * $j / 30)}]
+            lassign [restart_error $samples $ratios $weights $delay $tau] error step
+            set error [expr {$error + $before}]
+            if {$lowest eq "" || $error < $lowest} {
+                set lowest $error
+            }
             if {$best eq "" || $error <= $best * (1.0 + 1e-9)} {
                 set best $error
-                set fit [dict create t_restart $delay restart_share $step restart_time $tau]
+                set fit [dict create t_restart $delay restart_share $step restart_time $tau \
+                    t_partial $start partial_share $partial]
+            }
+        }
+        lappend delays $delay
+        lappend profile $lowest
+    }
+
+    # Judge the profile for a second minimum away from the best
+    set coarse_delay [dict get $fit t_restart]
+    set minima 0
+    set second ""
+    set count [llength $profile]
+    for {set i 0} {$i < $count} {incr i} {
+        set here [lindex $profile $i]
+        set left [expr {$i > 0 ? [lindex $profile [expr {$i - 1}]] : inf}]
+        set right [expr {$i < $count - 1 ? [lindex $profile [expr {$i + 1}]] : inf}]
+        if {$here < $left && $here <= $right} {
+            incr minima
+            if {abs([lindex $delays $i] - $coarse_delay) > 0.25e-6 && ($second eq "" || $here < [lindex $second 1])} {
+                set second [list [lindex $delays $i] $here]
             }
         }
     }
-    set coarse_delay [dict get $fit t_restart]
+    if {$second ne "" && [lindex $second 1] < 1.3 * $best && sqrt([lindex $second 1] / $total) > 0.02} {
+        error [format "two restarts fit alike, at %.2f us and %.2f us (squared errors %.3g and %.3g)" \
+            [expr {1e6 * $coarse_delay}] [expr {1e6 * [lindex $second 0]}] $best [lindex $second 1]]
+    }
+
+    # Refine around the best pair
     set coarse_tau [dict get $fit restart_time]
     set spacing [expr {$coarse_delay < 4e-6 ? 0.02e-6 : 0.1e-6}]
-    for {set j -2} {$j <= 2} {incr j} {
-        set tau [expr {$coarse_tau * pow(10, 0.05 * $j)}]
-        for {set i -5} {$i <= 5} {incr i} {
-            set delay [expr {$coarse_delay + $i * $spacing}]
-            if {$delay < -1e-12 || $delay > $wake_length} {
-                continue
-            }
-            lassign [restart_error $samples $ratios $delay $tau] error step
+    for {set i -15} {$i <= 15} {incr i} {
+        set delay [expr {$coarse_delay + $i * $spacing}]
+        if {$delay < -1e-12 || $delay > $wake_length} {
+            continue
+        }
+        lassign [partial_error $samples $ratios $weights $delay] before start partial
+        for {set j -10} {$j <= 10} {incr j} {
+            set tau [expr {$coarse_tau * pow(10, 0.01 * $j)}]
+            lassign [restart_error $samples $ratios $weights $delay $tau] error step
+            set error [expr {$error + $before}]
             if {$error <= $best * (1.0 + 1e-9)} {
                 set best $error
-                set fit [dict create t_restart $delay restart_share $step restart_time $tau]
+                set fit [dict create t_restart $delay restart_share $step restart_time $tau \
+                    t_partial $start partial_share $partial]
             }
         }
     }
-    dict set fit rms [expr {sqrt($best / [llength $samples])}]
+    dict set fit rms [expr {sqrt($best / $total)}]
+    dict set fit minima $minima
+    dict set fit margin [expr {$second eq "" ? 0.0 : [lindex $second 1] / $best}]
     return $fit
+}
+
+# Current that a row without contrast passes as its partial share
+# The flat row's slice law on its own outputs times the partial share, from t_partial to t_restart
+# after the wake, and zero elsewhere. The surge is what the flat row carries beyond this.
+proc partial_current {times sleep outputs supply gm dead i0 knee t_partial t_restart share} {
+    set wake [wake_time $times $sleep $supply]
+    set passed {}
+    set index 0
+    foreach time $times {
+        set since [expr {$time - $wake}]
+        if {$share > 0.0 && $since >= $t_partial && $since < $t_restart} {
+            set levels {}
+            foreach output $outputs {
+                lappend levels [lindex $output $index]
+            }
+            lappend passed [expr {$share * [row_law $levels $gm $dead $i0 $knee]}]
+        } else {
+            lappend passed 0.0
+        }
+        incr index
+    }
+    return $passed
 }
 
 # Surge of a row without contrast before its restart
@@ -605,19 +726,23 @@ proc surge_fit {times sleep current supply restart} {
     return [dict create surge_current $peak surge_time [expr {$peak_time - $wake}] surge_decay [expr {$charge / $peak}]]
 }
 
-# Resolution and delay of the winner-take-all pair
-# The word is one-hot for a cell once its bit is above half the supply and the other's below.
-# phases holds the windows of the ramp of A, the ramp of B, the step to A and the step to B.
-proc wta_figures {times win_a win_b current_a current_b supply phases} {
+# Resolution, delay and lead charge of the winner-take-all cells
+# The word is one-hot for a cell once its bit is above half the supply and the bits of the other
+# two cells that the run records are below. phases holds the windows of the small lead step of A,
+# the ramp of A, the ramp of B, the step to A and the step to B. The larger lead at which a ramp
+# makes its cell win is wta_res, and the longer answer to the two large steps is wta_delay. The lead
+# step from equal rows is answered once A's lead beyond the resolution has charged the other input
+# nodes down, so that lead times the answer is wta_charge.
+proc wta_figures {times win_a win_b win_c current_a current_b supply phases} {
     set half [expr {$supply / 2}]
     set a_only {}
     set b_only {}
-    foreach a $win_a b $win_b {
-        lappend a_only [expr {$a > $half && $b < $half}]
-        lappend b_only [expr {$b > $half && $a < $half}]
+    foreach a $win_a b $win_b c $win_c {
+        lappend a_only [expr {$a > $half && $b < $half && $c < $half}]
+        lappend b_only [expr {$b > $half && $a < $half && $c < $half}]
     }
     set found {}
-    foreach word [list $a_only $b_only $a_only $b_only] phase $phases {
+    foreach word [list $a_only $a_only $b_only $a_only $b_only] phase $phases {
         lassign $phase start stop
         set t [first_crossing $times $word $start 0.5]
         if {$t >= $stop} {
@@ -627,16 +752,26 @@ proc wta_figures {times win_a win_b current_a current_b supply phases} {
     }
 
     # Read the lead at which each ramp makes its cell win
-    set t [lindex $found 0]
-    set lead_a [expr {[value_at $times $current_a $t] / [value_at $times $current_b $t] - 1.0}]
     set t [lindex $found 1]
+    set lead_a [expr {[value_at $times $current_a $t] / [value_at $times $current_b $t] - 1.0}]
+    set t [lindex $found 2]
     set lead_b [expr {[value_at $times $current_b $t] / [value_at $times $current_a $t] - 1.0}]
+    set resolution [expr {max($lead_a, $lead_b)}]
 
-    # Time each step to the new one-hot word
-    set delay_a [expr {[lindex $found 2] - [lindex $phases 2 0]}]
-    set delay_b [expr {[lindex $found 3] - [lindex $phases 3 0]}]
-    return [dict create wta_res [expr {max($lead_a, $lead_b)}] wta_delay [expr {max($delay_a, $delay_b)}] \
-        lead_a $lead_a lead_b $lead_b delay_a $delay_a delay_b $delay_b]
+    # Time each large step to the new one-hot word
+    set delay_a [expr {[lindex $found 3] - [lindex $phases 3 0]}]
+    set delay_b [expr {[lindex $found 4] - [lindex $phases 4 0]}]
+
+    # Charge of the lead step beyond the resolution
+    set t [lindex $found 0]
+    set answer [expr {$t - [lindex $phases 0 0]}]
+    set excess [expr {[value_at $times $current_a $t] - (1.0 + $resolution) * [value_at $times $current_b $t]}]
+    if {$excess <= 0.0} {
+        error "the lead step is within the resolution of [format %.3g $resolution]"
+    }
+    return [dict create wta_res $resolution wta_delay [expr {max($delay_a, $delay_b)}] \
+        wta_charge [expr {$excess * $answer}] lead_a $lead_a lead_b $lead_b delay_a $delay_a delay_b $delay_b \
+        lead_answer $answer]
 }
 
 # Times at which the sharp row's current reaches 10% and 50% of its value at the end of WAKE
@@ -783,40 +918,102 @@ proc load_net {net instance lines} {
     return ""
 }
 
-# Write the wiring capacitance of the drawn row slice onto every load row of the row wake-up
-# Each capacitor whose two nets both have a counterpart in a load row is repeated on every load
-# row instance. A schematic row slice has no wiring, so its file holds no capacitor.
-proc write_tracks {netlist path lines instances} {
+# Ports and wiring capacitors of the drawn row slice in a netlist
+# Gives the lower-case port names and one {first second farads} entry for each capacitor.
+proc row_slice_wiring {netlist} {
     set handle [open $netlist]
     set text [read $handle]
     close $handle
     if {![regexp -nocase -line {^\s*\.subckt\s+row_slice\s+([^\n]*)$} $text -> ports]} {
         error "$netlist defines no row_slice"
     }
-    set ports [string tolower [regexp -all -inline {\S+} $ports]]
+    set start [string first ".subckt row_slice" [string tolower $text]]
+    set body [string range $text $start [string first ".ends" [string tolower $text] $start]]
+    set capacitors {}
+    foreach {whole name first second value} [regexp -all -inline -nocase -line \
+            {^\s*(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $body] {
+        lappend capacitors [list [string tolower $first] [string tolower $second] [spice_number $value]]
+    }
+    return [list [string tolower [regexp -all -inline {\S+} $ports]] $capacitors]
+}
+
+# Write the wiring capacitance of the drawn row slice onto every load row of the row wake-up
+# Each capacitor whose two nets both have a counterpart in a load row is repeated on every load
+# row instance. A schematic row slice has no wiring, so its file holds no capacitor.
+proc write_tracks {netlist path lines instances} {
+    lassign [row_slice_wiring $netlist] ports capacitors
     foreach line $lines {
         if {[lsearch -exact $ports $line] < 0} {
             error "the row slice has no port $line"
         }
     }
-    set start [string first [string tolower ".subckt row_slice"] [string tolower $text]]
-    set body [string range $text $start [string first ".ends" [string tolower $text] $start]]
     set count 0
     set total 0.0
     set handle [open $path w]
     puts $handle "* Wiring capacitance of the drawn row slice on each load row, from $netlist"
     foreach instance $instances {
         puts $handle "\n* $instance"
-        foreach {whole name first second value} [regexp -all -inline -nocase -line \
-                {^\s*(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $body] {
-            set first [load_net [string tolower $first] $instance $lines]
-            set second [load_net [string tolower $second] $instance $lines]
+        foreach capacitor $capacitors {
+            lassign $capacitor first second value
+            set first [load_net $first $instance $lines]
+            set second [load_net $second $instance $lines]
             if {$first eq "" || $second eq "" || $first eq $second} {
                 continue
             }
-            set value [spice_number $value]
             puts $handle "Ctrack[incr count] $first $second $value"
             set total [expr {$total + $value}]
+        }
+    }
+    close $handle
+    return [list $count $total]
+}
+
+# Name that a net of the drawn row slice takes at one cell of the winner-take-all bench
+# The row current node sml goes to the cell's input, win and the cell's own nodes to that cell's,
+# the summer's output drain to the cell's sensed source, and shared lines keep their names. Any
+# other net of the row is a quiet node of the row end, which stands as ground.
+proc wta_net {net cell lines} {
+    if {$net eq "vssa"} {
+        return 0
+    }
+    if {[lsearch -exact $lines $net] >= 0 || $net eq "vc"} {
+        return $net
+    }
+    switch -regexp -matchvar match -- $net {
+        {^sml$} {return in_$cell}
+        {^win$} {return win_$cell}
+        {^xsummer_drain$} {return ${cell}_sense}
+        {^xwta_(mirror|compare|compare_n|stack)$} {return xcell_$cell.[lindex $match 1]}
+    }
+    return 0
+}
+
+# Write the wiring capacitance of the drawn winner-take-all cell and its input onto every cell of
+# the winner-take-all bench
+# Each capacitor of the row slice with an end on sml, win, vc or the cell's own nodes is repeated
+# on every cell. A schematic row slice has no wiring, so its file holds no capacitor.
+proc write_wta_tracks {netlist path lines cells} {
+    lassign [row_slice_wiring $netlist] ports capacitors
+    set count 0
+    set total 0.0
+    set handle [open $path w]
+    puts $handle "* Wiring capacitance of the drawn winner-take-all cell and its input on each cell, from $netlist"
+    foreach cell $cells {
+        puts $handle "\n* cell $cell"
+        foreach capacitor $capacitors {
+            lassign $capacitor first second value
+            if {![regexp {^(sml|win|vc|xwta_.*)$} $first] && ![regexp {^(sml|win|vc|xwta_.*)$} $second]} {
+                continue
+            }
+            set first [wta_net $first $cell $lines]
+            set second [wta_net $second $cell $lines]
+            if {$first eq $second} {
+                continue
+            }
+            puts $handle [format "Cwta%d %s %s %.6g" [incr count] $first $second $value]
+            if {$first eq "in_$cell" || $second eq "in_$cell"} {
+                set total [expr {$total + $value}]
+            }
         }
     }
     close $handle
@@ -998,10 +1195,16 @@ if {[catch {
     dict set fitted t_restart [dict get $restart t_restart]
     dict set fitted restart_share [dict get $restart restart_share]
     dict set fitted restart_time [dict get $restart restart_time]
+    dict set fitted t_partial [dict get $restart t_partial]
+    dict set fitted partial_share [dict get $restart partial_share]
     puts [format "restart_fit_rms = %.3g" [dict get $restart rms]]
+    puts [format "restart_fit_minima = %d" [dict get $restart minima]]
+    puts [format "restart_fit_margin = %.3g" [dict get $restart margin]]
 
-    # Take the surge from the row without contrast
-    set surge [surge_fit $times $sleep [column $table flat_current] $supply [dict get $restart t_restart]]
+    # Take the surge from the row without contrast, beyond the partial share of its own law
+    set passed [partial_current $times $sleep $flat $supply [dict get $fitted slice_gm] [dict get $fitted slice_dead]         [dict get $fitted slice_i0] [dict get $fitted slice_knee] [dict get $restart t_partial]         [dict get $restart t_restart] [dict get $restart partial_share]]
+    set beyond [lmap current [column $table flat_current] share $passed {expr {$current - $share}}]
+    set surge [surge_fit $times $sleep $beyond $supply [dict get $restart t_restart]]
     foreach name {surge_current surge_time surge_decay} {
         dict set fitted $name [dict get $surge $name]
     }
@@ -1009,15 +1212,21 @@ if {[catch {
     fail "row wake-up: $message"
 }
 
-# Fit the winner-take-all resolution and delay
+# Fit the winner-take-all resolution, delay and lead charge
 if {[catch {
-    run_deck wta_step [fill_deck wta_step {}]
+    lassign [write_wta_tracks $netlist [file join $directory wta_tracks.spice] $shared_lines {a b c d e f g h}] \
+        count total
+    progress [format "wiring of the winner-take-all cells: %d capacitors, %.3g fF on each input" $count \
+        [expr {1e15 * $total / 8}]]
+    run_deck wta_step [fill_deck wta_step [list @tracks@ [file join $directory wta_tracks.spice]]]
     set table [read_table wta_step.txt]
     set wta [wta_figures [column $table time] [column $table v(win_a)] [column $table v(win_b)] \
-        [column $table i(va)] [column $table i(vb)] $supply \
-        {{0 400e-6} {400.5e-6 800e-6} {900.005e-6 950e-6} {950.005e-6 1000e-6}}]
-    dict set fitted wta_res [dict get $wta wta_res]
-    dict set fitted wta_delay [dict get $wta wta_delay]
+        [column $table v(win_c)] [column $table i(va)] [column $table i(vb)] $supply \
+        {{20.005e-6 70e-6} {100.005e-6 450e-6} {450.005e-6 800e-6} {900.005e-6 950e-6} {950.005e-6 1000e-6}}]
+    foreach name {wta_res wta_delay wta_charge} {
+        dict set fitted $name [dict get $wta $name]
+    }
+    puts [format "wta_lead_answer_us = %.4g" [expr {1e6 * [dict get $wta lead_answer]}]]
 } message]} {
     fail "winner-take-all fit: $message"
 }

@@ -450,6 +450,7 @@ check "known file reads the winner-take-all" {[near $known wta_res 0.1 1e-9] && 
 check "known file reads the float and the row restart" {[near $known float_rise 0.1 1e-9] && [relative $known float_time 2e-5 1e-6] && [near $known restart_share 0.2 1e-9] && [relative $known restart_time 1e-6 1e-6]}
 check "known file reads the surge" {[relative $known surge_current 1e-7 1e-6] && [relative $known surge_time 5e-7 1e-6] && [relative $known surge_decay 1e-6 1e-6]}
 check "known file reads a falling leakage drift" {[relative $known leak_rate -2e-3 1e-6]}
+check "known file reads the partial share and the lead charge" {[relative $known t_partial 1e-6 1e-6] && [near $known partial_share 0.05 1e-9] && [relative $known wta_charge 2e-15 1e-6]}
 check "ADAPT options default to no shift and a full share" {[near $known adapt_shift 0 0] && [near $known adapt_share 1 0]}
 set options [model_run $image +params=tests/cases/params_known.txt +adapt_shift=-2e-3 +adapt_share=0.06]
 check "ADAPT options read -2 mV and 6%" {[relative $options adapt_shift -2e-3 1e-6] && [relative $options adapt_share 0.06 1e-6]}
@@ -465,6 +466,7 @@ foreach {case label} {
     params_negative.txt "a negative capacitance fails"
     params_share.txt "a restart share above 1 fails"
     params_surge.txt "a surge without a decay fails"
+    params_partial.txt "a partial share that starts after the restart fails"
 } {
     set bad [model_run $image +params=tests/cases/$case]
     check $label {[dict exists $bad error] && ![dict exists $bad ut]}
@@ -475,10 +477,12 @@ check "an ADAPT share above 1 fails" {[dict exists $bad error] && ![dict exists 
 # Check the rows on one lit pixel of known light
 # e nA on a 1 nA background gives vo = gain ut = 0.6 V, so the centre slice sees 0.6 V and its
 # neighbours 0.3 V each: 4.8 uA at 4 uA/V, plus 48 nA of zero-contrast current in every row.
-# The row restarts 3 us after wake-up and then passes 1 - 0.8 exp(-t / 1 us) of that, read on the
-# model's tick 0.904 us after the delay (67.6%, 3.278 uA). Every row carries a surge of
-# 100 nA exp(-(t - 0.5 us) / 1 us) from 0.5 us after wake-up, 22.45 nA on the last fine tick at
-# 1.994 us. The ticks run every 10 ns for the first 2 us after the wake and every 100 ns after.
+# Each row passes 5% of that from 1 us after wake-up, then restarts 3 us after wake-up and passes
+# 1 - 0.8 exp(-t / 1 us) of it, read on the model's tick 0.904 us after the delay (67.6%, 3.278 uA).
+# Every row carries a surge of 100 nA exp(-(t - 0.5 us) / 1 us) from 0.5 us after wake-up,
+# 22.45 nA on the last fine tick at 1.994 us. Row 2 then leads row 5 by 0.2424 - 0.0024 uA, of
+# which 0.2375 uA lies beyond the resolution of 10%: a lead charge of 2 fC is met at once, and
+# one of 0.4 pC holds the word back for 1.7 us, past the read at 2 us but not the read at 4 us. The ticks run every 10 ns for the first 2 us after the wake and every 100 ns after.
 # Every output floats up 0.1 (1 - exp(-t / 20 us)) in sleep, 99.4 mV after 102 us, which the rows
 # see only as the lit pixel's faster loop brings its float back first, about 2 nA at 40 us.
 puts "tests: model rows"
@@ -489,9 +493,11 @@ check "its row carries 4.848 uA" {[near $middle settled_row2_ua 4.848 0.001]}
 check "a dark row carries its 48 nA" {[near $middle settled_row5_ua 0.048 1e-6]}
 check "row 2 wins" {[near $middle settled_win 2 0]}
 check "no row conducts and no bit is set in sleep" {[near $middle asleep_row2_ua 0 0] && [near $middle asleep_win 0 0]}
-check "within the restart delay every row carries the same surge, 22.45 nA, and none wins" {[near $middle restart_row2_ua 0.02245 0.0002] && [near $middle restart_row5_ua 0.02245 0.0002] && [near $middle restart_win 0 0]}
+check "within the restart delay every row carries the surge, 22.45 nA, and 5% of its slice current, and row 2 wins" {[near $middle restart_row2_ua 0.26485 0.0002] && [near $middle restart_row5_ua 0.02485 0.0002] && [near $middle restart_win 2 0]}
 check "row 2 passes 68% of its current 0.9 us after the delay" {[near $middle recovering_row2_ua 3.281 0.01]}
 check "row 2 wins again after the restart" {[near $middle awake_row2_ua 4.848 0.005] && [near $middle awake_win 2 0]}
+set held [model_run $image +params=tests/cases/params_charge.txt]
+check "a lead charge of 0.4 pC holds the word back at 2 us and lets it through by 4 us" {[near $held restart_win 0 0] && [near $held recovering_win 2 0]}
 set edge [model_run $image +params=tests/cases/params_known.txt +column=1]
 check "an edge pixel takes its neighbour twice, 3.648 uA" {[near $edge settled_row2_ua 3.648 0.001]}
 set dimmed [model_run $image +params=tests/cases/params_known.txt +dim=1]
@@ -663,8 +669,9 @@ proc edge_sleep {i} {
 # Build a row wake-up on a 0.1 us grid, 0.01 us through the first 5 us of WAKE: sleep from 10 to 210 us, fixed bars of +-h on the sharp
 # row's outputs, flat outputs on the other row, each row's current its slice law times a restart
 # share, and a surge common to both rows from 0.2 us after the wake
-# A partial share, when given, is passed from partial_time until the restart.
-proc restart_table {name delay step tau h {surge 0.0} {partial_time ""} {partial 0.0}} {
+# A partial share, when given, is passed from partial_time until the restart, and each override
+# {from to share} sets the share from from to to after the wake.
+proc restart_table {name delay step tau h {surge 0.0} {partial_time ""} {partial 0.0} {overrides {}}} {
     global law_gm law_dead law_i0
     set times {}
     set sleep {}
@@ -690,6 +697,12 @@ proc restart_table {name delay step tau h {surge 0.0} {partial_time ""} {partial
         set share [expr {$running < -1e-12 ? 0.0 : 1.0 - (1.0 - $step) * exp(-max(0.0, $running) / $tau)}]
         if {$partial_time ne "" && $running < -1e-12 && $time - 210e-6 >= $partial_time - 1e-12} {
             set share $partial
+        }
+        foreach override $overrides {
+            lassign $override from to value
+            if {$time - 210e-6 >= $from - 1e-12 && $time - 210e-6 < $to - 1e-12} {
+                set share $value
+            }
         }
         set since [expr {$time - 210.2e-6}]
         set common [expr {$since >= -1e-12 && $since < 0.8e-6 ? $surge * exp(-$since / 0.3e-6) : 0.0}]
@@ -726,15 +739,49 @@ set law_gm 4e-6
 set law_dead 1e-3
 set law_i0 6e-9
 check "bars of 30 mV give 8 x (4 uA/V x 29 mV + 6 nA) = 976 nA" {abs([row_law {0.93 0.9 0.93 0.9 0.93 0.9 0.93 0.9} $law_gm $law_dead $law_i0] - 976e-9) < 1e-12}
+# Share of the slice law that a fitted restart passes t after wake-up
+proc fitted_share {fit t} {
+    if {$t < [dict get $fit t_partial]} {
+        return 0.0
+    }
+    if {$t < [dict get $fit t_restart]} {
+        return [dict get $fit partial_share]
+    }
+    set step [dict get $fit restart_share]
+    return [expr {1.0 - (1.0 - $step) * exp(-($t - [dict get $fit t_restart]) / [dict get $fit restart_time])}]
+}
+
+# A single restart reads back as its share curve: the row passes nothing until the delay, the step
+# at the delay, and the rise 0.5 and 2 time constants after it, where samples lie. Between two
+# samples the restart may hold its step as a partial share until the next sample, which fits alike.
+proc single_restart_reads {fit delay step tau spacing} {
+    set first [expr {[dict get $fit partial_share] > 0.0 ? [dict get $fit t_partial] : [dict get $fit t_restart]}]
+    set ok [expr {abs($first - $delay) < $spacing + 1e-12 && abs([fitted_share $fit $delay] - $step) < 0.03
+        && abs([dict get $fit restart_time] / $tau - 1) < 0.1}]
+    foreach multiple {0.5 2.0} {
+        set t [expr {$delay + $multiple * $tau}]
+        set truth [expr {1.0 - (1.0 - $step) * exp(-$multiple)}]
+        set ok [expr {$ok && abs([fitted_share $fit $t] - $truth) < 0.02}]
+    }
+    return $ok
+}
+
 set fit [fit_restart_table [restart_table restart_a.txt 4e-6 0.3 6e-6 0.03]]
-check "a restart at 4 us with a 30% step and 6 us reads back" {abs([dict get $fit t_restart] - 4e-6) < 0.11e-6 && abs([dict get $fit restart_share] - 0.3) < 0.03 && abs([dict get $fit restart_time] / 6e-6 - 1) < 0.1}
+check "a restart at 4 us with a 30% step and 6 us reads back" {[single_restart_reads $fit 4e-6 0.3 6e-6 0.05e-6]}
 set fit [fit_restart_table [restart_table restart_b.txt 9e-6 0.6 3e-6 0.03]]
-check "a restart at 9 us with a 60% step and 3 us reads back" {abs([dict get $fit t_restart] - 9e-6) < 0.11e-6 && abs([dict get $fit restart_share] - 0.6) < 0.03 && abs([dict get $fit restart_time] / 3e-6 - 1) < 0.1}
+check "a restart at 9 us with a 60% step and 3 us reads back" {[single_restart_reads $fit 9e-6 0.6 3e-6 0.25e-6]}
 set fit [fit_restart_table [restart_table restart_d.txt 0.6e-6 0.4 1e-6 0.03 2e-6]]
-check "a restart at 0.6 us with a 40% step and 1 us reads back through a common surge of 2 uA" {abs([dict get $fit t_restart] - 0.6e-6) < 0.03e-6 && abs([dict get $fit restart_share] - 0.4) < 0.03 && abs([dict get $fit restart_time] / 1e-6 - 1) < 0.1}
+check "a restart at 0.6 us with a 40% step and 1 us reads back through a common surge of 2 uA" {[single_restart_reads $fit 0.6e-6 0.4 1e-6 0.05e-6]}
+check "a fitted share is zero before its start, the partial share until the restart and rises after" {[fitted_share {t_partial 1e-6 partial_share 0.1 t_restart 2e-6 restart_share 0.5 restart_time 1e-6} 0.9e-6] == 0.0 && [fitted_share {t_partial 1e-6 partial_share 0.1 t_restart 2e-6 restart_share 0.5 restart_time 1e-6} 1.5e-6] == 0.1 && abs([fitted_share {t_partial 1e-6 partial_share 0.1 t_restart 2e-6 restart_share 0.5 restart_time 1e-6} 3e-6] - (1 - 0.5 * exp(-1))) < 1e-12}
 # As the extracted row at tt: 15% of the law from 0.85 us, then the restart at 1.5 us
 set fit [fit_restart_table [restart_table restart_f.txt 1.5e-6 0.6 1e-6 0.03 0.0 0.85e-6 0.15]]
 check "a row that passes 15% from 0.85 us and restarts at 1.5 us with a 60% step and 1 us reads back" {[dict exists $fit t_partial] && abs([dict get $fit t_partial] - 0.85e-6) < 0.06e-6 && abs([dict get $fit partial_share] - 0.15) < 0.02 && abs([dict get $fit t_restart] - 1.5e-6) < 0.03e-6 && abs([dict get $fit restart_share] - 0.6) < 0.03 && abs([dict get $fit restart_time] / 1e-6 - 1) < 0.1}
+check "a law lead of 1% of the final one weighs a quarter, 3% weighs 1 and none weighs nothing" {abs([sample_weight 1e-9 100e-9] - 0.25) < 1e-12 && [sample_weight 3e-9 100e-9] == 1.0 && [sample_weight -1e-9 100e-9] == 0.0}
+
+# Three equal steps, to 20% at 1 us, 50% at 2 us and 100% at 3 us: the law has two, so a restart at
+# 2 us and one at 3 us fit alike (squared errors 0.91 and 0.80)
+set status [catch {fit_restart_table [restart_table restart_g.txt 0 1.0 1e-6 0.03 0.0 "" 0.0 {{0 1e-6 0.0} {1e-6 2e-6 0.2} {2e-6 3e-6 0.5}}]} message]
+check "a row that steps up at 1, 2 and 3 us has two restarts that fit alike and fails" {$status == 1 && [string match "two restarts fit alike, at 3.00 us and 2.00 us*" $message]}
 check "a row whose law never leads fails" {[fails {fit_restart_table [restart_table restart_e.txt 4e-6 0.3 6e-6 0.0]}]}
 check "a row that passes a tenth of its law at the latch fails" {[fails {fit_restart_table [restart_table restart_c.txt 30e-6 0.1 50e-6 0.03]}]}
 
@@ -777,6 +824,18 @@ check "a row with no current before its restart fails" {[fails {surge_table surg
 set surge [surge_table surge_d.txt 150e-9 1e-6 0.25e-6]
 check "a restart 0.25 us after wake-up leaves no surge" {[dict get $surge surge_current] == 0.0}
 
+puts "tests: partial current of the row without contrast"
+set table [restart_table partial_a.txt 2e-6 0.5 1e-6 0.03]
+set flat {}
+for {set column 1} {$column <= 8} {incr column} {
+    lappend flat [column $table flat$column]
+}
+set times [column $table time]
+set partial [partial_current $times [column $table v(sleep)] $flat 1.8 $law_gm $law_dead $law_i0 0.0 1e-6 2e-6 0.5]
+check "a flat row passes half of its 48 nA, 24 nA, from 1 to 2 us after the wake and nothing else" {abs([value_at $times $partial 211.5e-6] - 24e-9) < 1e-15 && [value_at $times $partial 210.5e-6] == 0.0 && [value_at $times $partial 212.5e-6] == 0.0}
+set partial [partial_current $times [column $table v(sleep)] $flat 1.8 $law_gm $law_dead $law_i0 0.0 1e-6 2e-6 0.0]
+check "no partial share passes nothing" {[value_at $times $partial 211.5e-6] == 0.0}
+
 puts "tests: float fit"
 set float [float_table float_a.txt 0.25 8e-6]
 check "a float of 250 mV with 8 us reads back" {abs([dict get $float float_rise] - 0.25) < 2e-3 && abs([dict get $float float_time] / 8e-6 - 1) < 0.02}
@@ -803,6 +862,20 @@ check "a garbled capacitor value fails" {[fails {spice_number 21ff}]}
 check "a netlist without a row slice fails" {[fails {write_tracks [file join $root tests cases scene_3m0.spice] $tracks {vtp} {xload3}]}]}
 check "a line that the row slice lacks fails" {[fails {write_tracks [file join $root tests cases tracks_row.spice] $tracks {vtp vbp} {xload3}]}]}
 
+# Check the wiring copied onto the winner-take-all cells
+puts "tests: winner-take-all wiring"
+set counted [write_wta_tracks [file join $root tests cases wta_tracks_row.spice] $tracks {sleep vref1 vdda vssa} {a b}]
+set handle [open $tracks]
+set text [read $handle]
+close $handle
+check "seven capacitors on each of two cells, 5.5 fF on each input" {[lindex $counted 0] == 14 && abs([lindex $counted 1] - 11e-15) < 1e-21}
+check "the row current node goes to the cell's input, a shared line keeps its name" {[regexp -line {^Cwta\d+ in_b vref1 3e-15$} $text] && [regexp -line {^Cwta\d+ in_a 0 2e-15$} $text]}
+check "the summer's output drain goes to the sensed source" {[regexp -line {^Cwta\d+ in_a a_sense 5e-16$} $text]}
+check "the cell's own nodes go to that cell's instance" {[regexp -line {^Cwta\d+ xcell_b.mirror vdda 9e-15$} $text] && [regexp -line {^Cwta\d+ xcell_a.compare xcell_a.mirror 2.5e-15$} $text]}
+check "another net of the row stands as ground, and the common node stays shared" {[regexp -line {^Cwta\d+ win_a 0 1.5e-15$} $text] && [regexp -line {^Cwta\d+ vc 0 1e-15$} $text]}
+check "a capacitor away from the cell is left out" {![string match "*7e-15*" $text]}
+check "a netlist without a row slice fails for the cells" {[fails {write_wta_tracks [file join $root tests cases scene_3m0.spice] $tracks {vref1} {a}]}]}
+
 puts "tests: row current measures"
 set row [wake_table row.txt 1e-6 5e-6 1e-6]
 set times_of_row [sml_times [column $row time] [column $row v(sleep)] [column $row current] 1.8 32e-6]
@@ -815,60 +888,77 @@ check "a run that stops awake 50 us after wake-up has a 50 us window" {abs([awak
 set short [wake_table short.txt 1e-6 5e-6 1e-6 230e-6]
 check "a run that ends before the end of WAKE fails" {[fails {sml_times [column $short time] [column $short v(sleep)] [column $short current] 1.8 32e-6}]}
 
-# Build the winner-take-all record: ramps and steps as in its deck, with cell A winning at a
-# lead of lead_a, cell B at lead_b, and the steps answered after delay_a and delay_b
-proc wta_table {name lead_a lead_b delay_a delay_b} {
+# Build the winner-take-all record: a lead step, ramps and steps as in its deck, with cell A
+# answering the lead step after answer, winning its ramp at a lead of lead_a, cell B its ramp at
+# lead_b, and the large steps answered after delay_a and delay_b; c_wins sets cell C's bit through
+# the lead step
+proc wta_table {name lead_a lead_b delay_a delay_b {answer 1e-6} {lead 0.08} {c_wins 0}} {
     set times {}
     set win_a {}
     set win_b {}
+    set win_c {}
     set current_a {}
     set current_b {}
-    set row 0.5e-6
+    set row 100e-9
     for {set i 0} {$i <= 10000} {incr i} {
         set t [expr {$i * 0.1e-6}]
-        if {$t < 400e-6} {
-            set a [expr {$row * (0.8 + 0.45 * $t / 400e-6)}]
-            set b $row
+        set a_wins 0
+        set b_wins 0
+        set b $row
+        if {$t < 20e-6} {
+            set a $row
+        } elseif {$t < 70e-6} {
+            set a [expr {(1 + $lead) * $row}]
+            set a_wins [expr {$t >= 20e-6 + $answer}]
+        } elseif {$t < 100e-6} {
+            set a [expr {0.5 * $row}]
+        } elseif {$t < 450e-6} {
+            set a [expr {$row * (0.95 + 0.15 * ($t - 100e-6) / 350e-6)}]
             set a_wins [expr {$a > $b * (1 + $lead_a)}]
-            set b_wins [expr {!$a_wins}]
         } elseif {$t < 800e-6} {
             set a $row
-            set b [expr {$row * (0.8 + 0.45 * ($t - 400e-6) / 400e-6)}]
+            set b [expr {$row * (0.95 + 0.15 * ($t - 450e-6) / 350e-6)}]
             set b_wins [expr {$b > $a * (1 + $lead_b)}]
             set a_wins [expr {!$b_wins}]
         } else {
-            set b $row
             set a [expr {$t >= 900e-6 && $t < 950e-6 ? 2 * $row : 0.5 * $row}]
+            set b [expr {$t >= 950e-6 ? 2 * $row : $row}]
             set a_wins [expr {$t >= 900e-6 + $delay_a && $t < 950e-6 + $delay_b}]
-            set b_wins [expr {!$a_wins}]
+            set b_wins [expr {$t >= 950e-6 + $delay_b}]
         }
         lappend times $t
         lappend win_a [expr {$a_wins ? 1.8 : 0.0}]
         lappend win_b [expr {$b_wins ? 1.8 : 0.0}]
+        lappend win_c [expr {$c_wins && $t >= 20e-6 && $t < 70e-6 ? 1.8 : 0.0}]
         lappend current_a $a
         lappend current_b $b
     }
-    set table [read_table [write_table $name {time v(win_a) v(win_b) i(va) i(vb)} \
-        [list $times $win_a $win_b $current_a $current_b]]]
+    set table [read_table [write_table $name {time v(win_a) v(win_b) v(win_c) i(va) i(vb)} \
+        [list $times $win_a $win_b $win_c $current_a $current_b]]]
     return [wta_figures [column $table time] [column $table v(win_a)] [column $table v(win_b)] \
-        [column $table i(va)] [column $table i(vb)] 1.8 \
-        {{0 400e-6} {400.5e-6 800e-6} {900e-6 950e-6} {950e-6 1000e-6}}]
+        [column $table v(win_c)] [column $table i(va)] [column $table i(vb)] 1.8 \
+        {{20e-6 70e-6} {100e-6 450e-6} {450e-6 800e-6} {900e-6 950e-6} {950e-6 1000e-6}}]
 }
 
 puts "tests: winner-take-all measure"
 set first [wta_table wta_first.txt 0.03 0.05 1e-6 2e-6]
 check "the larger lead, cell B's 5%, is the resolution" {abs([dict get $first wta_res] - 0.05) < 0.002}
 check "the longer step, cell B's 2 us, is the delay" {abs([dict get $first wta_delay] - 2e-6) < 0.1e-6}
-set second [wta_table wta_second.txt 0.05 0.03 2e-6 1e-6]
+check "a lead of 8% answered after 1 us brings (8% - 5%) x 100 nA x 1 us = 3 fC" {abs([dict get $first wta_charge] / 3e-15 - 1) < 0.06}
+set second [wta_table wta_second.txt 0.05 0.03 2e-6 1e-6 3e-6 0.06]
 check "the larger lead, cell A's 5%, is the resolution" {abs([dict get $second wta_res] - 0.05) < 0.002}
 check "the longer step, cell A's 2 us, is the delay" {abs([dict get $second wta_delay] - 2e-6) < 0.1e-6}
+check "a lead of 6% answered after 3 us brings 1 nA x 3 us = 3 fC" {abs([dict get $second wta_charge] / 3e-15 - 1) < 0.06}
 check "a cell that never wins fails" {[fails {wta_table wta_never.txt 0.03 0.5 1e-6 2e-6}]}
+check "a lead step within the resolution fails" {[fails {wta_table wta_within.txt 0.03 0.05 1e-6 2e-6 1e-6 0.04}]}
+check "a lead step that a third cell answers fails" {[fails {wta_table wta_third.txt 0.03 0.05 1e-6 2e-6 1e-6 0.08 1}]}
 
 # Check the parameter file and the figures of a run
 puts "tests: parameters and figures"
 set values [dict create ut 0.0259 kappa 0.7 c_in 1e-13 amp_pole 1e5 gain 20 t_restart 2e-6 \
     slice_gm 3e-5 slice_dead 0 slice_i0 6e-9 wta_res 0.02 wta_delay 1e-7 float_rise 0.25 float_time 1e-5 \
-    restart_share 0.2 restart_time 9e-6 surge_current 1.8e-7 surge_time 8e-6 surge_decay 7e-7 leak_rate -1e-3 slice_knee 1e-3]
+    restart_share 0.2 restart_time 9e-6 surge_current 1.8e-7 surge_time 8e-6 surge_decay 7e-7 leak_rate -1e-3 slice_knee 1e-3 \
+    t_partial 1e-6 partial_share 0.05 wta_charge 2e-15]
 set parameters [file join $scratch params.txt]
 write_parameters $parameters tt $values 0.0367 4.9e-3
 set handle [open $parameters]

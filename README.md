@@ -32,8 +32,9 @@ adapted.
 
 Every figure in the table below comes from the `signoff run` of both
 configurations in `signoff/` that `.ci/run` made on a clean clone of commit
-1c91caf, with fixed seeds. Later commits change only documents, comments and
-the pending list.
+1c91caf, with fixed seeds, except the model's wake-up row, which comes from
+the CI run of XXCI after the model's restart law and winner-take-all fit
+changed; the circuits and the layout did not change between the two.
 Every bench that holds a row slice simulates its Magic extraction (capacitance
 only), with the bias generator, the kit buffers and the sequencer as
 schematic or RTL, which is why `signoff` labels its rows "on the schematic".
@@ -49,7 +50,7 @@ and fast (ff, 1.98 V, 70 C, low res and cap). The rows marked unmet stand in
 | code after a move from 5 m to 4.5 m in sleep | 9 | 9 | 9 | 9 | `scene_move` |
 | wake-up to a valid winner, full SLEEP, object that appears on a plain background (us) | at most 40, stretch 10 | 1.31 | 1.84 | 1.31 | `wake` |
 | valid flag of that frame | 1 | 1 | 1 | 1 | `wake` |
-| wake-up of the model against the transistors (%) | within 15 | +22.8, unmet | +3.51 | -10.9 | `model` |
+| wake-up of the model against the transistors (%) | within 15 | -14.7 | +19.8, unmet | -4.82 | `model` |
 | receptor step on 1 nA (mV) | 20 to 60 | 49.5 | 44.6 | 56.7 | `step` |
 | row offset, sigma of 30 samples (%) | at most 8 | 7.84 | | | `row_offset` |
 | row offset, sigma of 200 samples (%), outside CI | at most 8 | 6.93 | | | `make offset200` |
@@ -95,22 +96,23 @@ extracted slice, same CI run):
 
 | Figure (us) | Model tt | Transistors tt | Model slow | Transistors slow | Model fast | Transistors fast |
 |---|---|---|---|---|---|---|
-| winner valid, t_valid | 1.61 | 1.31 | 1.91 | 1.84 | 1.17 | 1.31 |
+| winner valid, t_valid | 1.12 | 1.31 | 2.21 | 1.84 | 1.25 | 1.31 |
 | sharp row at 10% of its final current | 0.42 | 0.25 | 0.46 | 0.30 | 0.26 | 0.18 |
-| sharp row at 50% of its final current | 9.24 | 8.41 | 9.72 | 8.68 | 9.44 | 0.24 |
+| sharp row at 50% of its final current | 9.24 | 8.41 | 9.62 | 8.68 | 9.50 | 0.24 |
 
 The transistor times to 10% and 50% of the final current fall partly inside
-the surge that every row carries in the first microsecond of WAKE. At tt the
-row passes 12 to 20% of its slice law from 0.85 us and the rest from about
-1.5 us, which the model's restart law, with no current before its restart,
-can't follow; its fit takes a restart at 1.54 us, so the model's winner is
-valid 0.30 us late (`model_wake`, unmet).
+the surge that every row carries in the first microsecond of WAKE. The row
+passes part of its slice law before its main restart (15% from 0.85 us at tt),
+and the eight winner-take-all cells need a lead of about 2.8% and a lead
+charge of about 1.5 fC at the rows' level of 100 nA, both of which the model
+now carries. At slow the model's receptors regain the bar contrast about 15%
+more slowly than the transistors in the first 2 us, so the model's winner is
+valid 0.37 us late (`model_wake`, unmet).
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating
 conditions, the plots and the model's long records. In the model's still
 record of 1 s at the fast corner and 70 C (`make record_still_hot`, model
-fitted on the extracted slice in commit 5b8895b, before the S_b diffusion was
-lengthened, and not refitted since), the 64 outputs settle 9.9 mV below their first
+XXHOT), the 64 outputs settle 9.9 mV below their first
 latch within 500 frames and stay there, and the still object at 3 m is latched
 for the first 151 frames (about 37 ms) before it fades into the background and
 the latch reports `miss`.
@@ -412,11 +414,11 @@ and `make check` prints it. These items are open:
   0.42 pA into vf, which the n+ diode does not cancel, so a still scene at
   fast is 20.8 mV from its first frame after 48 frames and still moving
   (`frames_shift` and `frames_drift16`, `make frames`, outside CI).
-- At tt the real-number model's winner is valid at 1.61 us against 1.31 us
-  for the transistors, 22.8% late against 15% (`model_wake`), because the
-  restart fit has two near-equal minima and the model's restart law passes
-  nothing before its restart. A law with a share before the restart is not
-  built.
+- At slow the real-number model's winner is valid at 2.21 us against 1.84 us
+  for the transistors, 19.8% late against 15% (`model_wake`), because the
+  model's receptors regain the bar contrast about 15% more slowly in the first
+  2 us of WAKE and the 4.85 mV dead zone amplifies it. A fit of the amplifier
+  pole to the row wake-up's rise is not built.
 - The kit's KLayout deck flags the kit's own photodiode cell (`dnwell.2`),
   which Magic's rules accept.
 - The many-frame run with 30 mismatch samples at fast was not made (about

@@ -10,10 +10,10 @@ The model (`jesrange_model.sv`) describes the analog channel with the equations 
 | leakage of vf | the charge that leaves vf moves the adapted level of every output at leak_rate (V/s, either sign), awake and asleep |
 | RESET (sb and sc high) | the receptor adapts to the present light at once |
 | ADAPT (sb high, sc low) | as ADAPT begins, the adapted level takes back adapt_share of each output's standing error and moves the output by adapt_shift. The sequencer schedules ADAPT. |
-| wake restart | no row conducts until t_restart after the fall of sleep, while the slice tails and the row ends come back. A row then passes restart_share of its slice current at once and the rest with restart_time, as the rectifier lines that the slices kicked at wake-up return. |
+| wake restart | no row conducts until t_partial after the fall of sleep, while the slice tails and the row ends come back. A row then passes partial_share of its slice current until t_restart, then restart_share at once and the rest with restart_time, as the rectifier lines that the slices kicked at wake-up return. |
 | restart surge | every row carries surge_current exp(-(t - surge_time)/surge_decay) from surge_time after the fall of sleep, as the slice tails come back and the slice outputs settle. It is the same in every row, so it picks no winner. |
 | focus slice | i = slice_gm r(abs((v_l + v_r)/2 - v_c)) + slice_i0, summed per row, with the edge pixels taking their one neighbour twice. r(h) = max(0, h - slice_dead), or slice_knee ln(1 + exp((h - slice_dead)/slice_knee)) with a knee above zero. |
-| winner-take-all | win[k] rises for the largest row once it leads the next by the fraction wta_res and the word has held for wta_delay. Every bit is low in sleep, as the sleep-gated output of the cell is. |
+| winner-take-all | win[k] rises for the largest row once it leads the next by the fraction wta_res, the word has held for wta_delay, and its lead beyond wta_res, integrated since the word appeared, has reached wta_charge: the charge that discharges the input nodes of the other cells. A word with no winner needs no charge. Every bit is low in sleep, as the sleep-gated output of the cell is. |
 
 The receptors advance every 10 ns for the first 2 us after the wake, where the winner forms, every 100 ns for the rest of the awake time and every 1 us in sleep. A control edge advances the state first, so each phase is integrated under its own mode. The ticks fall at 25 ns plus a whole number of 10 ns steps, never on the 50 ns grid, so a testbench that samples on the grid never races them. A frame takes about 0.4 s of CPU.
 
@@ -23,7 +23,7 @@ The photocurrent of each pixel is the real array `analog.iph[0:63]` in amps, ind
 
 ## Parameters
 
-The model reads a parameter file at time 0 from `+params=FILE`, or `model/params_tt.txt` without the plusarg. The file has one `name value` line per parameter in SI units, and `#` starts a comment. A missing file, a missing, unknown or repeated name, an unparsed line or a negative value stops the run with `$fatal`. float_rise and leak_rate may take either sign. Only slice_dead, slice_i0, wta_res, float_rise, restart_share, t_restart, surge_current, surge_time, surge_decay, leak_rate and slice_knee may be zero, a surge_current above zero needs a surge_decay above zero, and restart_share must not exceed 1.
+The model reads a parameter file at time 0 from `+params=FILE`, or `model/params_tt.txt` without the plusarg. The file has one `name value` line per parameter in SI units, and `#` starts a comment. A missing file, a missing, unknown or repeated name, an unparsed line or a negative value stops the run with `$fatal`. float_rise and leak_rate may take either sign. Only slice_dead, slice_i0, wta_res, float_rise, restart_share, t_restart, surge_current, surge_time, surge_decay, leak_rate, slice_knee, t_partial, partial_share and wta_charge may be zero, a surge_current above zero needs a surge_decay above zero, restart_share and partial_share must not exceed 1, and t_partial must not come after t_restart.
 
 | Name | Meaning |
 |---|---|
@@ -32,7 +32,7 @@ The model reads a parameter file at time 0 from `+params=FILE`, or `model/params
 | c_in | pd node capacitance (F) |
 | amp_pole | amplifier pole b (1/s) |
 | gain | transient gain (C1 + C2)/(kappa C2) |
-| t_restart | time from the fall of sleep until a row conducts (s) |
+| t_restart | time from the fall of sleep to the main restart of a row (s) |
 | slice_gm | slice transconductance (A/V) |
 | slice_dead | slice dead zone (V) |
 | slice_i0 | zero-contrast current of one slice (A) |
@@ -47,6 +47,9 @@ The model reads a parameter file at time 0 from `+params=FILE`, or `model/params
 | surge_decay | time constant of the surge (s) |
 | leak_rate | rate at which the leakage of vf lowers every adapted level (V/s) |
 | slice_knee | width of the rounded corner of the slice's dead zone (V), zero for a hard corner |
+| t_partial | time from the fall of sleep until a row passes partial_share (s), equal to t_restart for none |
+| partial_share | share of its slice current that a row passes from t_partial to t_restart |
+| wta_charge | lead charge beyond wta_res that a new winner needs before its bit rises (C) |
 
 `model/params_tt.txt` and `model/params_fast.txt` come from the model bench at tt and at fast, and their first line says so. Their next two comment lines give the ADAPT share and shift that the bench measured at the same corner, which `make` reads from the file named by `PARAMS` and passes to the model. Two optional plusargs set the ADAPT behaviour:
 
@@ -63,12 +66,14 @@ The model bench (`scripts/model_bench.tcl`, run with `signoff sim signoff/jesran
 |---|---|---|
 | `receptor_steps.sp` | 10% steps on one row at 0.1, 1 and 5 nA | ut, c_in, amp_pole, gain |
 | `slice_sweep.sp` | one row's current against bar contrast, in RESET | kappa, slice_gm, slice_dead, slice_i0, slice_knee (from the point nearest below the dead zone that carries current) |
-| `row_wake.sp` | the sharp row of the 3 m scene and a row without contrast through the full SLEEP and WAKE | float_rise, float_time, t_restart, restart_share, restart_time, surge_current, surge_time, surge_decay |
-| `wta_step.sp` | two winner-take-all cells under ramps and steps | wta_res, wta_delay |
+| `row_wake.sp` | the sharp row of the 3 m scene and a row without contrast through the full SLEEP and WAKE | float_rise, float_time, t_partial, partial_share, t_restart, restart_share, restart_time, surge_current, surge_time, surge_decay |
+| `wta_step.sp` | eight winner-take-all cells on one common node at 100 nA, each input through a copy of the summer's output cascode and with the drawn cell's wiring: a 5% lead step from equal rows, two slow ramps and two large steps | wta_res (the larger ramp lead), wta_delay (the longer large step), wta_charge (the lead step's current beyond wta_res times its answer) |
 | `vf_leak.sp` | one row held awake in HOLD for 1 ms at 1 nA, the slope of every output from 0.7 to 1.15 ms | leak_rate (the mean slope), and its spread between pixels printed |
 | `adapt_share.sp` | one row through eight ADAPT cycles with a still object on one pixel (the body of `adapt_charge`) | the ADAPT share and shift written into the parameter file |
 
-In `row_wake.sp` the other six rows are lumped loads (`row_load.spice`) that keep their own focus slices, clamps, summer and winner-take-all cell, with their slice inputs on the mean output of the row without contrast. The wiring capacitance of the drawn row slice in the sign-off netlist is repeated on every load row (`row_tracks.spice` in the run folder), between its shared lines, buses, slice nodes and pixel outputs, with the pixel outputs on the common level. Both matter, because the slices kick the held rectifier lines in sleep and at wake-up, and the wiring couples the lines to each other, to the buses and to sleep. Gate loads alone bring the row ends back about 6 us early. The float and the surge come from the row without contrast, its mean output and its current before the restart. The restart comes from the sharp row's lead over the row without contrast against the lead of their slice laws on their own outputs, sampled every 50 ns through the first 4 us of WAKE and every 0.25 us after, so the surge and the zero-contrast current, which both rows carry, cancel. The surge is taken from 0.2 us after the wake, past the spike that the edge itself couples into the rows.
+In `row_wake.sp` the other six rows are lumped loads (`row_load.spice`) that keep their own focus slices, clamps, summer and winner-take-all cell, with their slice inputs on the mean output of the row without contrast. The wiring capacitance of the drawn row slice in the sign-off netlist is repeated on every load row (`row_tracks.spice` in the run folder), between its shared lines, buses, slice nodes and pixel outputs, with the pixel outputs on the common level. Both matter, because the slices kick the held rectifier lines in sleep and at wake-up, and the wiring couples the lines to each other, to the buses and to sleep. Gate loads alone bring the row ends back about 6 us early. The float and the surge come from the row without contrast, its mean output and its current before the restart. The restart comes from the sharp row's lead over the row without contrast against the lead of their slice laws on their own outputs, sampled every 50 ns through the first 4 us of WAKE and every 0.25 us after, so the surge and the zero-contrast current, which both rows carry, cancel. The extracted row passes part of its slice law for several hundred nanoseconds before its main restart, so the law has a partial share between t_partial and t_restart. For each restart delay and time constant the step, the partial share and its start follow by least squares, and the fit must have one clear minimum over the restart delay: a second minimum more than 0.25 us away whose error is within 30% of the best fails the bench, unless it fits the samples within 2% rms. The bench prints the number of minima and the second one's error over the best (restart_fit_minima, restart_fit_margin, 0 for none). The surge is taken from 0.2 us after the wake, past the spike that the edge itself couples into the rows, up to t_restart.
+
+In `wta_step.sp` the eight cells share one common node, as in the channel, and their inputs carry the summer's output cascode and the wiring of the drawn cell and its row current node (`wta_tracks.spice` in the run folder, each capacitor of the row slice on sml, win, vc or the cell's own nodes, its other end to ground where the bench has no such net). The rows run at 100 nA, their level in the first microseconds of WAKE. A cell that must beat seven others at this level needs a lead of a few percent, and a small lead takes hundreds of nanoseconds to discharge the other input nodes, so the step from equal rows to a 5% lead gives wta_charge.
 
 The model's wake-up runs with the ADAPT share of `adapt_share.sp` at the same corner and with the awake window of the transistor run, which stops 45 us after wake-up while the first frame is in ADAPT. The bench prints the six times of both wake-ups and wake_error_pct on t_valid_us.
 
@@ -102,4 +107,4 @@ The records pass the ADAPT share and shift of the parameter file to the model. Y
 
 The model has no mismatch and no noise, so a row wins on any lead above wta_res, however small its current. A still object therefore stays visible in the model long after its response would drop below the row offset of the transistors, and even a full ADAPT leaves a residue of a few tenths of a millivolt that still wins. RESET adapts the receptors at once, while the transistors need most of the 200 cycles. A uniform adapt_shift moves every output alike and cancels in the slices, so it changes no code in the model.
 
-The float in sleep and the leakage drift are common to every output, so they cancel in the slices, and the wake time of the model hardly depends on the SLEEP length. The spread of the leakage between pixels, which the transistors turn into a row offset at 70 C, is printed by `vf_leak.sp` but not modelled. The transistor outputs also take a kick of about 12 mV that alternates between odd and even columns, whose vo lines run on separate tracks, when sleep rises, and lose it again when sleep falls. The model leaves it out. With the bias lines held through sleep the rows come back within a microsecond, so the wake-up is set by the first microsecond of WAKE, where every row carries a surge of up to a few microamps and the sharp row's lead grows from the contrast that the receptors regain. The restart and the surge are fitted for a full SLEEP. The knee of the slice law is fitted from one static point, while at wake-up the transistor rows lead by a few nanoamps at half the dead zone, so where the dead zone is largest (about 5 mV at slow) the model's rows stay level a little longer than the transistor rows do. The transistor times to 10% and 50% of the sharp row's final current fall inside the surge, a few tens of nanoseconds after the wake, so they are printed beside the model's but tell little.
+The float in sleep and the leakage drift are common to every output, so they cancel in the slices, and the wake time of the model hardly depends on the SLEEP length. The spread of the leakage between pixels, which the transistors turn into a row offset at 70 C, is printed by `vf_leak.sp` but not modelled. The transistor outputs also take a kick of about 12 mV that alternates between odd and even columns, whose vo lines run on separate tracks, when sleep rises, and lose it again when sleep falls. The model leaves it out. With the bias lines held through sleep the rows come back within a microsecond, so the wake-up is set by the first microsecond of WAKE, where every row carries a surge of up to a few microamps and the sharp row's lead grows from the contrast that the receptors regain. The restart and the surge are fitted for a full SLEEP. The knee of the slice law is fitted from one static point, while at wake-up the transistor rows lead by a few nanoamps at half the dead zone, so where the dead zone is largest (about 5 mV at slow) the model's rows stay level a little longer than the transistor rows do. The receptor loop is fitted to 10% steps, which weigh the first microseconds of a rise little, and at slow the model's receptors regain the bar contrast about 15% more slowly than the extracted row in the first 2 us of WAKE (2.30 against 2.73 mV at 1 us). The dead zone halves the law lead that this leaves, so the model's winner is valid about 20% late at slow. The transistor times to 10% and 50% of the sharp row's final current fall inside the surge, a few tens of nanoseconds after the wake, so they are printed beside the model's but tell little.
