@@ -261,7 +261,7 @@ Performance
 
 The figures come from the ``signoff run`` of both configurations under
 ``signoff/`` that CI made on a clean clone of commit 1c91caf, with fixed
-seeds, and the model rows from the CI run of XXCI, after the model's restart
+seeds, and the model rows from the CI run of 370a370, after the model's restart
 law and winner-take-all fit changed, with the same circuits and layout. Every bench that holds a row slice simulates its extraction (Magic,
 capacitance only), with the bias generator, the kit buffers and the
 sequencer as schematic or RTL. The receptor loop and the bus clamp are
@@ -397,7 +397,7 @@ compared with a few transistor points on the extracted row slice.
      - see the plot above
      - rows 1, 4 and 7 for 1.5, 3 and 4.5 m at every corner (``scene_*``), and code 9 after a move from 5 m to 4.5 m (``scene_move``)
    * - still object at 3 m for 1 s at the fast corner and 70 C, 4300 frames, ADAPT as the sequencer schedules it (``make record_still_hot``)
-     - the 64 outputs settle 9.9 mV below their first latch within 500 frames and stay there to the end of the record. The object is latched as code 6 for the first 151 frames (about 37 ms), and after that its contrast has faded into the background and the latch reports ``miss``.
+     - the 64 outputs settle 9.4 mV below their first latch within 500 frames and stay there to the end of the record. The object is latched as code 6 for the first 151 frames (about 37 ms), and after that its contrast has faded into the background and the latch reports ``miss``.
      - a row slice through 48 frames at fast moves -20.8 mV under the estimated residual light and is still moving (``make frames``, unmet), which the model, whose leakage is fitted in the dark, does not show
 
 The model has no mismatch and no noise, and its leakage of vf is fitted in

@@ -625,8 +625,10 @@ Row restart of the model between two fits
     the fit took the later one, and the model's winner was valid at 1.605 us
     against 1.307 us, 22.8% late (``model``, CI run of 1c91caf). The law now
     has a partial share from t_partial to t_restart, and the fit fails when a
-    second restart delay fits within 30% of the best (three minima on the
-    extracted row at tt, the second 2.5 times the best).
+    second restart delay fits within 30% of the best (two minima on the
+    extracted row at tt, the second 2.5 times the best). At fast the second
+    is 1.30 times the best, just on the bar, and at slow 1.13 times, but
+    within 2% rms (``model``, CI run of 370a370).
 
     The partial share alone left the model's winner valid at 0.915 us, 30%
     early at tt (``model`` on the same row, by hand). The transistor rows lead
@@ -637,8 +639,8 @@ Row restart of the model between two fits
     is now eight cells on one common node at 100 nA, with the summer's output
     cascode and the drawn wiring on each input, and the model needs wta_charge
     beyond wta_res before a word turns. The model's wake-up was then -14.7%,
-    +25.3% and -1.0% at tt, slow and fast (``model``, three runs of the
-    working tree).
+    +25.3% and -1.0% at tt, slow and fast (``model``, runs outside CI
+    before 370a370).
 
     At slow the row's law leads by less than 2% of its final lead until
     1.8 us, under the 4.85 mV dead zone, so those samples were left out and
@@ -646,8 +648,8 @@ Row restart of the model between two fits
     law from 0.65 us. Samples now weigh the square of their law lead against
     2% of the final one, and the surge is the flat row's current beyond its
     own partial share. The model's wake-up is -14.66%, +19.81% and -4.82% at
-    tt, slow and fast (``model``, runs of the working tree that wrote the
-    committed parameter files).
+    tt, slow and fast (``model``, CI run of 370a370, whose
+    parameter files at tt and fast equal the committed ones).
 
     Slow is still late. There the model's receptors regain the contrast of
     the bars about 15% more slowly in the first 2 us of WAKE than the

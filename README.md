@@ -33,7 +33,7 @@ adapted.
 Every figure in the table below comes from the `signoff run` of both
 configurations in `signoff/` that `.ci/run` made on a clean clone of commit
 1c91caf, with fixed seeds, except the model's wake-up row, which comes from
-the CI run of XXCI after the model's restart law and winner-take-all fit
+the CI run of 370a370 after the model's restart law and winner-take-all fit
 changed; the circuits and the layout did not change between the two.
 Every bench that holds a row slice simulates its Magic extraction (capacitance
 only), with the bias generator, the kit buffers and the sequencer as
@@ -88,8 +88,8 @@ They ran on the extracted slice of the design of commit 1c91caf:
 
 The receptor loop and the bus clamp are simulated as schematic blocks, and
 `row_sml` runs schematic focus slices, a clamp and a summer on bench bias
-currents, with no row slice. The whole of CI took 18 minutes on 8 cores on a
-clean clone.
+currents, with no row slice. The whole of CI took 25 minutes on 8 cores on a
+clean clone of 370a370.
 
 The model bench prints both wake-ups at each corner (model against the
 extracted slice, same CI run):
@@ -111,8 +111,8 @@ valid 0.37 us late (`model_wake`, unmet).
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating
 conditions, the plots and the model's long records. In the model's still
-record of 1 s at the fast corner and 70 C (`make record_still_hot`, model
-XXHOT), the 64 outputs settle 9.9 mV below their first
+record of 1 s at the fast corner and 70 C (`make record_still_hot`, model,
+`model/params_fast.txt` of 370a370), the 64 outputs settle 9.4 mV below their first
 latch within 500 frames and stay there, and the still object at 3 m is latched
 for the first 151 frames (about 37 ms) before it fades into the background and
 the latch reports `miss`.
