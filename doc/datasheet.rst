@@ -261,8 +261,9 @@ Performance
 
 The figures come from the ``signoff run`` of both configurations under
 ``signoff/`` that CI made on a clean clone of commit 1c91caf, with fixed
-seeds, and the model rows from the CI run of 370a370, after the model's restart
-law and winner-take-all fit changed, with the same circuits and layout. Every bench that holds a row slice simulates its extraction (Magic,
+seeds, and the model rows from the CI run of 370a370, after the model's
+restart law and winner-take-all fit changed, with the same circuits and
+layout. Every bench that holds a row slice simulates its extraction (Magic,
 capacitance only), with the bias generator, the kit buffers and the
 sequencer as schematic or RTL. The receptor loop and the bus clamp are
 simulated as schematic blocks, and ``row_sml`` runs schematic focus slices,
@@ -353,7 +354,7 @@ the extracted tt column above.
 .. figure:: code_distance.png
 
    Code against distance from the real-number model in 5 cm steps
-   (``make record_distance``, model, typical parameters), drawn by
+   (``make record_distance``, model, ``model/params_tt.txt`` of 370a370), drawn by
    ``scripts/plot_table.tcl``. The code changes at 1.75, 2.25, 2.75, 3.25,
    3.75, 4.25 and 4.80 m. The dips at 1.70 and 4.75 m are near ties between
    two rows, which the model's winner-take-all resolution of 2.8% does not

@@ -548,12 +548,11 @@ proc partial_error {samples ratios weights delay} {
 # every 0.05 us through the first 4 us of WAKE and every 0.25 us after, so a surge common to both
 # rows and their zero-contrast current cancel. Each sample weighs as sample_weight says, so samples
 # where the laws hardly differ count little and those where they do not differ not at all. The
-# share is zero before t_partial, p from
-# t_partial to t_restart, and 1 - (1 - s) exp(-(t - t_restart) / restart_time) after it.
-# t_restart and restart_time are searched on a grid of 0.1 us and 0.1 decade, then within 0.3 us
-# (1.5 us past the first 4 us) and 0.1 decade of the best pair on 0.02 us (0.1 us) and 0.01 decade. For each
-# pair the step s is found by linear least squares within 0 to 1, and t_partial and p by
-# partial_error. Delays between two samples fit alike, and the latest of them is taken, the last
+# share is zero before t_partial, p from t_partial to t_restart, and
+# 1 - (1 - s) exp(-(t - t_restart) / restart_time) after it. t_restart and restart_time are searched
+# on a grid of 0.1 us and 0.1 decade, then within 0.3 us (1.5 us past the first 4 us) and 0.1 decade
+# of the best pair on 0.02 us (0.1 us) and 0.01 decade. For each pair the step s is found by linear
+# least squares within 0 to 1, and t_partial and p by partial_error. Delays between two samples fit alike, and the latest of them is taken, the last
 # time at which the row is seen to pass nothing. The fit must have one clear minimum: the best error
 # of each restart delay on the coarse grid is a profile, and a local minimum of that profile more
 # than 0.25 us from the best whose error is within 30% of the best fails the fit, unless it fits the

@@ -68,6 +68,16 @@ Xic1 vc vbn_wta 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 Xic2 vc vbn_wta 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cvc vc 0 30f
 
+* Input bridge of the sequencer on each winner bit, as in the row wake-up
+Cwin_a win_a 0 5f
+Cwin_b win_b 0 5f
+Cwin_c win_c 0 5f
+Cwin_d win_d 0 5f
+Cwin_e win_e 0 5f
+Cwin_f win_f 0 5f
+Cwin_g win_g 0 5f
+Cwin_h win_h 0 5f
+
 .control
 set num_threads=1
 save v(win_a) v(win_b) v(win_c) i(va) i(vb)
