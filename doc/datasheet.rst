@@ -354,7 +354,8 @@ the extracted tt column above.
 .. figure:: code_distance.png
 
    Code against distance from the real-number model in 5 cm steps
-   (``make record_distance``, model, ``model/params_tt.txt`` of 370a370), drawn by
+   (``make record_distance``, model, ``model/params_tt.txt`` of 370a370, and
+   the same codes with that of 2f3d481), drawn by
    ``scripts/plot_table.tcl``. The code changes at 1.75, 2.25, 2.75, 3.25,
    3.75, 4.25 and 4.80 m. The dips at 1.70 and 4.75 m are near ties between
    two rows, which the model's winner-take-all resolution of 2.8% does not

@@ -648,8 +648,10 @@ Row restart of the model between two fits
     law from 0.65 us. Samples now weigh the square of their law lead against
     2% of the final one, and the surge is the flat row's current beyond its
     own partial share. The model's wake-up is -14.66%, +19.81% and -4.82% at
-    tt, slow and fast (``model``, CI run of 370a370, whose
-    parameter files at tt and fast equal the committed ones).
+    tt, slow and fast (``model``, CI run of 370a370). That run's bench left
+    the winner bits without the 5 fF of the sequencer's input bridge; with it
+    (2f3d481) the three figures are the same, and the committed parameter
+    files come from those runs.
 
     Slow is still late. There the model's receptors regain the contrast of
     the bars about 15% more slowly in the first 2 us of WAKE than the

@@ -112,10 +112,11 @@ valid 0.37 us late (`model_wake`, unmet).
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating
 conditions, the plots and the model's long records. In the model's still
 record of 1 s at the fast corner and 70 C (`make record_still_hot`, model,
-`model/params_fast.txt` of 370a370), the 64 outputs settle 9.4 mV below their first
-latch within 500 frames and stay there, and the still object at 3 m is latched
-for the first 151 frames (about 37 ms) before it fades into the background and
-the latch reports `miss`.
+`model/params_fast.txt` of 370a370, not rerun on the file of 2f3d481, whose
+winner-take-all resolution and charge differ by less than 0.1%), the 64
+outputs settle 9.4 mV below their first latch within 500 frames and stay
+there, and the still object at 3 m is latched for the first 151 frames (about
+37 ms) before it fades into the background and the latch reports `miss`.
 
 ## Getting started
 
