@@ -786,6 +786,30 @@ proc sml_times {times sleep current supply wake_length} {
         sml_final_na [expr {1e9 * $final}] t_wake_us [expr {1e6 * $wake}]]
 }
 
+# Bar contrast of a row: the mean of its odd outputs less the mean of its even ones
+proc bar_contrast {outputs} {
+    if {[llength $outputs] != 8} {
+        error "a row has 8 outputs, not [llength $outputs]"
+    }
+    set odd [mean_columns [list [lindex $outputs 0] [lindex $outputs 2] [lindex $outputs 4] [lindex $outputs 6]]]
+    set even [mean_columns [list [lindex $outputs 1] [lindex $outputs 3] [lindex $outputs 5] [lindex $outputs 7]]]
+    return [lmap a $odd b $even {expr {$a - $b}}]
+}
+
+# Values of a waveform at delays after the fall of sleep
+proc after_wake {times sleep values supply delays} {
+    set wake [wake_time $times $sleep $supply]
+    return [lmap delay $delays {value_at $times $values [expr {$wake + $delay}]}]
+}
+
+# Error of a model's contrast against a measured one, in percent of the measured contrast
+proc rise_error {model measured} {
+    if {!($measured > 0.0)} {
+        error "the measured contrast [format %.3g $measured] is not positive"
+    }
+    return [expr {100.0 * ($model - $measured) / $measured}]
+}
+
 # Time from the fall of sleep to the next rise, or to the end of a run that stops awake
 proc awake_window {times sleep supply} {
     set wake [wake_time $times $sleep $supply]
@@ -1279,14 +1303,15 @@ if {[catch {
     set lines [expand_deck [file join $root benches wake.sp] [netlist_cells $netlist] $replacements]
     set deck [list [lindex $lines 0] "" ".include $header" ".include $netlist"]
     set row_current "@m.xtop.xrow4.$wta_input\[id\]"
+    set row_outputs [lmap column {1 2 3 4 5 6 7 8} {string cat xtop.xrow4.vo $column}]
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\s*save\s} $line]} {
-            append line " $row_current"
+            append line " $row_current $row_outputs"
         }
         lappend deck $line
         if {[regexp {^\s*tran\s} $line]} {
             lappend deck "let row4_current = $row_current" "set wr_singlescale" "set wr_vecnames" \
-                "wrdata wake_row4.txt v(sleep) row4_current"
+                "wrdata wake_row4.txt v(sleep) row4_current $row_outputs"
         }
     }
     set log [run_deck wake [join $deck "\n"]]
@@ -1299,6 +1324,7 @@ if {[catch {
     set transistor [dict merge $transistor [sml_times [column $table time] [column $table v(sleep)] \
         [column $table row4_current] $logic_supply 32e-6]]
     set window [awake_window [column $table time] [column $table v(sleep)] $logic_supply]
+    set row_contrast [bar_contrast [lmap name $row_outputs {column $table $name}]]
 } message]} {
     fail "transistor row current: $message"
 }
@@ -1345,10 +1371,27 @@ if {[catch {exec vvp -n wake_tb.vvp {*}$options > model_wake.log 2>@1} message]}
 set handle [open model_wake.log]
 set model [figures_of [read $handle]]
 close $handle
-foreach name {t_valid_us t_sml10_us t_sml50_us sml_final_na valid} {
+foreach name {t_valid_us t_sml10_us t_sml50_us sml_final_na valid contrast_1us_mv contrast_1us_at_us
+        contrast_2us_mv contrast_2us_at_us} {
     if {![dict exists $model $name]} {
         fail "the model's wake-up printed no $name"
     }
+}
+
+# Compare the sharp row's bar contrast of the two wake-ups, 1 and 2 us after the fall of sleep,
+# reading the transistor run at the time of the model's state
+if {[catch {
+    foreach us {1 2} {
+        set delay [expr {1e-6 * [dict get $model contrast_${us}us_at_us]}]
+        set measured [lindex [after_wake [column $table time] [column $table v(sleep)] $row_contrast \
+            $logic_supply [list $delay]] 0]
+        set modelled [expr {1e-3 * [dict get $model contrast_${us}us_mv]}]
+        puts [format "transistor_contrast_%dus_mv = %.4g" $us [expr {1e3 * $measured}]]
+        puts [format "model_contrast_%dus_mv = %.4g" $us [expr {1e3 * $modelled}]]
+        puts [format "rise_error_%dus_pct = %.4g" $us [rise_error $modelled $measured]]
+    }
+} message]} {
+    fail "contrast rise: $message"
 }
 
 # Compare the two wake-ups

@@ -596,6 +596,14 @@ check "a step cut short fails" {[fails {loop_step loop_cut $input_pole 0.05 360u
 check "a step that has not settled fails" {[fails {loop_step loop_slow 2e3 0.05 530u}]}
 check "a negative step time fails the fit" {[fails {fit_loop $ut_27 {1e-9 {0.1 -1e-6 0.5 1e-5}} 1.1}]}
 
+# Check the bar contrast of a row and its reading after a wake-up
+puts "tests: bar contrast after wake-up"
+check "the bar contrast is the odd outputs' mean less the even ones'" {[bar_contrast {1 2 3 4 5 6 7 8}] == {-1.0} && [bar_contrast {{2 2} {0 1} {2 2} {0 1} {2 2} {0 1} {2 2} {0 1}}] == {2.0 1.0}}
+check "a row of seven outputs has no bar contrast" {[fails {bar_contrast {1 2 3 4 5 6 7}}]}
+check "a waveform is read at delays after the fall of sleep" {[after_wake {0 1 2 3 4} {0 1.8 0 0 0} {5 5 5 7 9} 1.8 {0.5 2}] == {5.0 8.0}}
+check "the contrast error is signed on the measured contrast, in both orders" {[rise_error 2e-3 1e-3] == 100.0 && [rise_error 1e-3 2e-3] == -50.0}
+check "a measured contrast that is not positive fails" {[fails {rise_error 1e-3 0}] && [fails {rise_error 1e-3 -1e-3}]}
+
 # Check the table reader on bad input
 puts "tests: table reader"
 check "a missing table fails" {[fails {read_table [file join $scratch no_such_table.txt]}]}
