@@ -12,6 +12,17 @@ set step_edge 10e-9
 set step_time 330e-6
 set step_fractions {0.1 0.5 0.9}
 
+# The bar pattern of row_wake.sp appears in SLEEP over 1 us from 210 us; this is its middle
+set pattern_time 210.5e-6
+
+# Delays after the fall of sleep at which the amplifier pole is fitted to the sharp row's bar contrast,
+# every 50 ns from 1 to 2 us. Before 1 us the transistor outputs still lose the kick of about 10 mV
+# that alternates between odd and even columns as sleep rises, which the model leaves out.
+set rise_delays {}
+for {set k 20} {$k <= 40} {incr k} {
+    lappend rise_delays [expr {50e-9 * $k}]
+}
+
 # Parameters of the model, in the order of its files
 set parameter_names {ut kappa c_in amp_pole gain t_restart slice_gm slice_dead slice_i0 wta_res wta_delay
     float_rise float_time restart_share restart_time surge_current surge_time surge_decay leak_rate slice_knee
@@ -199,6 +210,120 @@ proc loop_crossing {a b fraction} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+# Rise of the receptor loop from the fall of sleep, as a share of its target
+# In sleep the pd node has followed the light for a share held of the target while vo stood still,
+# so at wake-up x = vo - target starts at -1 with slope b held, and x'' + a x' + a b x = 0.
+proc wake_response {a b held t} {
+    set omega [expr {sqrt($a * $b)}]
+    set damping [expr {$a / (2.0 * $omega)}]
+    set slope [expr {$b * $held}]
+    if {abs($damping - 1.0) < 1e-6} {
+        return [expr {1.0 + (-1.0 + ($slope - $omega) * $t) * exp(-$omega * $t)}]
+    }
+    if {$damping < 1.0} {
+        set decay [expr {$damping * $omega}]
+        set ringing [expr {$omega * sqrt(1.0 - $damping * $damping)}]
+        return [expr {1.0 + exp(-$decay * $t) * (-cos($ringing * $t) + ($slope - $decay) / $ringing * sin($ringing * $t))}]
+    }
+    set root [expr {sqrt($damping * $damping - 1.0)}]
+    set slow [expr {-$omega * ($damping - $root)}]
+    set fast [expr {-$omega * ($damping + $root)}]
+    set first [expr {($slope + $fast) / ($slow - $fast)}]
+    return [expr {1.0 + $first * exp($slow * $t) + (-1.0 - $first) * exp($fast * $t)}]
+}
+
+# Bar contrast of a row of receptor loops after the fall of sleep
+# pixels holds one list for each pixel: its weight in the contrast, its input pole a, its target
+# and the share of the target that its pd node held at wake-up.
+proc row_rise {pixels b t} {
+    set total 0.0
+    foreach pixel $pixels {
+        lassign $pixel weight a target held
+        set total [expr {$total + $weight * $target * [wake_response $a $b $held $t]}]
+    }
+    return $total
+}
+
+# Fit the amplifier pole to a row's rise of contrast after the fall of sleep
+# delays and rises are the samples; the pole minimises their squared error, searched over five
+# decades on a 0.02 decade grid and then by halving steps. The rms and the worst error are given
+# in percent of the last measured rise.
+proc fit_rise {delays rises pixels} {
+    if {[llength $delays] < 4 || [llength $delays] != [llength $rises]} {
+        error "a rise needs at least four samples, one for each delay"
+    }
+    set last [lindex $rises end]
+    if {!($last > 0.0)} {
+        error "the row's contrast has not risen at the last sample ([format %.3g $last] V)"
+    }
+    set best ""
+    for {set i 0} {$i <= 250} {incr i} {
+        set trial [expr {3.0 + 0.02 * $i}]
+        set error [rise_error_sum $delays $rises $pixels [expr {pow(10, $trial)}]]
+        if {$best eq "" || $error < $best} {
+            set best $error
+            set pole_log $trial
+            set index $i
+        }
+    }
+    if {$index == 0 || $index == 250} {
+        error "the pole sits at the edge of its search, [format %.3g [expr {pow(10, $pole_log)}]] per second"
+    }
+    set size 0.01
+    while {$size > 1e-5} {
+        set moved 0
+        foreach direction {1 -1} {
+            set trial [expr {$pole_log + $direction * $size}]
+            set error [rise_error_sum $delays $rises $pixels [expr {pow(10, $trial)}]]
+            if {$error < $best} {
+                set best $error
+                set pole_log $trial
+                set moved 1
+            }
+        }
+        if {!$moved} {
+            set size [expr {$size / 2}]
+        }
+    }
+    set pole [expr {pow(10, $pole_log)}]
+    set worst 0.0
+    foreach delay $delays rise $rises {
+        set worst [expr {max($worst, abs([row_rise $pixels $pole $delay] - $rise))}]
+    }
+    return [dict create amp_pole $pole rms_pct [expr {100.0 * sqrt($best / [llength $delays]) / $last}] \
+        worst_pct [expr {100.0 * $worst / $last}]]
+}
+
+# Receptor loops of a row for the rise fit
+# The odd columns weigh +1/4 and the even ones -1/4 in the bar contrast. Each pixel has the input pole
+# I/(ut c_in) and the target gain ut ln(I/I_adapted), and its pd node has followed the target in sleep
+# at kappa I/(ut c_in) for the held time.
+proc row_pixels {currents adapted ut c_in kappa gain held_time} {
+    if {[llength $currents] != 8} {
+        error "a row has 8 pixels, not [llength $currents]"
+    }
+    set pixels {}
+    set column 1
+    foreach current $currents {
+        if {!($current > 0.0) || !($adapted > 0.0)} {
+            error "a photocurrent of [format %.3g $current] A or an adapted one of [format %.3g $adapted] A is not positive"
+        }
+        set pole [expr {$current / ($ut * $c_in)}]
+        lappend pixels [list [expr {$column % 2 == 1 ? 0.25 : -0.25}] $pole \
+            [expr {$gain * $ut * log($current / $adapted)}] [expr {1.0 - exp(-$kappa * $pole * $held_time)}]]
+        incr column
+    }
+    return $pixels
+}
+
+proc rise_error_sum {delays rises pixels pole} {
+    set error 0.0
+    foreach delay $delays rise $rises {
+        set error [expr {$error + pow([row_rise $pixels $pole $delay] - $rise, 2)}]
+    }
+    return $error
+}
+
 # Sum of squared log errors of the loop's times against the measured ones
 # The input pole is taken at the mean current of a step, half way between the two levels.
 proc loop_error {input_capacitance amplifier_pole ut steps ratio} {
@@ -262,15 +387,20 @@ proc fit_loop {ut steps ratio} {
     # Report the worst time error of the fit
     set capacitance [expr {pow(10, $capacitance_log)}]
     set pole [expr {pow(10, $pole_log)}]
+    return [dict create c_in $capacitance amp_pole $pole worst_pct [loop_worst $capacitance $pole $ut $steps $ratio]]
+}
+
+# Worst time error of the loop against the step times, in percent
+proc loop_worst {input_capacitance amplifier_pole ut steps ratio} {
     set worst 0.0
     foreach {current times} $steps {
-        set input_pole [expr {0.5 * (1.0 + $ratio) * $current / ($ut * $capacitance)}]
+        set input_pole [expr {0.5 * (1.0 + $ratio) * $current / ($ut * $input_capacitance)}]
         dict for {fraction measured} $times {
-            set modelled [loop_crossing $input_pole $pole $fraction]
+            set modelled [loop_crossing $input_pole $amplifier_pole $fraction]
             set worst [expr {max($worst, abs($modelled / $measured - 1.0))}]
         }
     }
-    return [dict create c_in $capacitance amp_pole $pole worst_pct [expr {100.0 * $worst}]]
+    return [expr {100.0 * $worst}]
 }
 
 # Straight line through points by least squares
@@ -1231,6 +1361,21 @@ if {[catch {
     foreach name {surge_current surge_time surge_decay} {
         dict set fitted $name [dict get $surge $name]
     }
+
+    # Take the amplifier pole from the sharp row's bar contrast 1 to 2 us after the fall of sleep, with
+    # the input capacitance of the steps. The steps are taken awake, and they weigh the start of a
+    # wake-up little: at slow their pole regains the contrast about 15% more slowly than the row.
+    set wake [wake_time $times $sleep $supply]
+    set currents [lmap column {1 2 3 4 5 6 7 8} {pixel_current 4 $column 3.0}]
+    set pixels [row_pixels $currents $background_a $ut [dict get $fitted c_in] [dict get $fitted kappa] \
+        [dict get $fitted gain] [expr {$wake - $pattern_time}]]
+    set rise [fit_rise $rise_delays [after_wake $times $sleep [bar_contrast $sharp] $supply $rise_delays] $pixels]
+    puts [format "amp_pole_steps = %.6g" [dict get $fitted amp_pole]]
+    dict set fitted amp_pole [dict get $rise amp_pole]
+    puts [format "rise_fit_rms_pct = %.3g" [dict get $rise rms_pct]]
+    puts [format "rise_fit_worst_pct = %.3g" [dict get $rise worst_pct]]
+    puts [format "receptor_steps_worst_pct = %.3g" \
+        [loop_worst [dict get $fitted c_in] [dict get $rise amp_pole] $ut $steps $step_ratio]]
 } message]} {
     fail "row wake-up: $message"
 }

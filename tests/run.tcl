@@ -595,6 +595,8 @@ check "the fit finds an amplifier pole of 1e5 per second" {abs([dict get $fitted
 check "a step cut short fails" {[fails {loop_step loop_cut $input_pole 0.05 360u}]}
 check "a step that has not settled fails" {[fails {loop_step loop_slow 2e3 0.05 530u}]}
 check "a negative step time fails the fit" {[fails {fit_loop $ut_27 {1e-9 {0.1 -1e-6 0.5 1e-5}} 1.1}]}
+set known_steps [list 1e-9 [dict remove $rising amplitude]]
+check "the step error is within 1% at the loop's own poles and over 20% at twice its amplifier pole" {[loop_worst 100e-15 1e5 $ut_27 $known_steps 1.1] < 1.0 && [loop_worst 100e-15 2e5 $ut_27 $known_steps 1.1] > 20.0}
 
 # Check the bar contrast of a row and its reading after a wake-up
 puts "tests: bar contrast after wake-up"
@@ -603,6 +605,46 @@ check "a row of seven outputs has no bar contrast" {[fails {bar_contrast {1 2 3 
 check "a waveform is read at delays after the fall of sleep" {[after_wake {0 1 2 3 4} {0 1.8 0 0 0} {5 5 5 7 9} 1.8 {0.5 2}] == {5.0 8.0}}
 check "the contrast error is signed on the measured contrast, in both orders" {[rise_error 2e-3 1e-3] == 100.0 && [rise_error 1e-3 2e-3] == -50.0}
 check "a measured contrast that is not positive fails" {[fails {rise_error 1e-3 0}] && [fails {rise_error 1e-3 -1e-3}]}
+
+# Check the receptor rise after a wake-up and the fit of the amplifier pole to it
+puts "tests: receptor rise after wake-up"
+check "a loop whose pd node held nothing rises as its step response" {abs([wake_response 4e5 1e5 0 2e-6] - [loop_response 4e5 1e5 2e-6]) < 1e-9 && abs([wake_response 1e5 4e5 0 2e-6] - [loop_response 1e5 4e5 2e-6]) < 1e-9 && abs([wake_response 1e6 1e5 0 2e-6] - [loop_response 1e6 1e5 2e-6]) < 1e-9}
+check "a loop whose pd node held its target starts at the slope b" {abs([wake_response 4e5 1e5 1 1e-8] / 1e-3 - 1) < 0.01 && abs([wake_response 2e5 1e5 0.5 1e-8] / 0.5e-3 - 1) < 0.01}
+check "a loop that held its target settles to it" {abs([wake_response 2e5 5e4 1 5e-4] - 1) < 1e-6}
+
+# Run the two loops of the rise deck and read the bar contrast of a row of them, bright pixels odd
+proc wake_rise {name pole {order {bright dark}}} {
+    global scratch rise_delays
+    set table [file join $scratch $name.txt]
+    file delete $table
+    measure model_wake_rise.sp $name [list @b@ $pole @end@ 63u @table@ $table]
+    set data [read_table $table]
+    set outputs {}
+    foreach column {1 2 3 4} {
+        foreach name $order {
+            lappend outputs [column $data v($name)]
+        }
+    }
+    return [after_wake [column $data time] [column $data v(sleep)] [bar_contrast $outputs] 1.8 $rise_delays]
+}
+set rise_pixels [list [list 1 4e5 0.012 [expr {1 - exp(-0.75 * 4e5 * 10e-6)}]] \
+    [list -1 2e5 -0.009 [expr {1 - exp(-0.75 * 2e5 * 10e-6)}]]]
+set rise_known [wake_rise rise_known 1e5]
+check "the bench reads the rise from 1 to 2 us every 50 ns" {[llength $rise_delays] == 21 && abs([lindex $rise_delays 0] - 1e-6) < 1e-15 && abs([lindex $rise_delays end] - 2e-6) < 1e-15}
+check "the rise deck's contrast at 1 us is the closed form's" {abs([lindex $rise_known 0] / [row_rise $rise_pixels 1e5 1e-6] - 1) < 0.01}
+set fitted [fit_rise $rise_delays $rise_known $rise_pixels]
+check "the rise fit finds an amplifier pole of 1e5 per second" {abs([dict get $fitted amp_pole] / 1e5 - 1) < 0.01}
+check "its rms error is under 0.5% of the last rise" {[dict get $fitted rms_pct] < 0.5}
+set fitted [fit_rise $rise_delays [wake_rise rise_slow 3e4] $rise_pixels]
+check "the rise fit finds an amplifier pole of 3e4 per second" {abs([dict get $fitted amp_pole] / 3e4 - 1) < 0.01}
+check "a contrast read with the columns swapped does not rise and fails" {[fails {fit_rise $rise_delays [wake_rise rise_swapped 1e5 {dark bright}] $rise_pixels}]}
+check "a rise of three samples fails" {[fails {fit_rise [lrange $rise_delays 0 2] [lrange $rise_known 0 2] $rise_pixels}]}
+check "a rise with a sample that is not a number fails" {[fails {fit_rise $rise_delays [lreplace $rise_known 5 5 nan] $rise_pixels}]}
+check "a rise shorter than its delays fails" {[fails {fit_rise $rise_delays [lrange $rise_known 1 end] $rise_pixels}]}
+check "pixels without targets leave the pole at the edge of its search and fail" {[fails {fit_rise $rise_delays $rise_known {{1 4e5 0 1} {-1 2e5 0 1}}}]}
+set pixels [row_pixels {2e-9 1e-9 2e-9 1e-9 2e-9 1e-9 2e-9 1e-9} 1e-9 0.025 100e-15 0.75 20 1e-6]
+check "a row's pixels alternate +1/4 and -1/4 with their poles, targets and held shares" {[llength $pixels] == 8 && [lindex $pixels 0 0] == 0.25 && [lindex $pixels 1 0] == -0.25 && abs([lindex $pixels 0 1] / 8e5 - 1) < 1e-9 && abs([lindex $pixels 0 2] / (0.5 * log(2)) - 1) < 1e-9 && [lindex $pixels 1 2] == 0.0 && abs([lindex $pixels 1 3] - (1 - exp(-0.3))) < 1e-9}
+check "a row of seven pixels or a dark pixel has no rise" {[fails {row_pixels {1e-9 1e-9 1e-9 1e-9 1e-9 1e-9 1e-9} 1e-9 0.025 1e-13 0.75 20 1e-6}] && [fails {row_pixels {0 1e-9 1e-9 1e-9 1e-9 1e-9 1e-9 1e-9} 1e-9 0.025 1e-13 0.75 20 1e-6}]}
 
 # Check the table reader on bad input
 puts "tests: table reader"

@@ -81,7 +81,8 @@ Cwin_h win_h 0 5f
 .control
 set num_threads=1
 save v(win_a) v(win_b) v(win_c) i(va) i(vb)
-tran 10n 1000u 0 50n
+* A 10 ns step cap: at 50 ns the answer to the lead step reads 20 ns early at tt, at 10 and 2 ns alike
+tran 10n 1000u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata wta_step.txt v(win_a) v(win_b) v(win_c) i(va) i(vb)
