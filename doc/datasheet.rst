@@ -261,9 +261,9 @@ Performance
 
 The figures come from the ``signoff run`` of both configurations under
 ``signoff/`` that CI made on a clean clone of commit 1c91caf, with fixed
-seeds, and the model rows from the CI run of 370a370, after the model's
-restart law and winner-take-all fit changed, with the same circuits and
-layout. Every bench that holds a row slice simulates its extraction (Magic,
+seeds, and the model rows from model bench runs outside CI on the tree of
+6e18bf9, after the model's restart law, winner-take-all fit and amplifier pole
+changed, with the same circuits and layout. Every bench that holds a row slice simulates its extraction (Magic,
 capacitance only), with the bias generator, the kit buffers and the
 sequencer as schematic or RTL. The receptor loop and the bus clamp are
 simulated as schematic blocks, and ``row_sml`` runs schematic focus slices,
@@ -282,8 +282,9 @@ the ``wake`` bench. The rows marked unmet are open, and the stretch rows
    "row of the 3 m scene on 4.5 nA", "4", "extracted", "4", "4", "4", "``scene_bright``"
    "code after a move from 5 m to 4.5 m in sleep", "9", "extracted", "9", "9", "9", "``scene_move``"
    "wake-up to a valid winner, object that appears on a plain background (us)", "at most 40, stretch 10", "extracted", "1.31", "1.84", "1.31", "``wake``"
-   "", "", "model", "1.12", "2.21", "1.25", "``model``"
-   "model against transistors (%)", "within 15", "model", "-14.7", "+19.8, unmet", "-4.82", "``model``"
+   "", "", "model", "1.12", "1.91", "1.25", "``model``"
+   "model against transistors (%)", "within 15", "model", "-14.7", "+3.51", "-4.82", "``model``"
+   "model's bar contrast of the sharp row against the transistors' 1 and 2 us after the wake (%)", "within 10", "model", "+0.76, -1.58", "-2.74, +0.93", "+3.45, -0.22", "``model``"
    "valid flag of that frame", "1", "extracted", "1", "1", "1", "``wake``"
    "receptor step on 1 nA (mV)", "20 to 60", "extracted", "49.5", "44.6", "56.7", "``step``"
    "row offset, sigma of 30 samples (%)", "at most 8", "extracted", "7.84", "", "", "``row_offset``"
@@ -354,8 +355,7 @@ the extracted tt column above.
 .. figure:: code_distance.png
 
    Code against distance from the real-number model in 5 cm steps
-   (``make record_distance``, model, ``model/params_tt.txt`` of 370a370, and
-   the same codes with that of 2f3d481), drawn by
+   (``make record_distance``, model, ``model/params_tt.txt`` of 6e18bf9), drawn by
    ``scripts/plot_table.tcl``. The code changes at 1.75, 2.25, 2.75, 3.25,
    3.75, 4.25 and 4.80 m. The dips at 1.70 and 4.75 m are near ties between
    two rows, which the model's winner-take-all resolution of 2.8% does not
@@ -385,8 +385,7 @@ Long records from the model
 Records too long for the transistors come from the real-number model with
 the parameters that the model bench fitted on the extracted slice at tt
 (``model/params_tt.txt``) and at fast (``model/params_fast.txt``), both
-refitted on the present layout with the partial share and the lead charge of
-the winner-take-all cells. Each record is
+refitted on the present layout with the amplifier pole of the row wake-up. Each record is
 compared with a few transistor points on the extracted row slice.
 
 .. list-table::
@@ -399,7 +398,7 @@ compared with a few transistor points on the extracted row slice.
      - see the plot above
      - rows 1, 4 and 7 for 1.5, 3 and 4.5 m at every corner (``scene_*``), and code 9 after a move from 5 m to 4.5 m (``scene_move``)
    * - still object at 3 m for 1 s at the fast corner and 70 C, 4300 frames, ADAPT as the sequencer schedules it (``make record_still_hot``)
-     - the 64 outputs settle 9.4 mV below their first latch within 500 frames and stay there to the end of the record. The object is latched as code 6 for the first 151 frames (about 37 ms), and after that its contrast has faded into the background and the latch reports ``miss``.
+     - the 64 outputs settle 9.6 mV below their first latch within 200 frames and stay there to the end of the record (``model/params_fast.txt`` of 6e18bf9). The object is latched as code 6 for the first 151 frames (about 37 ms), and after that its contrast has faded into the background and the latch reports ``miss``.
      - a row slice through 48 frames at fast moves -20.8 mV under the estimated residual light and is still moving (``make frames``, unmet), which the model, whose leakage is fitted in the dark, does not show
 
 The model has no mismatch and no noise, and its leakage of vf is fitted in
@@ -422,10 +421,6 @@ they are done.
 - Under the estimated residual light a still scene does not settle within
   48 frames (``make frames``), because the p+ of the switches on vf collect
   light that the n+ diode, sized for the dark leakage, does not cancel.
-- At slow the real-number model's winner is valid 19.8% later than the
-  transistors', against 15%. The model's receptors regain the bar contrast
-  about 15% more slowly in the first 2 us of WAKE, and the 4.85 mV dead zone
-  of the slices at slow amplifies it.
 - The kit's KLayout DRC deck reports 32 ``dnwell.2`` errors, all inside the 8
   kit photodiode cells. The deck applies the general 6.3 um deep n-well
   spacing inside the kit's own photodiode cell, whose photo deep n-well the

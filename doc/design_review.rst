@@ -171,3 +171,7 @@ KLayout run of the kit's front-end rules on the drawn slice:
      - high
      - A partial share before the restart, a fit that fails on a second minimum, and an eight-cell lead-charge fit.
      - ``model`` (``model_wake``), and the restart-fit cases of ``make tests``.
+   * - The model's amplifier pole, fitted to awake steps, regained the wake-up contrast 18% too slowly at slow.
+     - high
+     - The pole is fitted to the row wake-up's contrast from 1 to 2 us.
+     - ``model`` (``model_rise_1us``, ``model_rise_2us``, ``model_wake``), ``make tests``.

@@ -653,14 +653,26 @@ Row restart of the model between two fits
     (2f3d481) the three figures are the same, and the committed parameter
     files come from those runs.
 
-    Slow is still late. There the model's receptors regain the contrast of
-    the bars about 15% more slowly in the first 2 us of WAKE than the
-    transistor row does (2.30 against 2.73 mV at 1 us), and the dead zone
-    halves the law lead that this leaves. With amp_pole 17% higher, which
-    matches the rise, the model's winner is valid at 1.925 us, +4.6% (by hand,
-    not adopted): the loop is fitted to 10% steps, which do not weigh the
-    first microseconds of a wake-up, and a fit of the amplifier pole to the
-    row wake-up's rise is not built.
+    Slow was still late; the next entry gives the cause and the fix.
+
+Receptor wake-up of the model at slow
+    At slow the model's winner was valid at 2.205 us against 1.840 us for the
+    transistors, 19.8% late (``model``, CI run of 370a370). Its receptors
+    regained the bar contrast of the sharp row more slowly than the
+    transistor channel after the wake: 2.30 against 2.80 mV at 1 us and
+    4.58 against 5.39 mV at 2 us (-18.2% and -15.0%, ``model_rise_1us`` and
+    ``model_rise_2us``, model bench at slow on dfcd86f), while tt and fast
+    were within 3.5%. The amplifier pole came from awake 10% steps, which
+    weigh the first microseconds of a wake-up little, and the 4.85 mV dead
+    zone of the slices at slow halves the law lead that a slow rise leaves.
+    The pole is now fitted to the sharp row's bar contrast 1 to 2 us after
+    the wake in the row wake-up run, 19% above the steps' pole at slow and
+    2% and 3% above at tt and fast. The eight-cell winner-take-all run now
+    caps its step at 10 ns, where 50 ns read its lead step's answer 20 ns
+    early. The model's wake-up is -14.66%, +3.51% and -4.82% at tt, slow
+    and fast, and its contrast within 3.5% at 1 and 2 us at every corner
+    (``model``, runs outside CI on 6e18bf9). tt keeps 0.3 points of the 15%;
+    at a 2 ns model step it reads -15.2% (by hand).
 
 Photodiode cell flagged by the KLayout deck
     The kit's KLayout deck reports 32 errors of its deep n-well spacing rule

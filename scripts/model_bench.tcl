@@ -316,6 +316,7 @@ proc row_pixels {currents adapted ut c_in kappa gain held_time} {
     return $pixels
 }
 
+# Sum of squared errors of the row's rise at one amplifier pole against the samples
 proc rise_error_sum {delays rises pixels pole} {
     set error 0.0
     foreach delay $delays rise $rises {
