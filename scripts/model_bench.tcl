@@ -1365,7 +1365,7 @@ if {[catch {
 
     # Take the amplifier pole from the sharp row's bar contrast 1 to 2 us after the fall of sleep, with
     # the input capacitance of the steps. The steps are taken awake, and they weigh the start of a
-    # wake-up little: at slow their pole regains the contrast about 15% more slowly than the row.
+    # wake-up little, where the winner forms.
     set wake [wake_time $times $sleep $supply]
     set currents [lmap column {1 2 3 4 5 6 7 8} {pixel_current 4 $column 3.0}]
     set pixels [row_pixels $currents $background_a $ut [dict get $fitted c_in] [dict get $fitted kappa] \
@@ -1470,6 +1470,8 @@ if {[catch {
     set transistor [dict merge $transistor [sml_times [column $table time] [column $table v(sleep)] \
         [column $table row4_current] $logic_supply 32e-6]]
     set window [awake_window [column $table time] [column $table v(sleep)] $logic_supply]
+    set wake_times [column $table time]
+    set wake_sleep [column $table v(sleep)]
     set row_contrast [bar_contrast [lmap name $row_outputs {column $table $name}]]
 } message]} {
     fail "transistor row current: $message"
@@ -1529,8 +1531,7 @@ foreach name {t_valid_us t_sml10_us t_sml50_us sml_final_na valid contrast_1us_m
 if {[catch {
     foreach us {1 2} {
         set delay [expr {1e-6 * [dict get $model contrast_${us}us_at_us]}]
-        set measured [lindex [after_wake [column $table time] [column $table v(sleep)] $row_contrast \
-            $logic_supply [list $delay]] 0]
+        set measured [lindex [after_wake $wake_times $wake_sleep $row_contrast $logic_supply [list $delay]] 0]
         set modelled [expr {1e-3 * [dict get $model contrast_${us}us_mv]}]
         puts [format "transistor_contrast_%dus_mv = %.4g" $us [expr {1e3 * $measured}]]
         puts [format "model_contrast_%dus_mv = %.4g" $us [expr {1e3 * $modelled}]]

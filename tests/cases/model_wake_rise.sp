@@ -25,6 +25,7 @@ Bdark dark 0 v = 0.9 + v(v2)
 .ic v(n1)=0 v(v1)=0 v(n2)=0 v(v2)=0
 
 .control
+set num_threads=1
 tran 10n @end@ 0 10n
 set wr_singlescale
 set wr_vecnames
